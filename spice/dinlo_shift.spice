@@ -1,0 +1,63 @@
+* =============================================================================
+* dinlo_shift.spice         V_SG-cancelling level shifter
+* =============================================================================
+
+.subckt dinlo_shift VIN VSS VCTRL VG IBN
+
+* -----------------------------------------------------------------------------
+* Reference and PMOS side
+* -----------------------------------------------------------------------------
+
+* units: nmos 8u/2u, pmos 8u/1u, 1 uA each
+* Both references are low-voltage cascode mirrors, so every unit copy sees
+* the same V_DS as its diode and I_LS source and sink match to 1 %.
+xmnd   ND    IBN   VSS   VSS   sg13_hv_nmos w=8u   l=2u    ; Vov 0.1 V at 1 uA
+xmndc  IBN   VBNC  ND    VSS   sg13_hv_nmos w=8u   l=1u
+xmnp   NP    IBN   VSS   VSS   sg13_hv_nmos w=8u   l=2u
+xmnpc  VBP   VBNC  NP    VSS   sg13_hv_nmos w=8u   l=1u
+xmpd   PD    VBP   VIN   VIN   sg13_hv_pmos w=8u   l=1u
+xmpdc  VBP   VBPC  PD    VIN   sg13_hv_pmos w=8u   l=1u
+
+* -----------------------------------------------------------------------------
+* Cascode gate biases
+* -----------------------------------------------------------------------------
+
+* Each cascode gate sits one resistor drop (about 0.15 V) beyond its replica
+* diode, so the mirror below it keeps just enough V_DS in weak inversion.
+xmpn   VBNC  VBP   VIN   VIN   sg13_hv_pmos w=8u   l=1u
+xmnc   VBNC  VBNC  NCR   VSS   sg13_hv_nmos w=8u   l=1u
+xrnc   NCR   VSS   VSS         rhigh        w=0.5u l=54u  ; 150 kOhm
+
+xrpc   VIN   PCR   VSS         rhigh        w=0.5u l=54u  ; 150 kOhm
+xmpc   VBPC  VBPC  PCR   VIN   sg13_hv_pmos w=8u   l=1u
+xmnb   VBPC  IBN   VSS   VSS   sg13_hv_nmos w=8u   l=2u
+
+* -----------------------------------------------------------------------------
+* I_LS source into VCTRL
+* -----------------------------------------------------------------------------
+
+* Matched to the sink below, so the EA supplies no DC current at VCTRL.
+xmps1  PS    VBP   VIN   VIN   sg13_hv_pmos w=8u   l=1u
+xmps2  PS    VBP   VIN   VIN   sg13_hv_pmos w=8u   l=1u
+xmpsc  VCTRL VBPC  PS    VIN   sg13_hv_pmos w=16u  l=1u   ; output resistance above 1 GOhm
+
+* -----------------------------------------------------------------------------
+* Level-shift diode
+* -----------------------------------------------------------------------------
+
+* One finger of M1, at the same current density (I_LS = I1 / 20).
+xmls   VG    VG    VCTRL VCTRL sg13_hv_pmos w=8u   l=0.45u
+xcvg   VG    VCTRL             cap_cmim     w=45u  l=45u   ; C_VG 3 pF, VG pole below 2 MHz
+
+* -----------------------------------------------------------------------------
+* I_LS sink from VG
+* -----------------------------------------------------------------------------
+
+xmns1  NS    IBN   VSS   VSS   sg13_hv_nmos w=8u   l=2u
+xmns2  NS    IBN   VSS   VSS   sg13_hv_nmos w=8u   l=2u
+xmnsc  VG    VBNC  NS    VSS   sg13_hv_nmos w=16u  l=1u   ; 0.3 V headroom at slow corner
+
+* wire load
+xcwvg  VG    VSS               cparasitic   c=20f
+
+.ends dinlo_shift
