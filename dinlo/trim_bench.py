@@ -139,7 +139,7 @@ def simulate(folder, name, text, count):
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise TrimError(f"ngspice exited with {done.returncode}; see {name}.log")
-    return readings(done.stdout, count)
+    return readings(done.stdout + done.stderr, count)
 
 
 def main():

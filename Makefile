@@ -1,0 +1,58 @@
+# =============================================================================
+# Makefile                  Dinlo benches, sign-off and tests
+# =============================================================================
+
+CONFIG  ?= signoff/dinlo.toml
+BENCH   ?= dc
+CORNER  ?= tt
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := dc step loop psrr startup ramp iq
+
+.PHONY: all venv sim regulator signoff test check divider
+
+all: check
+
+# -----------------------------------------------------------------------------
+# Python
+# -----------------------------------------------------------------------------
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest matplotlib
+
+venv: $(PYTHON)
+
+# -----------------------------------------------------------------------------
+# Benches
+# -----------------------------------------------------------------------------
+
+# one bench at one corner, while designing
+sim: venv
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the regulator's benches at the typical corner
+regulator: venv
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --at vdd=3.3 --at temp=27
+	signoff sim $(CONFIG) trim --corner tt --samples 2
+
+divider:
+	$(PYTHON) scripts/dinlo_divider_gen.py
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+test: venv
+	$(PYTHON) -m pytest -q
+
+signoff: venv
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+# The open items are printed whatever the verdict.
+check: test
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
