@@ -72,7 +72,29 @@ from 74 mV to 130 mV (core testbench, tt). It was taken out.
 
 With a copy of M1 of two fingers against a 3 uA sink, the copy carried only
 10 % more than its sink at rest, which leaves no room for mismatch. Six
-fingers against 6 uA give 40 % room.
+fingers against 6 uA gave 40 % room. The sink of 9 uA in 2.7 leaves about
+15 %, which the ``trim`` runs under mismatch exercise.
+
+2.7 Undershoot of 121 to 145 mV
+-------------------------------
+
+With the droop copy against 6 uA and a 25x gain, the ``step`` bench gave 121 to
+127 mV at tt and up to 145 mV at slow, -40 C, 2.7 V, and settle up to 17 mV at
+slow, 105 C, 2.7 V. The pull-down engaged only after about 45 mV of droop, so
+Y started late, and the 30 mV tail while C_Z recharged through Y was left to
+M2 alone, so the EA integrated a large droop area. The sink was raised to
+9 uA, so the pull-down trips at about 15 mV, and the gain to 40x. Undershoot
+became 97 mV at worst (slow, 105 C, 2.7 V) and settle 9.6 mV. A 12x output
+mirror limit-cycled in the tail at 31 MHz, and a sink of 10 uA left PD idling
+near its threshold, so neither was kept.
+
+2.8 Miller current of the droop copy
+------------------------------------
+
+With the copy close to saturation at rest, Q has a high gain, and the copy's
+gate-drain capacitance fed that gain back into VG. The fast margin at 10 uA
+and -40 C fell to 46 deg. The copy's gate is now taken from VG through 1 MOhm
+rhigh with 1 pF MIM to VSS. The margin returned to 50 deg and more.
 
 3. Testbenches
 ==============
@@ -91,14 +113,29 @@ The ``dc`` run stopped at 2.47 us during start-up with 'timestep too small'.
 A maximum step of 10 ns lets it through. The other benches carry a maximum step
 of their own for the same reason.
 
-3.3 Trim readings from operating points
+3.3 Operating points of the AC testbenches
+------------------------------------------
+
+The ``loop`` and ``psrr`` operating points failed at some corners (for example
+tt, 5 mA, -40 C, 3.6 V), after gmin and source stepping and ngspice's own
+transient fallback. The bias start-up and the integrating EA also admit dead
+DC solutions. Node sets near the regulating solution, 1000 Newton iterations,
+a 1 TOhm shunt on every node and an ``optran`` power-up with a 20 us supply
+ramp now give an operating point at every corner. Each testbench prints
+``vout_op_v`` to show that it regulates.
+
+3.4 Trim readings from operating points
 ---------------------------------------
 
 The first trim run read VOUT at each code from an operating point with
 alterparam and reset. At some codes the operating point failed to converge,
 so no reading was printed. Readings are now taken from one transient that
 steps the code every 10 us after start-up, and the held code is read from one
-transient a temperature that steps VIN and load.
+transient a temperature that steps VIN and load. One held run (slow, sample 9,
+-40 C) then stopped with a time step too small at 9.3 us, and its readings of
+0 V were caught by the sanity window. The 1 TOhm shunt of 3.3 lets it through,
+and the parser now reads the error stream too, so such a stop is reported as
+a failed run.
 
 4. Blocks from their own testbenches
 ====================================
