@@ -31,9 +31,9 @@ design and the bench or run that covers it. The benches are those of
        at 1 us.
      - serious
      - Proportional class-AB pull-down of Y. A copy of M1 with six of its
-       twenty fingers is set against 3/5 of its current, and the shortfall
-       is multiplied into Y. It idles at zero and engages once the droop passes
-       about 20 mV.
+       twenty fingers is set against about 85 % of its current, and the
+       shortfall is multiplied into Y. It idles at zero and engages once
+       the droop passes about 15 mV.
      - ``step`` bench, ``undershoot_mv`` and ``settle_mv`` at every corner,
        VIN and temperature
    * - 2

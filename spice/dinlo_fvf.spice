@@ -16,7 +16,7 @@ xmpd   IBP   IBP   VIN   VIN   sg13_hv_pmos w=8u   l=1u
 * Common-gate bias
 * -----------------------------------------------------------------------------
 
-* X sits at 1 uA x 300 kOhm, which tracks the V_DS that I_B needs and keeps
+* X sits near 1 uA x 300 kOhm (0.37 V at tt), which tracks the V_DS that I_B needs and keeps
 * the X-driven clamp and pull-up off at every corner.
 xmpb   VB2   IBP   VIN   VIN   sg13_hv_pmos w=8u   l=1u
 xm2r   VB2   VB2   XR    VSS   sg13_hv_nmos w=2u   l=0.45u ; M2 at 1/10 size
@@ -41,17 +41,17 @@ xmupc  Y     VBPC  UP    VIN   sg13_hv_pmos w=80u  l=1u  ng=8
 * Pass device and Y network
 * -----------------------------------------------------------------------------
 
-xmp    VOUT  Y     VIN   VIN   sg13_hv_pmos w=600u l=0.45u ng=60 ; 5 mA at V_SG 1.0 V, slow corner
+xmp    VOUT  Y     VIN   VIN   sg13_hv_pmos w=600u l=0.45u ng=60 ; V_SG 1.1 V at 5 mA, tt
 xcz    Y     Z                 cap_cmim     w=141u l=141u    ; C_Z 30 pF
 xrz    VIN   Z     VSS         rppd         w=2u   l=154u    ; R_Z 20 kOhm
-xmz    Z     Y     VIN   VIN   sg13_hv_pmos w=3u   l=0.45u   ; R_Z to 3 kOhm at 5 mA
+xmz    Z     Y     VIN   VIN   sg13_hv_pmos w=3u   l=0.45u   ; lowers R_Z as the load rises
 xmen   Y     EN    VIN   VIN   sg13_hv_pmos w=2u   l=0.45u   ; pass off while EN low
 
 * -----------------------------------------------------------------------------
 * Droop pull-down of Y
 * -----------------------------------------------------------------------------
 
-* An M1 copy of six fingers against 3/4 of its current. Once a droop cuts
+* An M1 copy of six fingers against about 85 % of its current. Once a droop cuts
 * the copy below 9 uA, the shortfall flows in the MQ diode and is multiplied
 * by 40 into Y, so the pull-down is proportional and idles at zero.
 * The copy is close to saturation at rest, so Q has a high gain. Its gate is
@@ -72,8 +72,8 @@ xmpd1  Y     PD    VSS   VSS   sg13_hv_nmos w=16u  l=0.45u ng=2   ; 8x, 12x ring
 * -----------------------------------------------------------------------------
 
 * Current that M1 carries beyond I_B leaves X through the MXD diode and is
-* mirrored into a VOUT clamp and a Y pull-up. X rests at 0.3 V, where the
-* diode is off.
+* mirrored into a VOUT clamp and a Y pull-up. X rests near 0.37 V, where
+* the diode is off.
 xmxd   X     X     VSS   VSS   sg13_hv_nmos w=2u   l=0.45u
 xmxc   VOUT  X     VSS   VSS   sg13_hv_nmos w=20u  l=0.45u ng=2  ; 10x clamp
 xmxu   PU    X     VSS   VSS   sg13_hv_nmos w=4u   l=0.45u

@@ -39,7 +39,7 @@ xmnb   VBPC  IBN   VSS   VSS   sg13_hv_nmos w=8u   l=2u
 * Matched to the sink below, so the EA supplies no DC current at VCTRL.
 xmps1  PS    VBP   VIN   VIN   sg13_hv_pmos w=8u   l=1u
 xmps2  PS    VBP   VIN   VIN   sg13_hv_pmos w=8u   l=1u
-xmpsc  VCTRL VBPC  PS    VIN   sg13_hv_pmos w=16u  l=1u   ; output resistance above 1 GOhm
+xmpsc  VCTRL VBPC  PS    VIN   sg13_hv_pmos w=16u  l=1u   ; cascode, so VIN does not move I_LS
 
 * -----------------------------------------------------------------------------
 * Level-shift diode
@@ -55,7 +55,7 @@ xcvg   VG    VCTRL             cap_cmim     w=45u  l=45u   ; C_VG 3 pF, VG pole 
 
 xmns1  NS    IBN   VSS   VSS   sg13_hv_nmos w=8u   l=2u
 xmns2  NS    IBN   VSS   VSS   sg13_hv_nmos w=8u   l=2u
-xmnsc  VG    VBNC  NS    VSS   sg13_hv_nmos w=16u  l=1u   ; 0.3 V headroom at slow corner
+xmnsc  VG    VBNC  NS    VSS   sg13_hv_nmos w=16u  l=1u   ; cascode at the I_LS density
 
 * wire load
 xcwvg  VG    VSS               cparasitic   c=20f
