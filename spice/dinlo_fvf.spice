@@ -16,8 +16,8 @@ xmpd   IBP   IBP   VIN   VIN   sg13_hv_pmos w=8u   l=1u
 * Common-gate bias
 * -----------------------------------------------------------------------------
 
-* X sits near 1 uA x 300 kOhm (0.37 V at tt), which tracks the V_DS that I_B needs and keeps
-* the X-driven clamp and pull-up off at every corner.
+* X sits near 1 uA x 300 kOhm (0.37 V at tt), which tracks the V_DS that
+* I_B needs and keeps the X-driven clamp and pull-up off at every corner.
 xmpb   VB2   IBP   VIN   VIN   sg13_hv_pmos w=8u   l=1u
 xm2r   VB2   VB2   XR    VSS   sg13_hv_nmos w=2u   l=0.45u ; M2 at 1/10 size
 xrx    XR    VSS   VSS         rhigh        w=0.5u l=108u  ; 300 kOhm
@@ -51,9 +51,9 @@ xmen   Y     EN    VIN   VIN   sg13_hv_pmos w=2u   l=0.45u   ; pass off while EN
 * Droop pull-down of Y
 * -----------------------------------------------------------------------------
 
-* An M1 copy of six fingers against about 85 % of its current. Once a droop cuts
-* the copy below 9 uA, the shortfall flows in the MQ diode and is multiplied
-* by 40 into Y, so the pull-down is proportional and idles at zero.
+* An M1 copy of six fingers against about 85 % of its current. Once a
+* droop cuts the copy below 9 uA, the shortfall flows in the MQ diode and is
+* multiplied by 40 into Y, so the pull-down is proportional and idles at zero.
 * The copy is close to saturation at rest, so Q has a high gain. Its gate is
 * taken from VG through an RC to keep the Miller current off VG, which
 * otherwise costs 15 deg of fast-loop margin at 10 uA and -40 C.
