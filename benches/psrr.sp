@@ -24,11 +24,11 @@ iload  ARR   0     5m
 * Newton needs a start near the regulating solution, because the bias
 * start-up and the integrating EA also admit dead ones.
 .nodeset v(vout)=1.2 v(xdut.fb)=0.6 v(xdut.xloops.vctrl)=1.2
-.nodeset v(xdut.xloops.xcore.vg)=0.55 v(xdut.xloops.xcore.xfvf.x)=0.37
+.nodeset v(xdut.xloops.xcore.vg)=0.55 v(xdut.xloops.xcore.x)=0.37
 .nodeset v(xdut.xloops.xbias.pg)={vdd-1.17} v(xdut.xloops.xbias.ng)=1.0
 .nodeset v(xdut.xloops.ibp_ea)={vdd-1.0} v(xdut.xloops.ibp_fvf)={vdd-0.75}
 .nodeset v(xdut.xloops.ibn_ea)=1.0 v(xdut.xloops.ibn_sh)=0.67 v(xdut.xloops.ibn_fvf)=0.68
-.nodeset v(xdut.xloops.xcore.xfvf.y)={vdd-1.1}
+.nodeset v(xdut.xloops.xcore.y)={vdd-1.1}
 
 .control
 * Where Newton fails, the operating point comes from a 60 us transient with

@@ -49,7 +49,8 @@ XM6    PB   DA   VIN  VIN  sg13_hv_pmos  w=20u   l=6u   ng=2
 * Integrating capacitor
 * -----------------------------------------------------------------------------
 
-XCCTRL OUT  VSS            cap_cmim      w=81.6u l=81.6u        $ 10 pF
+XCCTRL1 OUT VSS            cap_cmim      w=57.7u l=57.7u        $ 10 pF as two plates
+XCCTRL2 OUT VSS            cap_cmim      w=57.7u l=57.7u
 
 * -----------------------------------------------------------------------------
 * Disable

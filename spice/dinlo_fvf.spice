@@ -2,7 +2,7 @@
 * dinlo_fvf.spice           FVF driver with common-gate stage
 * =============================================================================
 
-.subckt dinlo_fvf VIN VSS VOUT VSENSE VG EN IBN IBP
+.subckt dinlo_fvf VIN VSS VOUT VSENSE VG X Y EN IBN IBP
 
 * -----------------------------------------------------------------------------
 * Bias mirrors
@@ -42,7 +42,11 @@ xmupc  Y     VBPC  UP    VIN   sg13_hv_pmos w=80u  l=1u  ng=8
 * -----------------------------------------------------------------------------
 
 xmp    VOUT  Y     VIN   VIN   sg13_hv_pmos w=600u l=0.45u ng=60 ; V_SG 1.1 V at 5 mA, tt
-xcz    Y     Z                 cap_cmim     w=141u l=141u    ; C_Z 30 pF
+* C_Z 30 pF as four plates, each under the kit's largest MIM
+xcz1   Y     Z                 cap_cmim     w=70.5u l=70.5u  ; 7.5 pF
+xcz2   Y     Z                 cap_cmim     w=70.5u l=70.5u
+xcz3   Y     Z                 cap_cmim     w=70.5u l=70.5u
+xcz4   Y     Z                 cap_cmim     w=70.5u l=70.5u
 xrz    VIN   Z     VSS         rppd         w=2u   l=154u    ; R_Z 20 kOhm
 xmz    Z     Y     VIN   VIN   sg13_hv_pmos w=3u   l=0.45u   ; lowers R_Z as the load rises
 xmen   Y     EN    VIN   VIN   sg13_hv_pmos w=2u   l=0.45u   ; pass off while EN low
