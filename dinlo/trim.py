@@ -15,6 +15,7 @@ CODES = 32
 TARGET = 1.200          # V
 STEP = 0.003            # V per code
 STEP_TOLERANCE = 1.5    # allowed factor on the fitted step
+ACCEPT = 0.002          # V, half a step plus the reading error
 
 
 class TrimError(ValueError):
@@ -81,6 +82,12 @@ def choose_code(readings):
 
     # A tie between two codes goes to the lower one.
     best = int(np.argmin(np.abs(levels - TARGET)))
+
+    # A part whose error lies beyond the trim reach ships off target at its
+    # end code, so it is rejected rather than trimmed.
+    if abs(levels[best] - TARGET) > ACCEPT:
+        raise TrimError(f"nearest code {best} reads {levels[best]:.4f} V, more than {ACCEPT * 1e3:.1f} mV from "
+                        f"{TARGET:.3f} V, so the error lies beyond the trim reach")
     return best, float(levels[best])
 
 

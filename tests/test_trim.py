@@ -124,6 +124,21 @@ def test_garbled_line(line):
         choose_code(parse_log(text))
 
 
+# A part 60 mV low at code 16 reads 1.185 V at code 31, and one 60 mV high
+# reads 1.212 V at code 0. Both lie beyond the reach and must be rejected.
+@pytest.mark.parametrize("error, code", [(-0.060, 31), (0.060, 0), (-0.048, 31), (0.051, 0)])
+def test_beyond_reach(error, code):
+    readings = ramp(offset=1.2 + error - 16 * STEP)
+    with pytest.raises(TrimError, match=f"nearest code {code} .*beyond the trim reach"):
+        choose_code(readings)
+
+
+# Within 1.5 mV of either end of the reach the end code is accepted.
+@pytest.mark.parametrize("error, code", [(-0.0465, 31), (0.0495, 0)])
+def test_edge_of_reach(error, code):
+    assert choose_code(ramp(offset=1.2 + error - 16 * STEP))[0] == code
+
+
 def test_command_line_rejects(tmp_path, capsys):
     log = tmp_path / "short.log"
     log.write_text("\n".join(f"{code} {volts}" for code, volts in ramp()[:31]))
