@@ -49,8 +49,10 @@ XM6    PB   DA   VIN  VIN  sg13_hv_pmos  w=20u   l=6u   ng=2
 * Integrating capacitor
 * -----------------------------------------------------------------------------
 
-XCCTRL1 OUT VSS            cap_cmim      w=57.7u l=57.7u        $ 10 pF as two plates
-XCCTRL2 OUT VSS            cap_cmim      w=57.7u l=57.7u
+XCCTRL1 OUT VSS            cap_cmim      w=57.7u l=57.7u        $ 20 pF as four plates, so a droop
+XCCTRL2 OUT VSS            cap_cmim      w=57.7u l=57.7u        $ winds VCTRL up by half as much
+XCCTRL3 OUT VSS            cap_cmim      w=57.7u l=57.7u
+XCCTRL4 OUT VSS            cap_cmim      w=57.7u l=57.7u
 
 * -----------------------------------------------------------------------------
 * Disable

@@ -41,34 +41,34 @@ xmupc  Y     VBPC  UP    VIN   sg13_hv_pmos w=80u  l=1u  ng=8
 * Pass device and Y network
 * -----------------------------------------------------------------------------
 
-xmp    VOUT  Y     VIN   VIN   sg13_hv_pmos w=600u l=0.45u ng=60 ; V_SG 1.1 V at 5 mA, tt
+xmp    VOUT  Y     VIN   VIN   sg13_hv_pmos w=600u l=0.4u  ng=60 ; shortest L, least C_Y
 * C_Z 30 pF as four plates, each under the kit's largest MIM
 xcz1   Y     Z                 cap_cmim     w=70.5u l=70.5u  ; 7.5 pF
 xcz2   Y     Z                 cap_cmim     w=70.5u l=70.5u
 xcz3   Y     Z                 cap_cmim     w=70.5u l=70.5u
 xcz4   Y     Z                 cap_cmim     w=70.5u l=70.5u
 xrz    VIN   Z     VSS         rppd         w=2u   l=154u    ; R_Z 20 kOhm
-xmz    Z     Y     VIN   VIN   sg13_hv_pmos w=3u   l=0.45u   ; lowers R_Z as the load rises
+xmz    Z     Y     VIN   VIN   sg13_hv_pmos w=2.5u l=0.45u   ; trades cold 5 mA margin against hot
 xmen   Y     EN    VIN   VIN   sg13_hv_pmos w=2u   l=0.45u   ; pass off while EN low
 
 * -----------------------------------------------------------------------------
 * Droop pull-down of Y
 * -----------------------------------------------------------------------------
 
-* An M1 copy of six fingers against about 85 % of its current. Once a
-* droop cuts the copy below 9 uA, the shortfall flows in the MQ diode and is
-* multiplied by 40 into Y, so the pull-down is proportional and idles at zero.
+* An M1 copy of six fingers against about 80 % of its current. Once a
+* droop cuts the copy below 9.5 uA, the shortfall flows in the MQ diode and is
+* multiplied by 48 into Y, so the pull-down is proportional and idles at zero.
 * The copy is close to saturation at rest, so Q has a high gain. Its gate is
 * taken from VG through an RC to keep the Miller current off VG, which
 * otherwise costs 15 deg of fast-loop margin at 10 uA and -40 C.
 xm1b   Q     GB    VSENSE VSENSE sg13_hv_pmos w=48u  l=0.45u ng=6
 xrgb   VG    GB    VSS         rhigh        w=0.5u l=360u    ; 1 MOhm
 xcgb   GB    VSS               cap_cmim     w=26u  l=26u     ; 1 pF holds GB through a droop
-xmq0   Q     IBN   VSS   VSS   sg13_hv_nmos w=36u  l=1u    ng=9   ; 9 uA, trips at 15 mV droop
+xmq0   Q     IBN   VSS   VSS   sg13_hv_nmos w=38u  l=1u    ng=9   ; 9.5 uA, 10 uA idles on when cold
 xmqd   Q     Q     VOUT  VOUT  sg13_hv_pmos w=2u   l=0.45u
-xmq    PD    Q     VOUT  VOUT  sg13_hv_pmos w=10u  l=0.45u        ; 5x
+xmq    PD    Q     VOUT  VOUT  sg13_hv_pmos w=12u  l=0.45u        ; 6x
 xmd    PD    PD    VSS   VSS   sg13_hv_nmos w=2u   l=0.45u
-xmdr   PD    IBN   VSS   VSS   sg13_hv_nmos w=4u   l=1u           ; 1 uA reset of PD
+xmdr   PD    IBN   VSS   VSS   sg13_hv_nmos w=2u   l=1u           ; 0.5 uA reset of PD
 xmpd1  Y     PD    VSS   VSS   sg13_hv_nmos w=16u  l=0.45u ng=2   ; 8x, 12x rings in the tail
 
 * -----------------------------------------------------------------------------
