@@ -10,7 +10,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc step loop psrr startup ramp iq
 
-.PHONY: all venv sim regulator signoff test check divider
+.PHONY: all venv sim regulator signoff test check divider layout layout-png
 
 all: check
 
@@ -39,6 +39,16 @@ regulator: venv
 
 divider:
 	$(PYTHON) scripts/dinlo_divider_gen.py
+
+# -----------------------------------------------------------------------------
+# Core layout
+# -----------------------------------------------------------------------------
+
+layout:
+	$(PYTHON_EXE) layout/dinlo_core.py
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/dinlo_core.gds doc/dinlo_core_layout.png
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

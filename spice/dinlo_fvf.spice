@@ -84,8 +84,4 @@ xmxu   PU    X     VSS   VSS   sg13_hv_nmos w=4u   l=0.45u
 xmud   PU    PU    VIN   VIN   sg13_hv_pmos w=5u   l=0.45u
 xmpu   Y     PU    VIN   VIN   sg13_hv_pmos w=20u  l=0.45u ng=2  ; 8x
 
-* wire loads
-xcwx   X     VSS               cparasitic   c=20f
-xcwy   Y     VSS               cparasitic   c=50f
-
 .ends dinlo_fvf

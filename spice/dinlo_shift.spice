@@ -57,7 +57,4 @@ xmns1  NS    IBN   VSS   VSS   sg13_hv_nmos w=8u   l=2u
 xmns2  NS    IBN   VSS   VSS   sg13_hv_nmos w=8u   l=2u
 xmnsc  VG    VBNC  NS    VSS   sg13_hv_nmos w=16u  l=1u   ; cascode at the I_LS density
 
-* wire load
-xcwvg  VG    VSS               cparasitic   c=20f
-
 .ends dinlo_shift
