@@ -3,6 +3,7 @@
 # =============================================================================
 
 CONFIG  ?= signoff/dinlo.toml
+PYTHON_EXE ?= python3
 BENCH   ?= dc
 CORNER  ?= tt
 VENV    := build/venv

@@ -164,21 +164,21 @@ ROWS = [
     [(None, [("s_mns1", 1), ("s_mnd", 1), ("s_mns2", 1), ("s_mnp", 1),
              ("s_mnb", 1), ("s_mndc", 1), ("s_mnpc", 1), ("s_mnc", 1),
              ("s_mnsc", 1)]),
-     (None, [("f_mb", 10), ("f_mnd", 1), ("f_mb", 10), ("f_mnc", 1),
-             ("f_mdr", 1), ("f_mq0", 9)]),
-     (None, [("f_m2", 2), ("f_m2r", 1), ("f_mxd", 1), ("f_mxc", 2),
-             ("f_mxu", 1), ("f_md", 1), ("f_mpd1", 2)])],
-    [(None, ["s_rnc", "s_rpc", "f_rx", "f_rpc", "f_rgb", "f_rz"]),
+     (None, ["s_rnc", "s_rpc", "f_rx", "f_rpc", "f_rgb", "f_rz"]),
      ("VIN", [("s_mps1", 1), ("s_mpd", 1), ("s_mps2", 1), ("s_mpn", 1),
               ("s_mpdc", 1), ("s_mpc", 1), ("s_mpsc", 1), ("f_mpc", 1),
-              ("f_mz", 1), ("f_men", 1), ("f_mud", 1), ("f_mpu", 2)]),
-     ("VOUT", [("f_mqd", 1), ("f_mq", 1)])],
-    [("VIN", [("f_mup", 4), ("f_mpd", 1), ("f_mpb", 1), ("f_mup", 4),
-              ("f_mupc", 8)])],
-    [("VSENSE", [("dummy", 1), ("f_m1", 10)]),
+              ("f_mud", 1)])],
+    [(None, [("f_mq0", 9), ("f_mdr", 1), ("f_mnc", 1), ("f_mb", 10),
+             ("f_mnd", 1), ("f_mb", 10), ("f_m2", 2), ("f_mxd", 1),
+             ("f_mxc", 2), ("f_mxu", 1), ("f_m2r", 1), ("f_mpd1", 2),
+             ("f_md", 1)]),
+     ("VSENSE", [("dummy", 1), ("f_m1", 10)]),
      ("VCTRL", [("s_mls", 1)]),
      ("VSENSE", [("f_m1", 10), ("f_m1b", 6), ("dummy", 1)]),
-     ("VIN", [("f_mp", 60)])],
+     ("VOUT", [("f_mqd", 1), ("f_mq", 1)])],
+    [("VIN", [("f_mp", 60), ("f_mupc", 8), ("f_mup", 4), ("f_mpd", 1),
+              ("f_mpb", 1), ("f_mup", 4), ("f_mz", 1), ("f_men", 1),
+              ("f_mpu", 2)])],
 ]
 
 # C_Z as a 2 x 2 block, then C_VG and C_GB to its right
@@ -304,9 +304,11 @@ def mos(name, fingers, x, y, row_lanes):
     rect("Metal1", x, y + width + 0.25, x + slot, y + width + 0.55)
 
     # source and drain bars
-    bar = min(max(width / 4, 0.3), 3.0)
-    bars = {source: (y + 0.2, y + 0.2 + bar),
-            drain: (y + width - 0.2 - bar, y + width - 0.2)}
+    def bar(net):
+        return min(max(width / 4, 0.3), 3.0) if net in WIDE else 0.5
+
+    bars = {source: (y + 0.2, y + 0.2 + bar(source)),
+            drain: (y + width - 0.2 - bar(drain), y + width - 0.2)}
     if source == drain:
         bars = {source: (y + 0.2, y + width - 0.2)}
     for column in range(fingers + 1):
@@ -325,12 +327,17 @@ def mos(name, fingers, x, y, row_lanes):
         lane(row_lanes, g, gate, gate_y)
         stack(["Via1", "Via2"], g, gate_y, LANE)
         step = 6.0
-        for k in range(int(slot / step)):
-            for net, offset in ((source, 1.0), (drain, 4.0)):
+        for net, offset in ((source, 1.0), (drain, 4.0)):
+            bottom, top_ = bars[net]
+            if net not in WIDE:
+                position = x + offset
+                lane(row_lanes, position, net, bottom)
+                vias("Via2", position - 0.12, bottom, position + 0.12, top_)
+                continue
+            for k in range(int(slot / step)):
                 position = x + offset + k * step
                 if abs(position - g) < 1.6 or position + 0.6 > x + slot:
                     continue
-                bottom, top_ = bars[net]
                 lane(row_lanes, position, net, bottom, 1.0)
                 vias("Via2", position - 0.5, bottom, position + 0.5, top_)
         return slot
