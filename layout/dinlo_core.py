@@ -396,12 +396,12 @@ def resistor(name, x, y, row_lanes):
 def row(groups, y0, row_lanes):
     x = 0.0
     y_dev = y0 + TAP_TO_DEV
-    height = 0.0
-    tgo = []
+    row_top = 0.0
     for well, members in groups:
         start = x
-        x += 1.4
+        x += 1.4 if well else 3.0
         group_height = 0.0
+        tgo = []
         for member in members:
             if isinstance(member, str):
                 width = resistor(member, x, y_dev + 0.8, row_lanes)
@@ -411,10 +411,11 @@ def row(groups, y0, row_lanes):
                 name, fingers = member
                 width = mos(name, fingers, x, y_dev, row_lanes)
                 group_height = max(group_height, MOS[name][1] + 0.6)
-                tgo.append((x, y_dev, x + width, y_dev + MOS[name][1]))
+                tgo.append((x, x + width))
             x += width + DEV_GAP
-        x += 1.0 - DEV_GAP
-        height = max(height, group_height)
+        x += (1.0 if well else 3.0) - DEV_GAP
+
+        # well or substrate ties
         tap = "ntap1" if well else "ptap1"
         place(tap, {"w": f"{x - start - 1.4:.3f}u", "l": "1u"},
               start + 0.7, y0)
@@ -422,13 +423,26 @@ def row(groups, y0, row_lanes):
         lane(row_lanes, start + 1.0, net, y0 + 0.5)
         vias("Via1", start + 0.8, y0 + 0.3, start + 1.2, y0 + 0.7)
         vias("Via2", start + 0.8, y0 + 0.3, start + 1.2, y0 + 0.7)
+        top_ = y_dev + group_height + 0.7
         if well:
-            rect("NWell", start, y0 - 0.7, x, y_dev + group_height + 0.7)
+            rect("NWell", start, y0 - 0.7, x, top_)
+        else:
+            ring = y_dev + group_height + 0.5
+            place("ptap1", {"w": f"{x - start - 1.4:.3f}u", "l": "1u"},
+                  start + 0.7, ring)
+            for side in (start + 0.7, x - 1.7):
+                place("ptap1", {"w": "1u", "l": f"{ring - y0 - 1.0:.3f}u"},
+                      side, y0 + 1.0)
+                for joint in (y0 + 1.0, ring):
+                    rect("Metal1", side + 0.08, joint - 0.5, side + 0.92,
+                         joint + 0.5)
+            top_ = ring + 1.0
+        if tgo:
+            rect("ThickGateOx", tgo[0][0] - 0.7, y_dev - 0.62,
+                 tgo[-1][1] + 0.7, y_dev + group_height + 0.1)
+        row_top = max(row_top, top_)
         x += WELL_GAP
-    if tgo:
-        rect("ThickGateOx", min(b[0] for b in tgo) - 0.7, y_dev - 0.62,
-             max(b[2] for b in tgo) + 0.7, y_dev + height + 0.3)
-    return y_dev + height + 0.7
+    return row_top
 
 
 def channel(index, bottom, row_lanes, extra_nets=()):
