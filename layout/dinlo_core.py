@@ -181,9 +181,9 @@ ROWS = [
               ("f_mpu", 2)])],
 ]
 
-# C_Z as a 2 x 2 block, then C_VG and C_GB to its right
+# C_Z as a 2 x 2 block, with C_VG and C_GB below it beside the C_Z tails
 MIM_PLACE = [("f_cz1", 0, 0), ("f_cz2", 1, 0), ("f_cz3", 0, 1), ("f_cz4", 1, 1)]
-MIM_SIDE = ["s_cvg", "f_cgb"]
+MIM_BELOW = {"s_cvg": 0, "f_cgb": 1}      # plate, the tail it follows
 
 # -----------------------------------------------------------------------------
 # Drawing rules (um)
@@ -477,38 +477,42 @@ def channel(index, bottom, row_lanes, extra_nets=()):
 
 def mim_block(y0):
     """Plates above the top channel, with Metal5 tails down to its tracks."""
-    tails = []   # (x, net)
+    tails = []   # (x, net, plate, y of the plate)
     gap = 3.0
     side = MIM["f_cz1"]
+    span = 2 * side + gap
+    y_block = y0 + 4.0 + max(MIM[name] for name in MIM_BELOW) + 6.0
+
+    # C_Z, its plates joined on Metal5 and TopMetal1
     for name, column, line in MIM_PLACE:
         place("cmim", {"w": f"{side}u", "l": f"{side}u"},
-              column * (side + gap), y0 + 4.0 + line * (side + gap))
-    span = 2 * side + gap
-    rect("Metal5", -0.6, y0 + 3.4, span + 0.6, y0 + 4.6 + span)
+              column * (side + gap), y_block + line * (side + gap))
+    rect("Metal5", -0.6, y_block - 0.6, span + 0.6, y_block + span + 0.6)
     for line in range(2):
-        yc = y0 + 4.0 + line * (side + gap) + side / 2
+        yc = y_block + line * (side + gap) + side / 2
         rect("TopMetal1", side - 1.0, yc - 1.0, side + gap + 1.0, yc + 1.0)
-    xc = side / 2
-    rect("TopMetal1", xc - 1.0, y0 + 4.0 + side - 1.0, xc + 1.0,
-         y0 + 4.0 + side + gap + 1.0)
-    tails.append((xc, "Y", "top"))
-    tails.append((side + gap + side / 2, "f.Z", "bottom"))
-    x = span + 6.0
-    for name in MIM_SIDE:
+    rect("TopMetal1", side / 2 - 1.0, y_block + side - 1.0, side / 2 + 1.0,
+         y_block + side + gap + 1.0)
+    tails.append((side / 2, "Y", "top", y_block))
+    tails.append((side + gap + side / 2, "f.Z", "bottom", y_block))
+
+    # C_VG and C_GB below it, each to the right of a C_Z tail
+    for name, after in MIM_BELOW.items():
         plate = MIM[name]
+        x = tails[after][0] + 4.0
         place("cmim", {"w": f"{plate}u", "l": f"{plate}u"}, x, y0 + 4.0)
         topnet, bottomnet = NETS[name]
-        tails.append((x + plate / 2 - 3.0, topnet, "top"))
-        tails.append((x + plate / 2 + 3.0, bottomnet, "bottom"))
-        x += plate + 6.0
-    for xc, net, plate in tails:
+        tails.append((x + plate / 2 - 3.0, topnet, "top", y0 + 4.0))
+        tails.append((x + plate / 2 + 3.0, bottomnet, "bottom", y0 + 4.0))
+
+    for xc, net, plate, y_plate in tails:
         if plate == "top":
-            rect("TopMetal1", xc - 1.0, y0 + 0.6, xc + 1.0, y0 + 6.0)
+            rect("TopMetal1", xc - 1.0, y0 + 0.6, xc + 1.0, y_plate + 2.0)
             rect("Metal5", xc - 1.0, y0 + 0.6, xc + 1.0, y0 + 2.6)
             rect("TopVia1", xc - 0.21, y0 + 1.39, xc + 0.21, y0 + 1.81)
         else:
-            rect("Metal5", xc - 1.0, y0 + 0.6, xc + 1.0, y0 + 4.0)
-    return tails
+            rect("Metal5", xc - 1.0, y0 + 0.6, xc + 1.0, y_plate)
+    return [tail[:3] for tail in tails]
 
 
 # -----------------------------------------------------------------------------

@@ -49,4 +49,7 @@ for number, datatype, colour, stipple in SHOWN:
     layer.dither_pattern = stipple
     view.insert_layer(view.end_layers(), layer)
 view.zoom_fit()
-view.save_image_with_options(TARGET, 700, 800, 0, 0, 0, db.DBox(), False)
+box = view.cellview(index).cell.dbbox()
+height = 900
+width = int(height * box.width() / box.height()) + 20
+view.save_image_with_options(TARGET, width, height, 0, 0, 0, db.DBox(), False)
