@@ -519,7 +519,30 @@ def mim_block(y0):
 # Build
 # -----------------------------------------------------------------------------
 
+def check_floorplan():
+    """Every device of the tables is drawn once, with all its fingers."""
+    drawn = {}
+    for groups in ROWS:
+        for _, members in groups:
+            for member in members:
+                name, fingers = (member, 0) if isinstance(member, str) \
+                    else member
+                drawn[name] = drawn.get(name, 0) + fingers
+    for name, (_, _, fingers, _) in MOS.items():
+        if name != "dummy" and drawn.get(name) != fingers:
+            raise SystemExit(f"{name}: {drawn.get(name)} fingers drawn, "
+                             f"{fingers} in the table")
+    for name, (_, _, length, segments) in RES.items():
+        if name not in drawn:
+            raise SystemExit(f"{name} is not placed")
+        if abs(snap(length / segments) * segments - length) > 1e-6:
+            raise SystemExit(f"{name}: {segments} segments off the grid")
+    if set(MIM) != {name for name, _, _ in MIM_PLACE} | set(MIM_BELOW):
+        raise SystemExit("MIM plates and their places differ")
+
+
 def build():
+    check_floorplan()
     y = 0.0
     for index, groups in enumerate(ROWS):
         row_lanes = []
