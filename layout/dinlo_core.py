@@ -11,7 +11,7 @@ KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 OUTPUT = "build/gds/dinlo_core.gds"
 
@@ -269,9 +269,7 @@ def stack(vias_from, x, y, width):
 
 # A lane is a Metal3 riser from a terminal up to its net's track in the
 # channel above the row: (x, width, net, y of its foot).
-lanes_of_row = []
-tracks = {}       # (channel, net) -> (y, width, x_min, x_max)
-channels = []     # (bottom, top) of each channel
+tracks = {}   # (channel, net) -> [y, width, x_min, x_max]
 
 
 def lane(row_lanes, x, net, y, width=LANE):
@@ -467,7 +465,6 @@ def channel(index, bottom, row_lanes, extra_nets=()):
              track_y + track_width / 2)
         vias("Via3", x - width / 2, track_y - track_width / 2,
              x + width / 2, track_y + track_width / 2)
-    channels.append((bottom, y + 0.2))
     return y + 0.2
 
 
@@ -550,7 +547,6 @@ def build():
         last = index == len(ROWS) - 1
         mim_nets = ["Y", "f.Z", "VG", "VCTRL", "f.GB", "VSS"] if last else []
         y = channel(index, top_ + 0.3, row_lanes, mim_nets) + 1.0
-        lanes_of_row.append(row_lanes)
 
     # MIM tails land on the top channel
     top_channel = len(ROWS) - 1
