@@ -79,7 +79,7 @@ xmpd1  Y     PD    VSS   VSS   sg13_hv_nmos w=16u  l=0.45u ng=2   ; 8x, 12x ring
 * mirrored into a VOUT clamp and a Y pull-up. X rests near 0.37 V, where
 * the diode is off.
 xmxd   X     X     VSS   VSS   sg13_hv_nmos w=2u   l=0.45u
-xmxc   VOUT  X     VSS   VSS   sg13_hv_nmos w=20u  l=0.45u ng=2  ; 10x clamp
+xmxc   VOUT  X     VSS   VSS   sg13_hv_nmos w=80u  l=0.45u ng=8  ; 40x clamp, returns VOUT within 10 us
 xmxu   PU    X     VSS   VSS   sg13_hv_nmos w=4u   l=0.45u
 xmud   PU    PU    VIN   VIN   sg13_hv_pmos w=5u   l=0.45u
 xmpu   Y     PU    VIN   VIN   sg13_hv_pmos w=20u  l=0.45u ng=2  ; 8x
