@@ -96,6 +96,59 @@ gate-drain capacitance fed that gain back into VG. The fast margin at 10 uA
 and -40 C fell to 46 deg. The copy's gate is now taken from VG through 1 MOhm
 rhigh with 1 pF MIM to VSS. The margin returned to 50 deg and more.
 
+2.9 Margins too thin for layout
+------------------------------
+
+Before the core was drawn, the schematic gave 46.9 deg of fast-loop margin
+(``loop``, fast, 5 mA, -40 C, 2.7 V), 96.9 mV of undershoot and 9.6 mV of
+settle error (``step``, slow, 105 C, 2.7 V), with no room for the wiring of
+X, Y and VG. Three causes were found from the waveforms and loop gains.
+
+* At 5 mA M_Z held R_Z near 4.5 kOhm, so the R_Z C_Z zero sat only four
+  times below the crossover and the Y pole cost 15 deg. M_Z was cut from
+  3 um to 2.5 um, which moves the zero down and the crossover up. At 1.5 um
+  the hot 5 mA margin fell to 48.8 deg (``loop``, tt, 105 C, 3.6 V), so
+  2.5 um is the balance between cold and hot. The pass device went to the
+  shortest hv length (0.4 um), which cuts C_Y by about 10 %.
+* The droop pull-down engaged only 20 ns after the load edge, because Q and
+  PD had to slew through a threshold first. The sink against the droop copy
+  went from 9 uA to 9.5 uA and the reset of PD from 1 uA to 0.5 uA, and the
+  PD mirror from 5x to 6x. A sink of 10 uA left the pull-down idling on at
+  10 uA, fast, -40 C, where the fast-loop margin became meaningless, so
+  9.5 uA is kept with about 7 % margin between copy and sink at rest.
+* The EA integrated the droop tail onto C_CTRL and VOUT overshot by 8 mV
+  near 1 us. C_CTRL went from 10 pF to 20 pF, which halves that excursion
+  and lowers the outer crossover from 150 kHz to about 75 kHz.
+
+On the schematic the worst figures became 52.1 deg, 86.9 mV and 4.2 mV
+(``loop`` and ``step`` at all three corners, both supplies and both
+temperatures).
+
+2.10 Ringing of the droop pull-down
+-----------------------------------
+
+The ``step`` waveforms at slow, 105 C, 2.7 V show that the pull-down is
+bang-bang. PD swings from 0 V to 0.85 V, Y is pulled 0.3 V past its 5 mA
+level, and M_Z, strongly on at that Y, recharges Z and lifts Y back through
+C_Z. VOUT rings at about 22 MHz for 150 to 200 ns before the tail. A series
+resistor of 5 kOhm in M_Z, a larger pull-down and a 10 uA sink were tried,
+and none removed the ringing without losing undershoot or margin. The
+ringing is inside the first microsecond and the settle figure is met, but
+the pull-down is not damped to one overshoot.
+
+2.11 Release error after the pass device cuts off
+-------------------------------------------------
+
+On the 5 mA to 10 uA release the X-driven pull-up lifted Y to VIN, so the
+pass device stayed off for 0.9 us while M1, the droop copy and the divider
+drew about 55 uA from the array. VOUT fell to 25 mV below its level
+(``step``, slow, 105 C, 2.7 V). With C_CTRL at 20 pF the error became 13 to
+16 mV. A 20x clamp gave 10.9 mV at -40 C, a 40x clamp 8.8 mV, and a 4x
+pull-up made the overshoot worse by 5 mV. The clamp from VOUT to VSS was
+raised from 10x to 40x. The overshoot itself (62 to 82 mV) did not move
+with any of these, because it is set by the delay of X before the clamp
+and pull-up act.
+
 3. Testbenches
 ==============
 
