@@ -111,11 +111,10 @@ X, Y and VG. Three causes were found from the waveforms and loop gains.
   2.5 um is the balance between cold and hot. The pass device went to the
   shortest hv length (0.4 um), which cuts C_Y by about 10 %.
 * The droop pull-down engaged only 20 ns after the load edge, because Q and
-  PD had to slew through a threshold first. The sink against the droop copy
-  went from 9 uA to 9.5 uA and the reset of PD from 1 uA to 0.5 uA, and the
-  PD mirror from 5x to 6x. A sink of 10 uA left the pull-down idling on at
-  10 uA, fast, -40 C, where the fast-loop margin became meaningless, so
-  9.5 uA is kept with about 7 % margin between copy and sink at rest.
+  PD had to slew through a threshold first. The reset of PD went from 1 uA
+  to 0.5 uA and the PD mirror from 5x to 6x. A sink of 9.5 uA against the
+  droop copy gave 86.7 mV at slow, 105 C, 2.7 V, but it was withdrawn for the
+  mismatch hazard of 2.12, and the sink stays at 9 uA.
 * The EA integrated the droop tail onto C_CTRL and VOUT overshot by 8 mV
   near 1 us. C_CTRL went from 10 pF to 20 pF, which halves that excursion
   and lowers the outer crossover from 150 kHz to about 75 kHz.
@@ -148,6 +147,24 @@ pull-up made the overshoot worse by 5 mV. The clamp from VOUT to VSS was
 raised from 10x to 40x. The overshoot itself (62 to 82 mV) did not move
 with any of these, because it is set by the delay of X before the clamp
 and pull-up act.
+
+2.12 Droop pull-down idling on under mismatch
+---------------------------------------------
+
+A five-sample mismatch run of ``loop`` at fast, -40 C, 2.7 V, 5 mA on the
+extracted core, with the droop sink at 9.5 uA, gave a fast-loop margin of
+61 deg in three samples and 45 deg in two. On the schematic a sink of
+9.75 uA gave 41 deg, and an eight-sample run with 9 uA gave one sample at
+0.1 deg. In those samples the copy of M1 carries less than its sink at rest,
+so Q sits low, the pull-down idles partly on, and its 48x path joins the
+fast loop with the Q and PD poles. The copy runs at a lower V_DS than M1, so
+channel-length modulation takes part of the 25 % margin that the sizes give,
+and the mismatch of copy, sink and I_UP adds about 4 % sigma. The sink was
+returned to 9 uA, and the same eight-sample run on the extracted core then
+gave 61.9 to 62.8 deg. The remedy that removes the hazard is a detector
+whose threshold does not rest on two matched currents, such as a
+differential stage at VSENSE against a filtered VSENSE. It is not built yet
+and stands in the open items.
 
 3. Testbenches
 ==============

@@ -55,8 +55,8 @@ xmen   Y     EN    VIN   VIN   sg13_hv_pmos w=2u   l=0.45u   ; pass off while EN
 * Droop pull-down of Y
 * -----------------------------------------------------------------------------
 
-* An M1 copy of six fingers against about 80 % of its current. Once a
-* droop cuts the copy below 9.5 uA, the shortfall flows in the MQ diode and is
+* An M1 copy of six fingers against about 75 % of its current. Once a
+* droop cuts the copy below 9 uA, the shortfall flows in the MQ diode and is
 * multiplied by 48 into Y, so the pull-down is proportional and idles at zero.
 * The copy is close to saturation at rest, so Q has a high gain. Its gate is
 * taken from VG through an RC to keep the Miller current off VG, which
@@ -64,7 +64,7 @@ xmen   Y     EN    VIN   VIN   sg13_hv_pmos w=2u   l=0.45u   ; pass off while EN
 xm1b   Q     GB    VSENSE VSENSE sg13_hv_pmos w=48u  l=0.45u ng=6
 xrgb   VG    GB    VSS         rhigh        w=0.5u l=360u    ; 1 MOhm
 xcgb   GB    VSS               cap_cmim     w=26u  l=26u     ; 1 pF holds GB through a droop
-xmq0   Q     IBN   VSS   VSS   sg13_hv_nmos w=36u  l=1u    ng=9   ; 9 uA, 9.75 uA idles on when cold
+xmq0   Q     IBN   VSS   VSS   sg13_hv_nmos w=36u  l=1u    ng=9   ; 9 uA, more idles on under mismatch
 xmqd   Q     Q     VOUT  VOUT  sg13_hv_pmos w=2u   l=0.45u
 xmq    PD    Q     VOUT  VOUT  sg13_hv_pmos w=12u  l=0.45u        ; 6x
 xmd    PD    PD    VSS   VSS   sg13_hv_nmos w=2u   l=0.45u
