@@ -30,6 +30,7 @@ MOS = {
     "s_mns1":  ("nmosHV",  8.0,   1,  2.00),
     "s_mns2":  ("nmosHV",  8.0,   1,  2.00),
     "s_mnsc":  ("nmosHV", 16.0,   1,  1.00),
+    "s_mnen":  ("nmosHV",  4.0,   1,  0.45),
     "s_mpd":   ("pmosHV",  8.0,   1,  1.00),
     "s_mpdc":  ("pmosHV",  8.0,   1,  1.00),
     "s_mpn":   ("pmosHV",  8.0,   1,  1.00),
@@ -63,7 +64,7 @@ MOS = {
     "f_m1":    ("pmosHV",  8.0,  20,  0.45),
     "f_m1b":   ("pmosHV",  8.0,   6,  0.45),
     "f_mqd":   ("pmosHV",  2.0,   1,  0.45),
-    "f_mq":    ("pmosHV", 12.0,   1,  0.45),
+    "f_mq":    ("pmosHV",  8.0,   1,  0.45),
     "dummy":   ("pmosHV",  8.0,   1,  0.45),
 }
 
@@ -102,6 +103,7 @@ NETS = {
     "s_mns1":  ("s.NS",     "IBN_SH",   "VSS",      "VSS"),
     "s_mns2":  ("s.NS",     "IBN_SH",   "VSS",      "VSS"),
     "s_mnsc":  ("VG",       "s.VBNC",   "s.NS",     "VSS"),
+    "s_mnen":  ("s.NCS",    "EN",       "VSS",      "VSS"),
     "s_mpd":   ("s.PD",     "s.VBP",    "VIN",      "VIN"),
     "s_mpdc":  ("s.VBP",    "s.VBPC",   "s.PD",     "VIN"),
     "s_mpn":   ("s.VBNC",   "s.VBP",    "VIN",      "VIN"),
@@ -137,7 +139,7 @@ NETS = {
     "f_mqd":   ("f.Q",      "f.Q",      "VOUT",     "VOUT"),
     "f_mq":    ("f.PD",     "f.Q",      "VOUT",     "VOUT"),
     "dummy":   ("VSENSE",   "VSENSE",   "VSENSE",   "VSENSE"),
-    "s_rnc":   ("s.NCR",    "VSS"),
+    "s_rnc":   ("s.NCR",    "s.NCS"),
     "s_rpc":   ("VIN",      "s.PCR"),
     "f_rx":    ("f.XR",     "VSS"),
     "f_rpc":   ("VIN",      "f.PCR"),
@@ -163,19 +165,19 @@ PORTS = ["VIN", "VSS", "VOUT", "VSENSE", "VCTRL", "EN", "IBN_SH", "IBN_FVF",
 ROWS = [
     [(None, [("s_mns1", 1), ("s_mnd", 1), ("s_mns2", 1), ("s_mnp", 1),
              ("s_mnb", 1), ("s_mndc", 1), ("s_mnpc", 1), ("s_mnc", 1),
-             ("s_mnsc", 1)]),
+             ("s_mnsc", 1), ("s_mnen", 1)]),
      (None, ["s_rnc", "s_rpc", "f_rx", "f_rpc", "f_rgb", "f_rz"]),
      ("VIN", [("s_mps1", 1), ("s_mpd", 1), ("s_mps2", 1), ("s_mpn", 1),
               ("s_mpdc", 1), ("s_mpc", 1), ("s_mpsc", 1), ("f_mpc", 1),
               ("f_mud", 1)])],
-    [(None, [("f_mq0", 9), ("f_mdr", 1), ("f_mnc", 1), ("f_mb", 10),
-             ("f_mnd", 1), ("f_mb", 10), ("f_m2", 2), ("f_mxd", 1),
-             ("f_mxc", 8), ("f_mxu", 1), ("f_m2r", 1), ("f_mpd1", 2),
-             ("f_md", 1)]),
-     ("VSENSE", [("dummy", 1), ("f_m1", 10)]),
+    [(None, [("f_mnc", 1), ("f_mb", 10), ("f_mnd", 1), ("f_mb", 10),
+             ("f_m2", 2), ("f_mxd", 1), ("f_mxc", 8), ("f_mxu", 1),
+             ("f_m2r", 1), ("f_mpd1", 2), ("f_md", 1), ("f_mdr", 1),
+             ("f_mq0", 9)]),
+     ("VOUT", [("f_mqd", 1), ("f_mq", 1)]),
+     ("VSENSE", [("dummy", 1), ("f_m1b", 6), ("f_m1", 10)]),
      ("VCTRL", [("s_mls", 1)]),
-     ("VSENSE", [("f_m1", 10), ("f_m1b", 6), ("dummy", 1)]),
-     ("VOUT", [("f_mqd", 1), ("f_mq", 1)])],
+     ("VSENSE", [("f_m1", 10), ("dummy", 1)])],
     [("VIN", [("f_mp", 60), ("f_mupc", 8), ("f_mup", 4), ("f_mpd", 1),
               ("f_mpb", 1), ("f_mup", 4), ("f_mz", 1), ("f_men", 1),
               ("f_mpu", 2)])],
@@ -199,6 +201,7 @@ TAP_TO_DEV = 2.0
 DEV_GAP    = 1.0
 WELL_GAP   = 2.2
 SLOT_MIN   = 1.7
+EDGE       = {"f.Q": -1, "f.PD": 1}                  # channel order
 
 L = {name: (number, 0) for name, number in [
     ("Activ", 1), ("GatPoly", 5), ("Cont", 6), ("Metal1", 8), ("Metal2", 10),
@@ -452,6 +455,11 @@ def channel(index, bottom, row_lanes, extra_nets=()):
     for net in extra_nets:
         if net not in nets:
             nets.append(net)
+
+    # Q and PD go to the two edges of the channel. Side by side they coupled
+    # 15 fF across the 6x Q-to-PD mirror, a Miller capacitance that turned the
+    # droop pull-down into a 17 MHz relaxation oscillation.
+    nets.sort(key=lambda net: EDGE.get(net, 0))
     y = bottom + 0.6
     for net in nets:
         width = WIDE.get(net, TRACK)

@@ -57,7 +57,7 @@ xmen   Y     EN    VIN   VIN   sg13_hv_pmos w=2u   l=0.45u   ; pass off while EN
 
 * An M1 copy of six fingers against about 75 % of its current. Once a
 * droop cuts the copy below 9 uA, the shortfall flows in the MQ diode and is
-* multiplied by 48 into Y, so the pull-down is proportional and idles at zero.
+* multiplied by 32 into Y, so the pull-down is proportional and idles at zero.
 * The copy is close to saturation at rest, so Q has a high gain. Its gate is
 * taken from VG through an RC to keep the Miller current off VG, which
 * otherwise costs 15 deg of fast-loop margin at 10 uA and -40 C.
@@ -66,7 +66,7 @@ xrgb   VG    GB    VSS         rhigh        w=0.5u l=360u    ; 1 MOhm
 xcgb   GB    VSS               cap_cmim     w=26u  l=26u     ; 1 pF holds GB through a droop
 xmq0   Q     IBN   VSS   VSS   sg13_hv_nmos w=36u  l=1u    ng=9   ; 9 uA, more idles on under mismatch
 xmqd   Q     Q     VOUT  VOUT  sg13_hv_pmos w=2u   l=0.45u
-xmq    PD    Q     VOUT  VOUT  sg13_hv_pmos w=12u  l=0.45u        ; 6x
+xmq    PD    Q     VOUT  VOUT  sg13_hv_pmos w=8u   l=0.45u        ; 4x, 6x rings drawn
 xmd    PD    PD    VSS   VSS   sg13_hv_nmos w=2u   l=0.45u
 xmdr   PD    IBN   VSS   VSS   sg13_hv_nmos w=2u   l=1u           ; 0.5 uA reset of PD
 xmpd1  Y     PD    VSS   VSS   sg13_hv_nmos w=16u  l=0.45u ng=2   ; 8x, 12x rings in the tail

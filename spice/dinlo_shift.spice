@@ -2,7 +2,7 @@
 * dinlo_shift.spice         V_SG-cancelling level shifter
 * =============================================================================
 
-.subckt dinlo_shift VIN VSS VCTRL VG IBN
+.subckt dinlo_shift VIN VSS VCTRL VG EN IBN
 
 * -----------------------------------------------------------------------------
 * Reference and PMOS side
@@ -26,7 +26,9 @@ xmpdc  VBP   VBPC  PD    VIN   sg13_hv_pmos w=8u   l=1u
 * diode, so the mirror below it keeps just enough V_DS in weak inversion.
 xmpn   VBNC  VBP   VIN   VIN   sg13_hv_pmos w=8u   l=1u
 xmnc   VBNC  VBNC  NCR   VSS   sg13_hv_nmos w=8u   l=1u
-xrnc   NCR   VSS   VSS         rhigh        w=0.5u l=54u  ; 150 kOhm
+xrnc   NCR   NCS   VSS         rhigh        w=0.5u l=54u  ; 150 kOhm
+* Opened while EN is low, because VBP floats then and this branch drew 12 uA.
+xmnen  NCS   EN    VSS   VSS   sg13_hv_nmos w=4u   l=0.45u
 
 xrpc   VIN   PCR   VSS         rhigh        w=0.5u l=54u  ; 150 kOhm
 xmpc   VBPC  VBPC  PCR   VIN   sg13_hv_pmos w=8u   l=1u
