@@ -6,34 +6,38 @@ dinlo_bias block testbench
 * -----------------------------------------------------------------------------
 * Supply and enable
 * -----------------------------------------------------------------------------
-VVIN    vin     0       {vdd}
-VEN     ensrc   0       pulse(0 {vdd} 1u 10n 10n 1 2)
-REN     ensrc   en      10k
 
-XDUT    vin 0 en enb ibn_ea ibp_ea ibn_sh ibn_fvf ibp_fvf  dinlo_bias
-CENB    enb     0       100f
+vvin   vin      0        {vdd}
+ven    ensrc    0        pulse(0 {vdd} 1u 10n 10n 1 2)
+ren    ensrc    en       10k
+
+xdut   vin 0 en enb ibn_ea ibp_ea ibn_sh ibn_fvf ibp_fvf dinlo_bias
+cenb   enb      0        100f
 
 * -----------------------------------------------------------------------------
 * User diodes
 * -----------------------------------------------------------------------------
-VMEA    ibn_ea   dea    0
-XLEA    dea  dea  0  0  sg13_hv_nmos  w=2u  l=2u
-VMSH    ibn_sh   dsh    0
-XLSH    dsh  dsh  0  0  sg13_hv_nmos  w=2u  l=2u
-VMFVF   ibn_fvf  dfvf   0
-XLFVF   dfvf dfvf 0  0  sg13_hv_nmos  w=2u  l=2u
 
-VMPEA   pea      ibp_ea   0
-XLPEA   pea  pea  vin vin sg13_hv_pmos  w=4u  l=2u
-VMPFVF  pfvf     ibp_fvf  0
-XLPFVF  pfvf pfvf vin vin sg13_hv_pmos  w=4u  l=2u
+vmea   ibn_ea   dea      0
+xlea   dea      dea      0     0     sg13_hv_nmos w=2u l=2u
+vmsh   ibn_sh   dsh      0
+xlsh   dsh      dsh      0     0     sg13_hv_nmos w=2u l=2u
+vmfvf  ibn_fvf  dfvf     0
+xlfvf  dfvf     dfvf     0     0     sg13_hv_nmos w=2u l=2u
+
+vmpea  pea      ibp_ea   0
+xlpea  pea      pea      vin   vin   sg13_hv_pmos w=4u l=2u
+vmpfvf pfvf     ibp_fvf  0
+xlpfvf pfvf     pfvf     vin   vin   sg13_hv_pmos w=4u l=2u
 
 .control
+set num_threads=1
 tran 5n 10u
 
 * -----------------------------------------------------------------------------
 * Currents at 8 us
 * -----------------------------------------------------------------------------
+
 meas tran ibn_ea_a   find i(vmea)   at=8u
 meas tran ibn_sh_a   find i(vmsh)   at=8u
 meas tran ibn_fvf_a  find i(vmfvf)  at=8u
@@ -50,6 +54,7 @@ let ivin_ua    = -ivin_a*1e6
 * -----------------------------------------------------------------------------
 * Leakage before enable
 * -----------------------------------------------------------------------------
+
 meas tran off_ea   find i(vmea)   at=0.8u
 meas tran off_sh   find i(vmsh)   at=0.8u
 meas tran off_fvf  find i(vmfvf)  at=0.8u
@@ -61,6 +66,7 @@ let ioff_na = 1e9*max(max(max(abs(off_ea), abs(off_sh)), max(abs(off_fvf), abs(o
 * -----------------------------------------------------------------------------
 * Enable to 90 % current
 * -----------------------------------------------------------------------------
+
 let above = i(vmfvf) - 0.9*ibn_fvf_a
 meas tran t90 when above=0 rise=1
 let t_up_us = (t90 - 1u)*1e6

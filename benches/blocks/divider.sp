@@ -6,22 +6,23 @@ dinlo_divider block testbench
 * -----------------------------------------------------------------------------
 * Supplies and trim pins
 * -----------------------------------------------------------------------------
-VIN     vin    0      {vdd}
-VOUT    vout   0      dc 1.2 ac 1
-VT4     s4     0      0
-VT3     s3     0      0
-VT2     s2     0      0
-VT1     s1     0      0
-VT0     s0     0      0
-RT4     s4     trim4  10k
-RT3     s3     trim3  10k
-RT2     s2     trim2  10k
-RT1     s1     trim1  10k
-RT0     s0     trim0  10k
+vin     vin    0      {vdd}
+vout    vout   0      dc 1.2 ac 1
+vt4     s4     0      0
+vt3     s3     0      0
+vt2     s2     0      0
+vt1     s1     0      0
+vt0     s0     0      0
+rt4     s4     trim4  10k
+rt3     s3     trim3  10k
+rt2     s2     trim2  10k
+rt1     s1     trim1  10k
+rt0     s0     trim0  10k
 
 xdut    vin 0 vout tap trim4 trim3 trim2 trim1 trim0 dinlo_divider
 
 .control
+set num_threads=1
 * Results live in the const plot, because every op opens a new plot.
 setplot const
 let codes  = 32

@@ -3,7 +3,7 @@ dinlo_ea block testbench
 * ea.sp                     Error amplifier block testbench
 * =============================================================================
 
-* The high-gain loop through LHOLD1 does not converge at every corner by
+* The high-gain loop through lhold1 does not converge at every corner by
 * iteration alone. A 1e15 ohm shunt on each node fixes it and moves gout by
 * under 0.1 %, and the transient operating point it replaces is wrong here.
 .option itl1=1000 rshunt=1e15
@@ -12,64 +12,65 @@ dinlo_ea block testbench
 * Supplies
 * -----------------------------------------------------------------------------
 
-VBB    vbb   0  {vdd}
-VIN1   vin1  0  {vdd}
-VIN2   vin2  0  {vdd}
-VIN3   vin3  0  {vdd}
-VENB1  enb1  0  0
-VENB2  enb2  0  0
+vbb    vbb   0  {vdd}
+vin1   vin1  0  {vdd}
+vin2   vin2  0  {vdd}
+vin3   vin3  0  {vdd}
+venb1  enb1  0  0
+venb2  enb2  0  0
 
 * -----------------------------------------------------------------------------
 * Bench-only bias, replaced by dinlo_bias at top level
 * -----------------------------------------------------------------------------
 
-IREFP  pd    0    1u
-IREFN  vbb   nd   1u
-XPD    pd    pd   vbb  vbb  sg13_hv_pmos  w=10u l=10u ng=1
-XND    nd    nd   0    0    sg13_hv_nmos  w=10u l=10u ng=1
+irefp  pd    0    1u
+irefn  vbb   nd   1u
+xpd    pd    pd   vbb  vbb  sg13_hv_pmos  w=10u l=10u ng=1
+xnd    nd    nd   0    0    sg13_hv_nmos  w=10u l=10u ng=1
 
-XPM1   ibnm1 pd   vbb  vbb  sg13_hv_pmos  w=10u l=10u ng=1
-XNM1   ibp1  nd   0    0    sg13_hv_nmos  w=10u l=10u ng=1
-VIBN1  ibnm1 ibn1 0
-XPM2   ibn2  pd   vbb  vbb  sg13_hv_pmos  w=10u l=10u ng=1
-XNM2   ibp2  nd   0    0    sg13_hv_nmos  w=10u l=10u ng=1
-XPM3   ibn3  pd   vbb  vbb  sg13_hv_pmos  w=10u l=10u ng=1
-XNM3   ibp3  nd   0    0    sg13_hv_nmos  w=10u l=10u ng=1
+xpm1   ibnm1 pd   vbb  vbb  sg13_hv_pmos  w=10u l=10u ng=1
+xnm1   ibp1  nd   0    0    sg13_hv_nmos  w=10u l=10u ng=1
+vibn1  ibnm1 ibn1 0
+xpm2   ibn2  pd   vbb  vbb  sg13_hv_pmos  w=10u l=10u ng=1
+xnm2   ibp2  nd   0    0    sg13_hv_nmos  w=10u l=10u ng=1
+xpm3   ibn3  pd   vbb  vbb  sg13_hv_pmos  w=10u l=10u ng=1
+xnm3   ibp3  nd   0    0    sg13_hv_nmos  w=10u l=10u ng=1
 
 * -----------------------------------------------------------------------------
 * DUT 1: DC loop through 1 GH, offset, current and slew
 * -----------------------------------------------------------------------------
 
-VREF1  ref1  0    dc 0.6 pwl(0 0.6 2u 0.6 2.01u 1.0 14u 1.0 14.01u 0.2 26u 0.2)
-RINP1  ref1  inp1 10k
-RINN1  tap1  inn1 150k
-ETAP1  tap1  0    hold1 0  0.5
-LHOLD1 out1  hold1 1G
-CHOLD1 hold1 0    1
-CLOAD1 out1  0    3p
-XEA1   vin1 0 enb1 inp1 inn1 out1 ibn1 ibp1 dinlo_ea
+vref1  ref1  0    dc 0.6 pwl(0 0.6 2u 0.6 2.01u 1.0 14u 1.0 14.01u 0.2 26u 0.2)
+rinp1  ref1  inp1 10k
+rinn1  tap1  inn1 150k
+etap1  tap1  0    hold1 0  0.5
+lhold1 out1  hold1 1G
+chold1 hold1 0    1
+cload1 out1  0    3p
+xea1   vin1 0 enb1 inp1 inn1 out1 ibn1 ibp1 dinlo_ea
 
 * -----------------------------------------------------------------------------
 * DUT 2: OUT forced, gm, output conductance and range
 * -----------------------------------------------------------------------------
 
-VREF2  ref2  0    dc 0.6 ac 1
-VTAP2  tap2  0    dc 0.6 ac 0
-RINP2  ref2  inp2 10k
-RINN2  tap2  inn2 150k
-VOUT2  out2  0    dc 1.2 ac 0
-XEA2   vin2 0 enb2 inp2 inn2 out2 ibn2 ibp2 dinlo_ea
+vref2  ref2  0    dc 0.6 ac 1
+vtap2  tap2  0    dc 0.6 ac 0
+rinp2  ref2  inp2 10k
+rinn2  tap2  inn2 150k
+vout2  out2  0    dc 1.2 ac 0
+xea2   vin2 0 enb2 inp2 inn2 out2 ibn2 ibp2 dinlo_ea
 
 * -----------------------------------------------------------------------------
 * DUT 3: disabled
 * -----------------------------------------------------------------------------
 
-RINP3  ref2  inp3 10k
-RINN3  tap2  inn3 150k
-CLOAD3 out3  0    3p
-XEA3   vin3 0 vin3 inp3 inn3 out3 ibn3 ibp3 dinlo_ea
+rinp3  ref2  inp3 10k
+rinn3  tap2  inn3 150k
+cload3 out3  0    3p
+xea3   vin3 0 vin3 inp3 inn3 out3 ibn3 ibp3 dinlo_ea
 
 .control
+set num_threads=1
 
 * operating point
 op
