@@ -10,7 +10,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc step loop psrr startup ramp iq
 
-.PHONY: all venv sim regulator signoff test check divider
+.PHONY: all venv sim regulator blocks signoff test check divider
 
 all: check
 
@@ -36,6 +36,10 @@ sim: venv
 regulator: venv
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --at vdd=3.3 --at temp=27
 	signoff sim $(CONFIG) trim --corner tt --samples 2
+
+# block testbenches at every corner and crossing, written to doc/blocks.rst
+blocks: venv
+	$(PYTHON) scripts/dinlo_blocks.py
 
 divider:
 	$(PYTHON) scripts/dinlo_divider_gen.py

@@ -49,6 +49,9 @@ chold1 hold1 0    1
 cload1 out1  0    3p
 xea1   vin1 0 enb1 inp1 inn1 out1 ibn1 ibp1 dinlo_ea
 
+* start Newton at the regulating point, so the loop never settles at a rail
+.nodeset v(out1)=1.2 v(hold1)=1.2 v(tap1)=0.6 v(inn1)=0.6
+
 * -----------------------------------------------------------------------------
 * DUT 2: OUT forced, gm, output conductance and range
 * -----------------------------------------------------------------------------
@@ -107,7 +110,20 @@ let gout_ns = real(i(vout2)) * 1e9
 let a0_db = 20 * log10($gm_us * 1e3 / abs(gout_ns))
 print gout_ns a0_db
 
+* slew into C_CTRL plus 3 pF
+tran 10n 26u
+meas tran slew_start_v find v(out1) at=1.9u
+meas tran tup   trig v(out1) val=1.4 rise=1 targ v(out1) val=2.0 rise=1
+meas tran tdown trig v(out1) val=2.0 fall=1 targ v(out1) val=1.4 fall=1
+let slew_up_vus = 0.6 / tup / 1e6
+let slew_down_vus = 0.6 / tdown / 1e6
+print slew_up_vus slew_down_vus
+
 * output range, gm from a 20 mV input difference at each OUT level
+* DUT 1 is opened for the sweep, which therefore comes last. Its 1 GH loop
+* fails Newton at some sweep steps (tt, 2.7 V, -40 C), and each fallback to
+* a transient operating point then crawls through the hold time constant.
+alter @etap1[gain] = 0
 dc vout2 0.05 $vmax 0.025 vref2 0.59 0.61 0.02
 let npts = length(i(vout2)) / 2
 let ilo = i(vout2)[0, npts - 1]
@@ -142,14 +158,6 @@ while k < npts
   let k = k + 1
 end
 print out_min_v out_max_v
-
-* slew into C_CTRL plus 3 pF
-tran 10n 26u
-meas tran tup   trig v(out1) val=1.4 rise=1 targ v(out1) val=2.0 rise=1
-meas tran tdown trig v(out1) val=2.0 fall=1 targ v(out1) val=1.4 fall=1
-let slew_up_vus = 0.6 / tup / 1e6
-let slew_down_vus = 0.6 / tdown / 1e6
-print slew_up_vus slew_down_vus
 .endc
 
 .end
