@@ -369,7 +369,34 @@ def report(runs, commands, netlists, corners):
     return sum(int(value) for row in totals for value in row[2:])
 
 
-NOTES = []
+# Written by hand from the dc runs named in the text, which are not part of make blocks.
+NOTES = """\
+5. Resistor model warnings
+==========================
+
+Some runs print thousands of lines ``WARNING: V(i1,c) voltage is greater
+than specified by vmax`` (or ``V(i2,c)``), almost all from the rhigh units and
+segments of the divider. The check is part of the kit's R3 resistor model
+(``r3_cmc``). It compares the voltage of each inner terminal of the resistor
+against its control node, which is the body terminal (VSS for the divider)
+with the model parameter vmax, on every call of the model. The kit's model
+cards leave vmax at the model default of 9.9e9 V (``showmod`` on a kit rhigh),
+and a test resistor with 30 MV across it at a converged point gives no
+warning. A warning therefore needs a trial solution of gigavolts, which only
+a Newton iteration that has not converged produces.
+
+This was checked on ``signoff sim signoff/dinlo.toml dc`` at the tt, slow and
+fast corners, at 2.7 V and 3.6 V, -40 C and 105 C (12 runs, schematic). The
+runs printed between 0 and 18,564 warnings each (the most at tt, 105 C,
+2.7 V), and in every run the last warning comes before the initial transient
+solution. They are printed by the Newton iterations that search for the
+operating point with EN low, first the plain attempt and then the gmin
+stepping that follows it (at tt, 105 C, 2.7 V both kinds of gmin stepping fail
+and source stepping converges). How many appear depends on how far the trial
+solutions stray, which is why the count varies so much between runs. No
+warning is printed during a transient or at a converged point, so no device
+sees the voltage and nothing in the circuit needs to change.
+""".splitlines()
 
 
 def main():
