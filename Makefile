@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc step loop psrr startup ramp iq
 
-.PHONY: all venv sim regulator signoff test check divider layout layout-png
+.PHONY: all venv sim regulator blocks signoff test check divider layout layout-png
 
 all: check
 
@@ -37,6 +37,10 @@ sim: venv
 regulator: venv
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --at vdd=3.3 --at temp=27
 	signoff sim $(CONFIG) trim --corner tt --samples 2
+
+# block testbenches at every corner and crossing, written to doc/blocks.rst
+blocks: venv
+	$(PYTHON) scripts/dinlo_blocks.py
 
 divider:
 	$(PYTHON) scripts/dinlo_divider_gen.py
