@@ -28,23 +28,10 @@ ipf    0      VSENSE dc 0 ac 0
 vpo    FBEA   FBDIV dc 0 ac 0
 ipo    0      FBEA  dc 0 ac 0
 
-* Newton needs a start near the regulating solution, because the bias
-* start-up and the integrating EA also admit dead ones.
-.nodeset v(vout)=1.2 v(vsense)=1.2 v(fbdiv)=0.6 v(fbea)=0.6
-.nodeset v(xdut.vctrl)=1.2 v(xdut.xcore.vg)=0.55 v(xdut.xcore.x)=0.37
-.nodeset v(xdut.xbias.pg)={vdd-1.17} v(xdut.xbias.ng)=1.0
-.nodeset v(xdut.ibp_ea)={vdd-1.0} v(xdut.ibp_fvf)={vdd-0.75}
-.nodeset v(xdut.ibn_ea)=1.0 v(xdut.ibn_sh)=0.67 v(xdut.ibn_fvf)=0.68
-.nodeset v(xdut.xcore.y)={vdd-0.8}
+.include ac_start.spice
 
 .control
-* Where Newton fails, the operating point comes from a 60 us transient with
-* the supplies ramped over 20 us, which is the regulator's own power-up.
-optran 0 0 0 10n 60u 20u
 save v(vout) v(vsense) v(fbdiv) v(fbea) i(vpf) i(vpo)
-op
-let vout_op_v = v(vout)
-print vout_op_v
 
 * fast loop, voltage then current injection
 * The continuous phase may start a turn away, so it is folded into
