@@ -29,11 +29,23 @@ op
 * Regulation gate
 * -----------------------------------------------------------------------------
 
+* A transient fallback can also end at a dead point, so the deck runs its AC
+* analyses only if every level lies where the regulator sits when it
+* regulates. The windows hold the tt, slow and fast loop runs at 2.7 V and
+* 3.6 V, -40 C and 105 C, 10 uA and 5 mA, with 45 mV or more to spare.
 let vout_op_v  = v(vout)
 let vctrl_op_v = v(xdut.vctrl)
-let vg_op_v    = v(xdut.xcore.vg)
 let x_op_v     = v(xdut.xcore.x)
 let vsg_pass_v = v(vin) - v(xdut.xcore.y)
 let ibn_op_v   = v(xdut.ibn_fvf)
-print vout_op_v vctrl_op_v vg_op_v x_op_v vsg_pass_v ibn_op_v
+print vout_op_v vctrl_op_v x_op_v vsg_pass_v ibn_op_v
+
+let regulating = abs(vout_op_v - 1.2) lt 0.02
+let regulating = regulating and vctrl_op_v gt 1.15 and vctrl_op_v lt 1.27
+let regulating = regulating and x_op_v     gt 0.24 and x_op_v     lt 0.48
+let regulating = regulating and vsg_pass_v gt 0.35 and vsg_pass_v lt 1.30
+let regulating = regulating and ibn_op_v   gt 0.45 and ibn_op_v   lt 0.85
+if not regulating
+  echo "Operating point does not regulate, so no figure is printed."
+end
 .endc

@@ -25,10 +25,12 @@ iload  ARR   0     5m
 
 .control
 save v(vout) v(vin)
-ac dec 20 100 10meg
-let rejection = -db(v(vout)/v(vin))
-meas ac psrr_10k_db find rejection at=10k
-meas ac psrr_1m_db  find rejection at=1meg
-meas ac psrr_min_db min rejection from=100 to=10meg
+if regulating
+  ac dec 20 100 10meg
+  let rejection = -db(v(vout)/v(vin))
+  meas ac psrr_10k_db find rejection at=10k
+  meas ac psrr_1m_db  find rejection at=1meg
+  meas ac psrr_min_db min rejection from=100 to=10meg
+end
 .endc
 .end
