@@ -24,6 +24,7 @@ xarr   VOUT ARR 0 array_grid
 iload  ARR   0     pwl(0 0 5u 0 5.1u 10u 40u 10u 40.01u 5m 50u 5m 50.01u 10u)
 
 .control
+set num_threads=1
 save v(vout)
 tran 5n 60u 0 5n
 meas tran vpre   avg v(vout) from=39u    to=40u
@@ -33,10 +34,13 @@ meas tran vhi    max v(vout) from=41u    to=50u
 meas tran vheavy avg v(vout) from=49u    to=50u
 meas tran vmax   max v(vout) from=50u    to=52u
 meas tran vend   find v(vout) at=60u
+meas tran vrlo   min v(vout) from=51u    to=60u
+meas tran vrhi   max v(vout) from=51u    to=60u
 let undershoot_mv = 1000*(vpre - vmin)
 let settle_mv = 1000*max(abs(vlo - vpre), abs(vhi - vpre))
 let overshoot_mv = 1000*(vmax - vheavy)
 let release_error_mv = 1000*abs(vend - vpre)
-print undershoot_mv settle_mv overshoot_mv release_error_mv
+let release_settle_mv = 1000*max(abs(vrlo - vpre), abs(vrhi - vpre))
+print undershoot_mv settle_mv overshoot_mv release_settle_mv release_error_mv
 .endc
 .end
