@@ -2,8 +2,8 @@
 * ac_start.spice            Operating point and regulation gate, AC benches
 * =============================================================================
 
-* The deck instantiates dinlo_loops as xdut with VIN, VOUT and VSENSE at its
-* top level, and includes this file after the instance.
+* The deck instantiates dinlo_loops as xdut, with VIN and VOUT at its top
+* level, and includes this file after the instance.
 
 * -----------------------------------------------------------------------------
 * Start near the regulating solution
