@@ -10,7 +10,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc step loop psrr startup ramp iq
 
-.PHONY: all venv sim regulator signoff test check divider
+.PHONY: all venv sim regulator cload signoff test check divider
 
 all: check
 
@@ -39,6 +39,10 @@ regulator: venv
 
 divider:
 	$(PYTHON) scripts/dinlo_divider_gen.py
+
+# pm_fast and undershoot over 0.5 nF to 4 nF, written to doc/cload.rst
+cload: venv
+	$(PYTHON) scripts/cload_sweep.py
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -7,10 +7,12 @@
 * -----------------------------------------------------------------------------
 
 * Lumped array capacitance behind the grid resistance. The bench draws its
-* load current at ARR.
+* load current at ARR. The capacitance sweep sets cload from the command line.
+.param cload=1n
+
 .subckt array_grid VOUT ARR VSS
 rgrid  VOUT ARR  1
-carray ARR  VSS  1n
+carray ARR  VSS  {cload}
 .ends array_grid
 
 * -----------------------------------------------------------------------------
