@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc step loop psrr startup ramp iq
 
-.PHONY: all venv sim regulator blocks signoff test check divider layout layout-png
+.PHONY: all venv sim regulator blocks cload signoff test check divider layout layout-png
 
 all: check
 
@@ -44,6 +44,10 @@ blocks: venv
 
 divider:
 	$(PYTHON) scripts/dinlo_divider_gen.py
+
+# pm_fast and undershoot over 0.5 nF to 4 nF, written to doc/cload.rst
+cload: venv
+	$(PYTHON) scripts/cload_sweep.py
 
 # -----------------------------------------------------------------------------
 # Core layout

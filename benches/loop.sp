@@ -28,59 +28,48 @@ ipf    0      VSENSE dc 0 ac 0
 vpo    FBEA   FBDIV dc 0 ac 0
 ipo    0      FBEA  dc 0 ac 0
 
-* Newton needs a start near the regulating solution, because the bias
-* start-up and the integrating EA also admit dead ones.
-.nodeset v(vout)=1.2 v(vsense)=1.2 v(fbdiv)=0.6 v(fbea)=0.6
-.nodeset v(xdut.vctrl)=1.2 v(xdut.xcore.vg)=0.55 v(xdut.xcore.x)=0.37
-.nodeset v(xdut.xbias.pg)={vdd-1.17} v(xdut.xbias.ng)=1.0
-.nodeset v(xdut.ibp_ea)={vdd-1.0} v(xdut.ibp_fvf)={vdd-0.75}
-.nodeset v(xdut.ibn_ea)=1.0 v(xdut.ibn_sh)=0.67 v(xdut.ibn_fvf)=0.68
-.nodeset v(xdut.xcore.y)={vdd-0.8}
+.include ac_start.spice
 
 .control
-* Where Newton fails, the operating point comes from a 60 us transient with
-* the supplies ramped over 20 us, which is the regulator's own power-up.
-optran 0 0 0 10n 60u 20u
 save v(vout) v(vsense) v(fbdiv) v(fbea) i(vpf) i(vpo)
-op
-let vout_op_v = v(vout)
-print vout_op_v
 
-* fast loop, voltage then current injection
-* The continuous phase may start a turn away, so it is folded into
-* (-360, 0] before the margin is taken.
-alter vpf acmag=1
-ac dec 40 10 1g
-let tv = -v(vout)/v(vsense)
-alter vpf acmag=0
-alter ipf acmag=1
-ac dec 40 10 1g
-let ti = i(vpf)/(1 - i(vpf))
-let tfast = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let gfast = db(tfast)
-let pfast = 180/pi*cph(tfast)
-meas ac fc_fast when gfast=0 fall=last
-meas ac ph_fast find pfast at=fc_fast
-let pm_fast_deg = 180 + ph_fast - 360*ceil(ph_fast/360)
-let fc_fast_mhz = fc_fast/1e6
-print pm_fast_deg fc_fast_mhz
-alter ipf acmag=0
+if regulating
+  * fast loop, voltage then current injection
+  * The continuous phase may start a turn away, so it is folded into
+  * (-360, 0] before the margin is taken.
+  alter vpf acmag=1
+  ac dec 40 10 1g
+  let tv = -v(vout)/v(vsense)
+  alter vpf acmag=0
+  alter ipf acmag=1
+  ac dec 40 10 1g
+  let ti = i(vpf)/(1 - i(vpf))
+  let tfast = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+  let gfast = db(tfast)
+  let pfast = 180/pi*cph(tfast)
+  meas ac fc_fast when gfast=0 fall=last
+  meas ac ph_fast find pfast at=fc_fast
+  let pm_fast_deg = 180 + ph_fast - 360*ceil(ph_fast/360)
+  let fc_fast_mhz = fc_fast/1e6
+  print pm_fast_deg fc_fast_mhz
+  alter ipf acmag=0
 
-* outer loop
-alter vpo acmag=1
-ac dec 40 0.1 100meg
-let tv = -v(fbdiv)/v(fbea)
-alter vpo acmag=0
-alter ipo acmag=1
-ac dec 40 0.1 100meg
-let ti = i(vpo)/(1 - i(vpo))
-let touter = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
-let gouter = db(touter)
-let pouter = 180/pi*cph(touter)
-meas ac fc_outer when gouter=0 fall=last
-meas ac ph_outer find pouter at=fc_outer
-let pm_outer_deg = 180 + ph_outer - 360*ceil(ph_outer/360)
-let fc_outer_khz = fc_outer/1e3
-print pm_outer_deg fc_outer_khz
+  * outer loop
+  alter vpo acmag=1
+  ac dec 40 0.1 100meg
+  let tv = -v(fbdiv)/v(fbea)
+  alter vpo acmag=0
+  alter ipo acmag=1
+  ac dec 40 0.1 100meg
+  let ti = i(vpo)/(1 - i(vpo))
+  let touter = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+  let gouter = db(touter)
+  let pouter = 180/pi*cph(touter)
+  meas ac fc_outer when gouter=0 fall=last
+  meas ac ph_outer find pouter at=fc_outer
+  let pm_outer_deg = 180 + ph_outer - 360*ceil(ph_outer/360)
+  let fc_outer_khz = fc_outer/1e3
+  print pm_outer_deg fc_outer_khz
+end
 .endc
 .end
