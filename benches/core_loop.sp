@@ -72,17 +72,21 @@ xwbpf  IBP_FVF 0   cparasitic c=15f
 * Alone, the core has no EA to absorb the I_LS imbalance, and a few nA into
 * the EA's output resistance would move VCTRL by volts. A servo integrates the
 * VOUT error onto VCTRL during the power-up transient that gives the operating
-* point (20 uS into C_CTRL, about 160 kHz) and is switched off 0.5 us before
+* point (10 uS into C_CTRL, about 80 kHz) and is switched off 0.5 us before
 * that transient ends. The AC analyses start from its last state, where the
 * servo is off and has no small-signal gain, so VCTRL keeps its level and
 * the servo is open at every AC frequency.
 vhold  HOLD  0     pwl(0 1 59u 1 59.5u 0)
-bservo 0     VCTRL i = v(hold)*20u*(1.2 - v(vout))
+* The servo current is limited to 2 uA, because a linear one stopped the
+* power-up with a time step too small at some corners.
+bservo 0     VCTRL i = v(hold)*2u*tanh(5*(1.2 - v(vout)))
 
 * What the EA leaves on VCTRL at AC: C_CTRL and its output resistance, 1/gout
 * of ea_block at tt (0.57 nS, and 0.56 nS to 0.60 nS over the corners).
 xcctrl1 VCTRL 0    cap_cmim w=57.7u l=57.7u
 xcctrl2 VCTRL 0    cap_cmim w=57.7u l=57.7u
+xcctrl3 VCTRL 0    cap_cmim w=57.7u l=57.7u
+xcctrl4 VCTRL 0    cap_cmim w=57.7u l=57.7u
 rout   VCTRL 0     1.76G
 
 .control
