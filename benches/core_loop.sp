@@ -41,9 +41,15 @@ ren    ENS   EN    1k
 .param isnk_hot  = {typical ? 1.2494u : slow ? 1.0939u : fast ? 1.4487u : 0}  $ 105 C
 
 * Sourced pins return to VIN and the sunk pin to VSS, as the mirrors do.
+* Each current rises with VIN near 1.5 V, as the bias block's does at
+* power-up, because a full current forced into an unpowered core stopped
+* the power-up with a time step too small.
 bibsh  VIN     IBN_SH  i = pwl(temper, -40, {isrc_cold}, 27, {isrc_room}, 105, {isrc_hot})
++      * (1 + tanh(10*(v(vin) - 1.5)))/2
 bibnf  VIN     IBN_FVF i = pwl(temper, -40, {isrc_cold}, 27, {isrc_room}, 105, {isrc_hot})
++      * (1 + tanh(10*(v(vin) - 1.5)))/2
 bibpf  IBP_FVF 0       i = pwl(temper, -40, {isnk_cold}, 27, {isnk_room}, 105, {isnk_hot})
++      * (1 + tanh(10*(v(vin) - 1.5)))/2
 
 * -----------------------------------------------------------------------------
 * Core, fast-loop probe and array
@@ -70,16 +76,12 @@ xwbpf  IBP_FVF 0   cparasitic c=15f
 * -----------------------------------------------------------------------------
 
 * Alone, the core has no EA to absorb the I_LS imbalance, and a few nA into
-* the EA's output resistance would move VCTRL by volts. A servo integrates the
-* VOUT error onto VCTRL during the power-up transient that gives the operating
-* point (10 uS into C_CTRL, about 80 kHz) and is switched off 0.5 us before
-* that transient ends. The AC analyses start from its last state, where the
-* servo is off and has no small-signal gain, so VCTRL keeps its level and
-* the servo is open at every AC frequency.
-vhold  HOLD  0     pwl(0 1 59u 1 59.5u 0)
-* The servo current is limited to 2 uA, because a linear one stopped the
-* power-up with a time step too small at some corners.
-bservo 0     VCTRL i = v(hold)*2u*tanh(5*(1.2 - v(vout)))
+* the EA's output resistance would move VCTRL by volts. A servo of 10 uS
+* into C_CTRL holds VOUT at 1.200 V in place of the EA. It stays on at AC,
+* where its crossover near 80 kHz lies two decades below the fast loop's, as
+* the EA's own does. Its current is limited to 0.5 uA, because a larger
+* servo stopped the power-up with a time step too small at some corners.
+bservo 0     VCTRL i = 0.5u*tanh(20*(1.2 - v(vout)))
 
 * What the EA leaves on VCTRL at AC: C_CTRL and its output resistance, 1/gout
 * of ea_block at tt (0.57 nS, and 0.56 nS to 0.60 nS over the corners).
@@ -92,9 +94,9 @@ rout   VCTRL 0     1.76G
 .control
 set num_threads=1
 
-* The operating point is always the 60 us power-up, with the supplies ramped
-* over 20 us, because the servo acts only there.
-optran 0 0 0 10n 60u 20u
+* Where Newton and its stepping fail, the operating point comes from a 60 us
+* power-up with the supplies ramped over 20 us.
+optran 1 1 1 10n 60u 20u
 op
 
 * -----------------------------------------------------------------------------

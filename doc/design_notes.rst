@@ -166,6 +166,24 @@ whose threshold does not rest on two matched currents, such as a
 differential stage at VSENSE against a filtered VSENSE. It is not built yet
 and stands in the open items.
 
+2.13 Droop path on the extracted core
+-------------------------------------
+
+The first extraction of the drawn core gave 101 mV of undershoot at tt,
+105 C, 2.7 V, against 77 mV on the schematic, and VOUT oscillated at 17 MHz
+with 150 mV peak to peak for the whole tail. Removing the extracted wiring
+capacitance net by net in a scratch copy showed the cause on Q and PD
+alone: their tracks ran side by side and coupled 15.5 fF, a Miller
+capacitance across the 6x Q-to-PD mirror, and Q ran across the whole M1
+row (43 fF). The layout now puts Q and PD at the two edges of their channel
+(0.8 fF) and places the droop sink, the Q and PD mirrors and the droop copy
+next to each other (Q 17 fF, PD 18 fF). The undershoot fell to 82 mV, but
+the tail still rang with 55 mV peak to peak. The droop gain was cut from
+48x to 32x (Q-to-PD mirror 4x), which gave 86 mV and 8 mV of ringing at tt
+and 97 mV at slow, 105 C, 2.7 V. The signed-off undershoot is therefore
+97.3 mV against the 100 mV limit, and the 88 mV target of the schematic is
+not met on the extracted core.
+
 3. Testbenches
 ==============
 
@@ -207,6 +225,37 @@ transient a temperature that steps VIN and load. One held run (slow, sample 9,
 and the parser now reads the error stream too, so such a stop is reported as
 a failed run.
 
+3.5 Operating point of the core alone
+-------------------------------------
+
+The ``core_loop`` power-up stopped with a time step too small at 4 to 8 of
+24 points, which points moving with every change of the servo gain. Two
+causes were found. The bias sources forced their full current into the
+core while VIN was still near zero, and a servo of 2 uA or more drove
+VCTRL hard at the start. The bias currents now rise with VIN near 1.5 V,
+and the servo is limited to 0.5 uA with the same 10 uS slope. The transient
+fallback holds its sources at their DC values, so a hold pulse meant to
+switch the servo off before the AC analyses never acted. The servo is
+therefore described as it is, on at AC with its crossover near 80 kHz.
+
+3.6 AC figures from a dead operating point
+------------------------------------------
+
+On a scratch copy of ``loop`` (tt, 3.3 V, 27 C, 5 mA) with the power-up cut
+to 2 us, the deck printed 32.0 deg and 105.5 deg from a point with VOUT at
+0.746 V, because ``vout_op_v`` judged nothing. The shared start of ``loop``
+and ``psrr`` now runs the AC analyses only inside the regulating windows,
+and the same copy prints no figure.
+
+3.7 EA testbench from a dead point
+----------------------------------
+
+``ea_block`` at fast, 3.6 V, -40 C started its hold loop from a point with
+the output at VIN, so the slew measures found no edge, and at tt, 2.7 V,
+-40 C the output-range sweep took over ten minutes. A node-set starts the
+loop at 1.2 V, the slew runs before the sweep, and the loop is opened for
+the sweep.
+
 4. Blocks from their own testbenches
 ====================================
 
@@ -235,3 +284,29 @@ short of 0.4 V/us (``ea_block``).
 Four strips per trim segment halved the step spread but raised the TAP
 capacitance to 226 fF, which put the TAP pole at 3.3 MHz at the slow corner.
 Two strips keep it at 4.7 MHz (``divider_block``).
+
+4.4 Shutdown current
+--------------------
+
+With EN low for 22 us the ``iq`` bench read 11.6 uA at tt. With IBN_SH off,
+the level shifter's cascode gate VBPC floated up and turned its PMOS
+reference off, VBP settled near 2.1 V on leakage, and the cascode-bias
+branch drew about 13 uA through its resistor. An NMOS switch on EN now
+opens that branch, and the shutdown current is 2.5 nA (``iq``, tt, extracted
+core).
+
+4.5 R3 vmax warnings
+--------------------
+
+Some ``dc`` runs print up to 18,564 r3_cmc vmax warnings, nearly all from
+the divider's rhigh. They come from Newton trial points before the first
+converged solution, checked against the model's default vmax of 9.9e9 V,
+and none occurs at a converged point (``doc/blocks.rst``, section 5).
+
+4.6 Untrimmed spread
+--------------------
+
+Switching mismatch off group by group (``mm_ok=0``, 40 seeds, tt) gave an
+I_LS imbalance of 116 nA sigma, which is 89 % of the untrimmed variance. The
+EA offset gives 8 % and the divider 3 % (``doc/accuracy.rst``). Mirrors of
+four times the area are proposed and not applied yet.

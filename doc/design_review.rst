@@ -45,7 +45,7 @@ design and the bench or run that covers it. The benches are those of
        mirrored into a VOUT clamp and a Y pull-up. Both are off while X
        rests near 0.37 V.
      - ``step`` bench with both edges, ``overshoot_mv`` and
-       ``release_error_mv`` at every corner
+       ``release_settle_mv`` at every corner
    * - 3
      - EN rises with no load. Y falls while M1 is off, then returns at
        10 uA over C_Z, so VOUT overshoots towards VIN and takes 25 to 40 us
@@ -78,12 +78,180 @@ design and the bench or run that covers it. The benches are those of
      - 10 uA at tt. The light-load margin falls as the array capacitance
        grows, because the crossover falls towards the R_Z C_Z zero.
      - moderate
-     - The datasheet is to state the capacitance range that keeps 45 deg.
-     - make target sweep of ``pm_fast_deg`` at 0.5, 1, 2 and 4 nF, not yet
-       built (listed in ``signoff/pending``)
+     - The README states the capacitance range that keeps 45 deg.
+     - ``make cload`` (``doc/cload.rst``): 45 deg holds on both loads from
+       0.5 nF to 1 nF, and 42.0 deg at 2 nF (slow, 5 mA), recorded on the
+       first-cut schematic. It is to be remade on the extracted core
+       (``signoff/pending``).
    * - 7
      - Fast corner, 10 uA. The light-load margin scales with R_Z squared,
        and rhigh moves by -2300 ppm/K and 25 % over its corners.
      - moderate
      - R_Z is rppd.
      - ``loop`` bench, ``pm_fast_deg`` at 10 uA at the fast corner, 105 C
+
+2. Review of the first cut
+==========================
+
+The first cut was reviewed from its netlists, the ``step`` waveforms at tt
+and slow, the logs of every ``loop`` and ``psrr`` run, and a clean-clone CI
+run. Each finding below has its fix and the run that covers it. Unless a row
+says otherwise, the figures come from ``signoff run signoff/dinlo.toml`` with
+the core extracted from its layout (parasitics c), at tt, slow and fast, each
+at 2.7 V and 3.6 V and at -40 C and 105 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Schematic margins of 46.9 deg (fast, 5 mA, -40 C, 2.7 V), 96.9 mV
+       and 9.6 mV (slow, 105 C, 2.7 V), with no room for the wiring of X,
+       Y and VG. Schematic targets were 50 deg, 88 mV and 7 mV.
+     - serious
+     - M_Z cut to 2.5 um, pass device at 0.4 um, C_CTRL at 20 pF, PD reset
+       at 0.5 uA (design notes 2.9). The schematic then gave 52.1 deg, 86.9 mV and 4.2 mV with a 9.5 uA droop sink, which was withdrawn for the mismatch hazard of design note 2.12. On the
+       extracted core the droop path first rang (2.10), which moved Q and
+       PD apart in the layout and the droop gain to 32x.
+     - ``loop`` and ``step``, extracted: pm_fast 51.4 deg (fast, 10 uA, -40 C, 2.7 V), undershoot 97.3 mV and settle 5.1 mV (slow, 105 C, 2.7 V). The 50 deg and 7 mV targets hold on the extracted core, the 88 mV target does not (design note 2.13)
+   * - R2
+     - tt step. The droop rings at 33 MHz, sits 12 to 20 mV low for 0.5 us
+       while Z recovers, and the EA winds VCTRL up by 9 mV.
+     - serious
+     - C_CTRL doubled, so the wind-up halves. M_Z weakened, so less C_Z
+       current returns into Y. Droop gain set at 32x after the ringing of
+       design note 2.10. The ringing is reduced, not removed to one
+       overshoot (three attempts in design note 2.10).
+     - ``step``, ``settle_mv`` at most 5.1 mV (slow, 105 C, 2.7 V); about 8 mV of ringing in the tail at tt, 105 C, 2.7 V (scratch run of the extracted ``step`` deck)
+   * - R3
+     - 5 mA to 10 uA. +74 to +84 mV, then 22 mV low at 1 us while the pass
+       device is off and the EA winds down.
+     - serious
+     - ``step`` prints ``release_settle_mv``. C_CTRL doubled and the clamp
+       raised from 10x to 40x (design note 2.11). The overshoot target is
+       not met after three attempts and stands in ``signoff/pending``.
+     - ``step``: ``overshoot_mv`` 61.3 to 82.4 mV, target 60 mV missed; ``release_settle_mv`` at most 9.9 mV (tt, -40 C, 3.6 V), target 10 mV met
+   * - R4
+     - The AC operating points converge only by the transient fallback,
+       and ``vout_op_v`` judged nothing.
+     - serious
+     - ``benches/ac_start.spice`` runs the AC analyses only when VOUT,
+       VCTRL, X, VIN - Y and IBN_FVF lie in their regulating windows. On a
+       scratch copy with the power-up cut to 2 us the old deck printed
+       32.0 deg, the new one no figure. X and Y are named nets of
+       dinlo_core, so the gate reads ``xdut.xcore.x`` on the extracted
+       core too.
+     - ``loop`` and ``psrr``, every run of the extracted core prints
+       ``x_op_v`` (0.29 V to 0.43 V over the 24 runs)
+   * - R5
+     - Untrimmed sigma near 13 mV, a 3-sigma band of -33 to +44.5 mV.
+     - moderate
+     - ``doc/accuracy.rst`` splits the spread: I_LS mirrors of dinlo_shift
+       89 %, EA offset 8 %, divider 3 %. Larger I_LS mirrors are proposed
+       and not applied (``signoff/pending``).
+     - ``trim``, 10 samples a corner: 3-sigma band -31.1 to +33.7 mV (slow), error after trim at most 3.4 mV
+   * - R6
+     - The bias, EA and divider testbenches never ran, and the bias
+       start-up was shown at no corner.
+     - moderate
+     - ``make blocks`` runs all three at tt, slow and fast and every
+       crossing and writes ``doc/blocks.rst``.
+     - 39 runs, none failed. Bias start-up at most 1.32 us. EA falling
+       slew 0.370 V/us at slow, 105 C, kept in ``signoff/pending``.
+   * - R7
+     - Two netlist styles, one start block in two benches, and a shutdown
+       current read while C_Z still charged.
+     - minor
+     - One style in spice/. One include for the AC benches. ``iq`` reads
+       the shutdown current after 22 us with EN low, which showed 11.6 uA
+       in the level shifter with VBP floating; an EN switch now opens that
+       branch. The r3_cmc vmax warnings are Newton trial points
+       (``doc/blocks.rst``, section 5).
+     - ``iq`` at tt: ``ioff_na`` 2.5 nA and ``iq_ua`` 77.4 uA
+
+3. Review of the drawn core
+===========================
+
+The plan to draw the core was read before the layout was started. The
+table below gives its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - ``core_loop`` with VCTRL fed through the EA's output resistance has
+       no DC point, so the margin would be read off a dead core.
+     - serious
+     - A servo, limited to 0.5 uA, holds VOUT at 1.200 V during the power-up
+       and is off at AC. C_CTRL and 1.76 GOhm load VCTRL. The margin is
+       printed only inside the regulating windows.
+     - ``signoff run signoff/dinlo_core.toml``, ``core_pm_fast`` at least 51.9 deg (fast, 10 uA, -40 C, 2.7 V), against 51.4 deg of the regulator there
+   * - R9
+     - ``xdut.xcore.xfvf.x`` names no net in a flat extracted core.
+     - serious
+     - X and Y are ports of dinlo_fvf and nets of dinlo_core, and X, Y and
+       VG are labelled on Metal4 in the top cell.
+     - LVS match of 56 devices and 9 ports; ``loop`` prints ``x_op_v`` on
+       the extracted core
+   * - R10
+     - C_Z as one 141 um MIM breaks the kit's largest MIM, and a MIM split
+       only in the layout fails LVS.
+     - serious
+     - C_Z written and drawn as four 70.5 um plates, C_CTRL as four
+       57.7 um plates. Each device sits in the well its bulk names.
+     - DRC with no violation and an LVS match of ``dinlo_core``
+   * - R11
+     - A fault patched into dinlo_fvf.spice moves nothing once the core is
+       simulated from its layout.
+     - serious
+     - The layout fault patches ``layout/dinlo_core.py`` (M_LS drawn at
+       0.5 um) with ``build = "make layout"``.
+     - ``faults`` of ``signoff/dinlo_core.toml``, caught by LVS
+
+4. Second review of the plan
+============================
+
+Two cases were found by reading the plan again. Neither was simulated by
+the reviewers. Each was run here at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A pull-down idling at 2 uA with a fixed gate bias can reach only
+       about 43 uA at a 100 mV droop at 105 C, short of what R_Z, M_Z and
+       C_Y draw.
+     - serious
+     - Already handled. The pull-down is a current-mode path from a copy of
+       M1 at VSENSE with 32x gain that idles at zero, so its current is not
+       bound by kT/q of its own gate. At slow, 105 C, 2.7 V it idles at
+       24 pA and peaks at 130 uA, with 28 uA from M2 (schematic scratch
+       run with the 48x gain). Its own hazard under mismatch stands in
+       ``signoff/pending``.
+     - ``step``, ``undershoot_mv`` at 105 C 97.3 mV at slow, 105 C, 2.7 V and 86.1 mV at tt, 105 C, 2.7 V, extracted
+   * - P2
+     - A part 60 mV low reads 1.185 V at code 31, and the trim procedure
+       accepted it.
+     - serious
+     - The procedure rejects a part whose nearest code reads more than
+       2 mV from 1.200 V.
+     - ``tests/test_trim.py``, parts 60 mV low and high and just beyond
+       either end of the reach are rejected, and parts within 1.5 mV of
+       either end are accepted

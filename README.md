@@ -53,41 +53,73 @@ for the loop testbench.
 
 ## 2. Results
 
-The following figures come from `signoff run signoff/dinlo.toml` on the
-schematic with estimated wire loads, over the tt (3.3 V, 27 C), slow (ss,
-2.7 V, -40 C, resistors and MIM wcs) and fast (ff, 3.6 V, 105 C, resistors and
-MIM bcs) corners, each at VIN of 2.7 V and 3.6 V and at -40 C and 105 C unless
-the row names fewer. The worst value and where it occurs are given.
+The following figures come from `signoff run signoff/dinlo.toml` with
+`dinlo_core` extracted from its layout (capacitance only) and the bias, EA and
+divider simulated from their netlists with estimated wire loads. The corners
+are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, resistors and MIM wcs) and fast
+(ff, 3.6 V, 105 C, resistors and MIM bcs), each at VIN of 2.7 V and 3.6 V and
+at -40 C and 105 C unless the row names fewer. The worst value and where it
+occurs are given. signoff's own table labels these rows "on the schematic",
+because three of the four blocks are schematic, while every run's netlist
+holds the extracted core.
 
 | Row | Limit | Worst | Where | Testbench | Status |
 |-----|-------|-------|-------|-----------|--------|
 | VOUT error at tt, code 16 | at most 10 mV | 1.0 mV | tt | dc | met |
 | VOUT error untrimmed, code 16 | at most 45 mV | 3.2 mV | fast, 105 C, 3.6 V | dc | met |
-| VOUT error after trim, under mismatch | at most 10 mV | 4.0 mV | fast, sample 8 of 10 | trim | met |
-| Untrimmed spread, mean +- 3 sigma | -45 mV to 48 mV | -33.0 mV to 44.5 mV | fast, 10 samples | trim | met (stretch) |
+| VOUT error after trim, under mismatch | at most 10 mV | 3.4 mV | tt, sample 7 of 10 | trim | met |
+| Untrimmed spread, mean +- 3 sigma | -45 mV to 48 mV | -31.1 mV to 33.7 mV | slow, 10 samples | trim | met (stretch) |
 | Load regulation, 10 uA to 5 mA | at most 6 mV | 0.006 mV | fast, 105 C, 3.6 V | dc | met |
 | Quiescent current, no load | at most 120 uA | 77.4 uA | tt | iq | met |
-| Undershoot, 10 uA to 5 mA in 10 ns | at most 100 mV | 96.9 mV | slow, 105 C, 2.7 V | step | met |
-| Undershoot, stretch goal | at most 60 mV | 96.9 mV | slow, 105 C, 2.7 V | step | missed (stretch) |
-| Settle, error from 1 us after the step | at most 10 mV | 9.6 mV | slow, 105 C, 2.7 V | step | met |
-| Fast-loop phase margin, 10 uA and 5 mA | at least 45 deg | 46.9 deg | fast, 5 mA, -40 C, 2.7 V | loop | met |
-| Outer-loop phase margin, 10 uA and 5 mA | at least 45 deg | 79.7 deg | fast, 10 uA, -40 C, 2.7 V | loop | met |
-| Supply rejection at 10 kHz, 5 mA | at least 40 dB | 45.1 dB | fast, 105 C, 3.6 V | psrr | met |
-| Supply rejection at 1 MHz, 5 mA | at least 20 dB | 30.9 dB | slow, -40 C, 2.7 V | psrr | met (stretch) |
-| Start-up to 2 %, no load and 240 Ohm | at most 20 us | 6.4 us | slow, no load, 105 C, 2.7 V | startup | met |
-| VOUT error 20 us after a 100 us VIN ramp | at most 24 mV | 0.034 mV | slow, -40 C, 2.7 V | ramp | met |
+| Undershoot, 10 uA to 5 mA in 10 ns | at most 100 mV | 97.3 mV | slow, 105 C, 2.7 V | step | met |
+| Undershoot, stretch goal | at most 60 mV | 97.3 mV | slow, 105 C, 2.7 V | step | missed (stretch) |
+| Settle, error from 1 us after the step | at most 10 mV | 5.1 mV | slow, 105 C, 2.7 V | step | met |
+| Fast-loop phase margin, 10 uA and 5 mA | at least 45 deg | 51.4 deg | fast, 10 uA, -40 C, 2.7 V | loop | met |
+| Outer-loop phase margin, 10 uA and 5 mA | at least 45 deg | 84.8 deg | fast, 10 uA, 105 C, 2.7 V | loop | met |
+| Supply rejection at 10 kHz, 5 mA | at least 40 dB | 45.2 dB | fast, 105 C, 3.6 V | psrr | met |
+| Supply rejection at 1 MHz, 5 mA | at least 20 dB | 32.5 dB | slow, -40 C, 2.7 V | psrr | met (stretch) |
+| Start-up to 2 %, no load and 240 Ohm | at most 20 us | 11.7 us | slow, no load, 105 C, 2.7 V | startup | met |
+| VOUT error 20 us after a 100 us VIN ramp | at most 24 mV | 0.000 mV | all | ramp | met |
 | Model against transistors on undershoot | at most 20 % | none | | model | not built |
 
-The testbenches print more figures than the rows judge. The release
-overshoot on the 5 mA to 10 uA step is 66 to 84 mV (step, worst at slow,
--40 C, 2.7 V), and the peak VOUT at start-up is at most 1.215 V (startup,
-fast, 240 Ohm, -40 C, 3.6 V). The fast loop crosses at 1.3 MHz to 1.9 MHz at
-10 uA and at 4.1 MHz to 6.8 MHz at 5 mA, and the outer loop at 114 kHz to
-190 kHz (loop, all corners).
+The core alone is held to the fast-loop margin in its own configuration,
+`signoff/dinlo_core.toml` (kind analog), which also requires zero DRC errors
+and an LVS match. Its figures come from `signoff run signoff/dinlo_core.toml`
+on the extracted core.
 
-With these figures `signoff run` ends in SIGNOFF OPEN: the model row stands in
-signoff/pending with the parts that are not built yet (core layout, Verilog-A
-model, planted faults, datasheet), and no release can be cut while any does.
+| Row or check | Limit | Worst | Where | Status |
+|--------------|-------|-------|-------|--------|
+| DRC, the kit's KLayout deck | no error | no violation | dinlo_core | met |
+| LVS, Magic and Netgen | a match | 56 devices and 9 ports match | dinlo_core | met |
+| Layout fault (M_LS drawn at 0.5 um) | caught | caught by LVS | tests/faults/mls_length.patch | met |
+| Fast-loop margin of the core alone, 10 uA and 5 mA | at least 45 deg | 51.9 deg | fast, 10 uA, -40 C, 2.7 V | met |
+
+The core alone gives 51.9 deg at the point where the regulator gives
+51.4 deg (fast, 10 uA, -40 C, 2.7 V). The extracted wiring adds 1215 fF in
+all, of which 173 fF is on Y, 73 fF on X and 63 fF on VG. With these figures
+`signoff run signoff/dinlo_core.toml` ends in SIGNOFF PASS.
+
+The testbenches print more figures than the rows judge. The following table
+gives those that the design holds to a target of its own. All come from the
+same runs, on the extracted core, except the capacitance range.
+
+| Figure | Target | Worst | Where | Testbench | Status |
+|--------|--------|-------|-------|-----------|--------|
+| Release overshoot, 5 mA to 10 uA | at most 60 mV | 82.4 mV | slow, -40 C, 2.7 V | step, `overshoot_mv` | missed |
+| Release settle, error 1 us to 10 us after the release | at most 10 mV | 9.9 mV | tt, -40 C, 3.6 V | step, `release_settle_mv` | met |
+| Shutdown current, EN low for 22 us | none | 2.5 nA | tt | iq, `ioff_na` | printed |
+| Peak VOUT at start-up | none | 1.203 V | fast, no load, 105 C, 3.6 V | startup, `peak_v` | printed |
+| Array capacitance that keeps 45 deg | 1 nF at least | 0.5 nF to 1 nF | first-cut schematic, each corner at its own point | `make cload` | to be rerun |
+
+The fast loop crosses at 1.4 MHz to 2.1 MHz at 10 uA and at 4.9 MHz to
+8.7 MHz at 5 mA, and the outer loop at 58 kHz to 93 kHz (loop, all corners).
+The capacitance sweep in doc/cload.rst was recorded before the retuning and
+the drawn core, so its range (42.0 deg at 2 nF, slow, 5 mA) is to be remade.
+
+With these figures `signoff run` ends in SIGNOFF OPEN on signoff/dinlo.toml:
+the model row stands in signoff/pending with the parts that are not built yet
+(Verilog-A model, the two planted circuit faults, datasheet) and the figures
+that are not yet met. No release can be cut while any does.
 
 ## 3. Tools and commands
 
@@ -97,18 +129,25 @@ The project needs these tools, which the machine image provides:
 |-----------|----------------------------------------------------------------------|
 | `signoff` | the project's sign-off command; only its last line SIGNOFF PASS is signed off |
 | ngspice   | every testbench, with the PSP and R3 models of the PDK               |
-| IHP SG13G2 PDK 0.3.0 | device models under `$PDK_ROOT/ihp-sg13g2`                |
+| KLayout   | the core layout, as the klayout module of `$PYTHON_EXE`, with the kit's PCells |
+| Magic, Netgen | extraction and LVS of the core, run by `signoff`                 |
+| IHP SG13G2 PDK 0.3.0 | device models, PCells and rule decks under `$PDK_ROOT/ihp-sg13g2` |
 | Python 3  | the trim procedure and its tests, in a venv under build/ (numpy, scipy, pytest, matplotlib) |
 
-Two commands do all the set-up, each making the venv first:
+The following commands do the set-up and the runs, each making the venv first:
 
+    make layout         # build/gds/dinlo_core.gds from layout/dinlo_core.py
     make regulator      # the regulator's testbenches at the typical corner, and a two-sample trim run
     make check          # pytest, then `signoff run` on every configuration in signoff/, then the open items
 
-`make sim BENCH=step CORNER=slow` runs one testbench at one corner while
-designing, and `make divider` regenerates spice/dinlo_divider.spice from
-scripts/dinlo_divider_gen.py. CI runs `.ci/run`, which installs what it uses and
-calls `make check`.
+`make check` needs the layout, so `make layout` comes first. `make sim
+BENCH=step CORNER=slow` runs one testbench at one corner while designing.
+`make blocks` runs the bias, EA and divider testbenches at every corner and
+crossing and writes doc/blocks.rst. `make cload` sweeps the array
+capacitance and writes doc/cload.rst. `make layout-png` redraws
+doc/dinlo_core_layout.png, and `make divider` regenerates
+spice/dinlo_divider.spice from scripts/dinlo_divider_gen.py. CI runs `.ci/run`,
+which installs what it uses, builds the layout and calls `make check`.
 
 Dinlo has no synthesised logic. The trim decode is a static binary tree of hv
 switches with hv inverters, so the logic checks of the sign-off (reset test,
@@ -122,8 +161,18 @@ model of benches/fixture.spice (1 Ohm grid resistance to 1 nF, the load current
 drawn at the array node). The trim testbench is a command (dinlo/trim_bench.py)
 that runs the trim procedure of dinlo/trim.py on ten fixed-seed mismatch samples
 a corner. It reads VOUT at 27 C and 3.3 V for every code from one transient,
-picks the code nearest 1.200 V, and holds it at 2.7 V and 3.6 V, at -40 C,
-27 C and 105 C, and at 10 uA and 5 mA.
+picks the code nearest 1.200 V, rejects the part if that code reads more than
+2 mV away, and holds the code at 2.7 V and 3.6 V, at -40 C, 27 C and 105 C, and
+at 10 uA and 5 mA.
+
+The loop and psrr testbenches share benches/ac_start.spice. It runs their AC
+analyses only when the operating point regulates: VOUT within 20 mV of
+1.200 V, VCTRL from 1.15 V to 1.27 V, X from 0.24 V to 0.48 V, VIN - Y from
+0.35 V to 1.30 V and IBN_FVF from 0.45 V to 0.85 V. A dead point prints no
+figure, which fails the row. The core-alone testbench (core_loop) feeds the
+bias pins from current sources at the bias block's values for each corner and
+temperature, and a servo of 10 uS into C_CTRL stands in for the EA. The
+servo stays on at AC, where it crosses two decades below the fast loop.
 
 The following simulator settings apply to every run. Each is a convergence aid
 and is not part of the circuit.
@@ -132,13 +181,17 @@ and is not part of the circuit.
 |---------|-------|--------|
 | `rshunt=1e12` | all runs | a 1 TOhm shunt on every node (1.2 pA at 1.2 V) lets ngspice through start-up transients that otherwise stop with a time step too small |
 | `itl1=1000 itl2=1000` | all runs | more Newton iterations for the operating points |
-| `.nodeset` near the regulating solution, and `optran` with a 20 us supply ramp | loop and psrr | the bias start-up and the integrating EA also admit dead DC solutions; where Newton fails, the operating point is the regulator's own power-up |
+| `.nodeset` near the regulating solution, and `optran` with a 20 us supply ramp | loop, psrr, core_loop | the bias start-up and the integrating EA also admit dead DC solutions; where Newton fails, the operating point is the regulator's own power-up |
 | maximum time step 5 ns to 20 ns | transient testbenches | fast internal edges at start-up |
 
-Every figure above comes from the schematic with estimated wire loads (the
-kit's `cparasitic` on the nets between blocks and on X, Y and VG). No layout is
-drawn yet, so nothing is extracted, and no Verilog-A model exists yet. What is
-not met or not built stands in signoff/pending, which CI prints.
+The core (`dinlo_shift` and `dinlo_fvf`) is drawn by layout/dinlo_core.py
+from the kit's PCells (doc/dinlo_core_layout.png, 145 um by 315 um). M1, M_LS
+and the droop copy share one row of 8 um fingers with dummies at both ends,
+M_LS between the two halves of M1, and every device sits in the well that its
+bulk names. Every regulator row takes its extracted netlist. The bias, EA and
+divider are not drawn, so they are simulated from their netlists with the
+kit's `cparasitic` on the nets between blocks, and no Verilog-A model exists
+yet. What is not met or not built stands in signoff/pending, which CI prints.
 
 ## 5. References
 
