@@ -66,7 +66,7 @@ xrgb   VG    GB    VSS         rhigh        w=0.5u l=360u    ; 1 MOhm
 xcgb   GB    VSS               cap_cmim     w=26u  l=26u     ; 1 pF holds GB through a droop
 xmq0   Q     IBN   VSS   VSS   sg13_hv_nmos w=36u  l=1u    ng=9   ; 9 uA, more idles on under mismatch
 xmqd   Q     Q     VOUT  VOUT  sg13_hv_pmos w=2u   l=0.45u
-xmq    PD    Q     VOUT  VOUT  sg13_hv_pmos w=8u   l=0.45u        ; 4x, 6x rings drawn
+xmq    PD    Q     VOUT  VOUT  sg13_hv_pmos w=8u   l=0.45u        ; 4x, 6x rang on the extracted core
 xmd    PD    PD    VSS   VSS   sg13_hv_nmos w=2u   l=0.45u
 xmdr   PD    IBN   VSS   VSS   sg13_hv_nmos w=2u   l=1u           ; 0.5 uA reset of PD
 xmpd1  Y     PD    VSS   VSS   sg13_hv_nmos w=16u  l=0.45u ng=2   ; 8x, 12x rings in the tail
