@@ -94,9 +94,11 @@ rout   VCTRL 0     1.76G
 .control
 set num_threads=1
 
-* Where Newton and its stepping fail, the operating point comes from a 60 us
-* power-up with the supplies ramped over 20 us.
-optran 1 1 1 10n 60u 20u
+* Where Newton fails, the operating point comes from a 60 us power-up with
+* the supplies ramped over 20 us. Gmin and source stepping are skipped: with
+* them, the AC analysis's own operating point failed at slow, 5 mA, -40 C
+* after they left the transient fallback a bad start.
+optran 0 0 0 10n 60u 20u
 op
 
 * -----------------------------------------------------------------------------

@@ -8,14 +8,16 @@
 * Reference and PMOS side
 * -----------------------------------------------------------------------------
 
-* units: nmos 8u/2u, pmos 8u/1u, 1 uA each
+* units: nmos 8u/2u, pmos 8u/1u, 1 uA each; the I_LS mirrors (reference,
+* source and sink) are two such units at twice the length, four times the
+* area, because their mismatch set 89 % of the untrimmed spread.
 * Both references are low-voltage cascode mirrors, so every unit copy sees
 * the same V_DS as its diode and I_LS source and sink match to 1 %.
-xmnd   ND    IBN   VSS   VSS   sg13_hv_nmos w=8u   l=2u    ; Vov 0.1 V at 1 uA
+xmnd   ND    IBN   VSS   VSS   sg13_hv_nmos w=16u  l=4u  ng=2    ; Vov 0.1 V at 1 uA
 xmndc  IBN   VBNC  ND    VSS   sg13_hv_nmos w=8u   l=1u
-xmnp   NP    IBN   VSS   VSS   sg13_hv_nmos w=8u   l=2u
+xmnp   NP    IBN   VSS   VSS   sg13_hv_nmos w=16u  l=4u  ng=2
 xmnpc  VBP   VBNC  NP    VSS   sg13_hv_nmos w=8u   l=1u
-xmpd   PD    VBP   VIN   VIN   sg13_hv_pmos w=8u   l=1u
+xmpd   PD    VBP   VIN   VIN   sg13_hv_pmos w=16u  l=2u  ng=2
 xmpdc  VBP   VBPC  PD    VIN   sg13_hv_pmos w=8u   l=1u
 
 * -----------------------------------------------------------------------------
@@ -39,8 +41,8 @@ xmnb   VBPC  IBN   VSS   VSS   sg13_hv_nmos w=8u   l=2u
 * -----------------------------------------------------------------------------
 
 * Matched to the sink below, so the EA supplies no DC current at VCTRL.
-xmps1  PS    VBP   VIN   VIN   sg13_hv_pmos w=8u   l=1u
-xmps2  PS    VBP   VIN   VIN   sg13_hv_pmos w=8u   l=1u
+xmps1  PS    VBP   VIN   VIN   sg13_hv_pmos w=16u  l=2u  ng=2
+xmps2  PS    VBP   VIN   VIN   sg13_hv_pmos w=16u  l=2u  ng=2
 xmpsc  VCTRL VBPC  PS    VIN   sg13_hv_pmos w=16u  l=1u   ; cascode, so VIN does not move I_LS
 
 * -----------------------------------------------------------------------------
@@ -55,8 +57,8 @@ xcvg   VG    VCTRL             cap_cmim     w=45u  l=45u   ; C_VG 3 pF, VG pole 
 * I_LS sink from VG
 * -----------------------------------------------------------------------------
 
-xmns1  NS    IBN   VSS   VSS   sg13_hv_nmos w=8u   l=2u
-xmns2  NS    IBN   VSS   VSS   sg13_hv_nmos w=8u   l=2u
+xmns1  NS    IBN   VSS   VSS   sg13_hv_nmos w=16u  l=4u  ng=2
+xmns2  NS    IBN   VSS   VSS   sg13_hv_nmos w=16u  l=4u  ng=2
 xmnsc  VG    VBNC  NS    VSS   sg13_hv_nmos w=16u  l=1u   ; cascode at the I_LS density
 
 .ends dinlo_shift
