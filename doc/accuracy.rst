@@ -36,7 +36,9 @@ which is how the groups below were separated.
 
 The following table gives the standard deviation that each contributor adds
 at VOUT at tt (3.3 V, 27 C), with the run that gave it. Every run used the
-schematic netlists. The share is the fraction of the summed variance.
+schematic netlists. The share is the fraction of the summed variance. The
+I_LS mirrors are at their present size, two units of 8 um by 4 um (NMOS) and
+8 um by 2 um (PMOS) each.
 
 .. list-table::
    :header-rows: 1
@@ -47,17 +49,17 @@ schematic netlists. The share is the fraction of the summed variance.
      - Share
      - Run
    * - I_LS imbalance in ``dinlo_shift``, every device
-     - 11.6 mV
-     - 89 %
-     - ``scripts/dinlo_shift_mismatch.py``, 40 seeds, 116 nA sigma into VCTRL
+     - 4.6 mV
+     - 57 %
+     - ``scripts/dinlo_shift_mismatch.py``, 40 seeds, 45.7 nA sigma into VCTRL
    * - EA input offset, every device
      - 3.4 mV
-     - 8 %
+     - 31 %
      - ``signoff sim signoff/dinlo.toml ea_block --corner tt --samples 10``,
        ``offset_mv`` sigma 1.72 mV
    * - Divider ratio at code 16
      - 2.1 mV
-     - 3 %
+     - 12 %
      - ``signoff sim signoff/dinlo.toml divider_block --corner tt --samples 10``,
        ``vtap_c16_v`` sigma 1.04 mV with VOUT forced
    * - Bias mirrors
@@ -70,7 +72,7 @@ schematic netlists. The share is the fraction of the summed variance.
      - ``scripts/dinlo_shift_mismatch.py`` gives 0.0 nA for M_LS alone; M1 by
        hand (section 1)
    * - Sum in quadrature
-     - 12.3 mV
+     - 6.1 mV
      - 100 %
      -
 
@@ -85,27 +87,26 @@ and the same 40 seeds, with only the named group mismatched.
      - Current sigma
      - VOUT sigma
    * - NMOS reference and sink (xmnd, xmns1, xmns2)
-     - 37.5 nA
-     - 3.75 mV
+     - 20.0 nA
+     - 2.00 mV
    * - NMOS copy for the PMOS side (xmnp)
-     - 52.4 nA
-     - 5.24 mV
+     - 29.8 nA
+     - 2.98 mV
    * - PMOS reference and source (xmpd, xmps1, xmps2)
-     - 59.1 nA
-     - 5.91 mV
+     - 24.7 nA
+     - 2.47 mV
    * - Cascodes and cascode biases
-     - 1.2 nA
-     - 0.12 mV
+     - 0.7 nA
+     - 0.07 mV
    * - Level-shift diode (xmls)
      - 0.0 nA
      - 0.00 mV
 
-The groups add in quadrature to 87 nA, against 116 nA with every device
-mismatched in the same seeds. The split is therefore a guide to the ranking
-rather than an exact partition. The mirrors run in moderate inversion (V_ov
-near 0.1 V), where a threshold error of 1 mV moves the copied current by
-about 2 %, and the source current passes through three mirror stages (xmnd to
-xmnp, xmpd to xmps), so a single device contributes tens of nanoamperes.
+The groups add in quadrature to 44 nA, against 45.7 nA with every device
+mismatched in the same seeds, so the split is close to a partition. The
+mirrors run in moderate inversion (V_ov near 0.1 V), where a threshold error
+of 1 mV moves the copied current by about 2 %, and the source current passes
+through three mirror stages (xmnd to xmnp, xmpd to xmps).
 
 The EA offset was not split by simulation. By hand from the kit coefficients
 it is 0.46 mV from the input pair (four 120 um2 devices at 0.41 mV each,
@@ -114,29 +115,29 @@ recycling mirrors (0.97 mV between diode and copy at gm/I_D of 7, which is
 15 nA of the 2.25 uA copy) and 0.45 mV from the PMOS output mirror. These
 give 1.28 mV in quadrature, against 1.72 mV from the ten samples.
 
-3. Untrimmed spread of the regulator
-====================================
-
-``signoff sim signoff/dinlo.toml trim --corner tt --samples 10`` (schematic)
-gave an untrimmed sigma of 7.92 mV and a band of mean +- 3 sigma from
--22.0 mV to +25.5 mV, inside the trim reach of -45 mV to +48 mV. The codes
-chosen were 13 to 20, and the error after trim was 1.2 mV to 3.1 mV. The
-contributors above sum to 12.3 mV. A sigma taken from ten samples is only
-known to about 25 %, so the two agree no better than that.
-
-4. Narrowing the spread
+3. Narrowing the spread
 =======================
 
-The largest share lies in the I_LS mirrors of ``dinlo_shift``. Scaling W and
-L of xmnd, xmnp, xmns1, xmns2 (8u/2u to 16u/4u) and of xmpd, xmps1, xmps2
-(8u/1u to 16u/2u) by two keeps W/L and V_ov, so the cascode biases are
-unchanged, and gives each device four times the gate area. The same script
-with ``--area 4`` on the same 40 seeds gives 57.1 nA, which is 5.7 mV at VOUT.
-With the EA and divider as they are, the sum in quadrature becomes about
-7.0 mV, a band of about +-21 mV. This change was simulated on the level
-shifter alone and is not in ``spice/dinlo_shift.spice``. It adds capacitance
-at IBN and VBP, so the ``step``, ``psrr``, ``startup`` and ``trim`` runs must
-be repeated once it is made.
+With the first mirrors (one unit of 8 um by 2 um, NMOS, and 8 um by 1 um,
+PMOS), the I_LS imbalance was 116 nA sigma (11.6 mV at VOUT, 89 % of the
+variance), and ``signoff sim signoff/dinlo.toml trim --corner tt --samples
+10`` on the schematic core gave an untrimmed sigma of 7.92 mV, a band of
+-22.0 mV to +25.5 mV. The seven mirror devices (xmnd, xmnp, xmns1, xmns2,
+xmpd, xmps1, xmps2) were then doubled in W and L. This keeps W/L and V_ov,
+so the cascode biases are unchanged, and gives each device four times the
+gate area. The imbalance fell to 45.7 nA. The layout grew from 145 um to
+171 um in width, because the mirrors are drawn as two interdigitated
+fingers each, in the order ABCDDCBA.
 
-The EA holds 8 % of the variance. Halving its offset would lower the sum only
-from 12.3 mV to 11.9 mV, so the EA was left unchanged.
+The EA now holds 31 % of the variance. Halving its offset would lower the
+sum from 6.1 mV to 5.4 mV, so the EA was left unchanged.
+
+4. Untrimmed spread of the regulator
+====================================
+
+``signoff sim signoff/dinlo.toml trim --corner tt --samples 10`` on the
+extracted core gave an untrimmed sigma of 5.43 mV and a band of mean +- 3
+sigma from -14.0 mV to +18.5 mV, inside the trim reach of -45 mV to +48 mV.
+The codes chosen were 12 to 18, and the error after trim was 0.8 mV to
+2.8 mV. The contributors above sum to 6.1 mV. A sigma taken from ten samples
+is only known to about 25 %, so the two agree within that.

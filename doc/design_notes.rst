@@ -256,6 +256,17 @@ the output at VIN, so the slew measures found no edge, and at tt, 2.7 V,
 loop at 1.2 V, the slew runs before the sweep, and the loop is opened for
 the sweep.
 
+3.8 AC point of the core bench after the mirror change
+------------------------------------------------------
+
+With the larger I_LS mirrors, ``core_loop`` gave no figure at slow, 5 mA,
+-40 C at both supplies. Its first operating point came through the
+transient fallback, but the AC analysis computes its own, and there gmin
+and source stepping failed first and left the fallback a start from which
+it stopped with a time step too small. The deck now starts the fallback at
+once (``optran 0 0 0``), as the regulator's AC benches do, and all 24
+points print a margin.
+
 4. Blocks from their own testbenches
 ====================================
 
@@ -276,7 +287,11 @@ The 3:1 recycling mirrors set a random offset sigma of 2.3 mV. Longer sinks
 and a longer pair brought it to 2.06 mV over five samples. Narrow NMOS
 cascodes starved the sinks on a large step, which gave 0.35 V/us falling at
 slow, 105 C. They were widened, which gave 0.37 V/us. That corner is still
-short of 0.4 V/us (``ea_block``).
+short of the 0.4 V/us that the start-up estimate assumed (``ea_block``). A
+4:1 recycling ratio reached 0.47 V/us but raised the settle error to
+11.7 mV, so it was not kept. The start-up time itself, which the slew only
+serves, holds at every corner (``startup``, 11.7 us worst at slow, 105 C,
+2.7 V, no load).
 
 4.3 Divider segment strips
 --------------------------
@@ -308,5 +323,8 @@ and none occurs at a converged point (``doc/blocks.rst``, section 5).
 
 Switching mismatch off group by group (``mm_ok=0``, 40 seeds, tt) gave an
 I_LS imbalance of 116 nA sigma, which is 89 % of the untrimmed variance. The
-EA offset gives 8 % and the divider 3 % (``doc/accuracy.rst``). Mirrors of
-four times the area are proposed and not applied yet.
+EA offset gives 8 % and the divider 3 % (``doc/accuracy.rst``). The seven
+I_LS mirror devices were doubled in W and L, four times the area at the same
+V_ov. The imbalance fell to 45.7 nA, and ``trim`` at tt on the extracted
+core gave a band of -14.0 mV to +18.5 mV against -22.0 mV to +25.5 mV
+before. The core grew from 145 um to 171 um in width.

@@ -151,9 +151,10 @@ at 2.7 V and 3.6 V and at -40 C and 105 C.
      - Untrimmed sigma near 13 mV, a 3-sigma band of -33 to +44.5 mV.
      - moderate
      - ``doc/accuracy.rst`` splits the spread: I_LS mirrors of dinlo_shift
-       89 %, EA offset 8 %, divider 3 %. Larger I_LS mirrors are proposed
-       and not applied (``signoff/pending``).
-     - ``trim``, 10 samples a corner: 3-sigma band -31.1 to +33.7 mV (slow), error after trim at most 3.4 mV
+       89 %, EA offset 8 %, divider 3 %. The seven I_LS mirror devices were
+       doubled in W and L (four times the area, same V_ov), which cut the
+       I_LS imbalance from 116 nA to 45.7 nA sigma.
+     - ``trim`` at tt, 10 samples, extracted core: 3-sigma band -14.0 to +18.5 mV (before: -22.0 to +25.5 mV), error after trim at most 2.8 mV
    * - R6
      - The bias, EA and divider testbenches never ran, and the bias
        start-up was shown at no corner.
@@ -161,7 +162,10 @@ at 2.7 V and 3.6 V and at -40 C and 105 C.
      - ``make blocks`` runs all three at tt, slow and fast and every
        crossing and writes ``doc/blocks.rst``.
      - 39 runs, none failed. Bias start-up at most 1.32 us. EA falling
-       slew 0.370 V/us at slow, 105 C, kept in ``signoff/pending``.
+       slew 0.370 V/us at slow, 105 C, short of the plan's 0.4 V/us
+       estimate, which only served the start-up time. The ``startup`` row
+       holds at every corner with 11.7 us worst against 20 us, so the slew
+       was left as it is (design notes 4.2).
    * - R7
      - Two netlist styles, one start block in two benches, and a shutdown
        current read while C_Z still charged.

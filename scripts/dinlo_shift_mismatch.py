@@ -91,7 +91,7 @@ def imbalance_na(env, models, seed):
 vvin  vin   0  3.3
 iref  vin   ibn 1u
 vctrl vctrl 0  1.2
-xshift vin 0 vctrl vg ibn dinlo_shift
+xshift vin 0 vctrl vg vin ibn dinlo_shift
 .control
 op
 print i(vctrl)
