@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc step loop psrr startup ramp iq
 
-.PHONY: all venv sim regulator blocks cload signoff test check divider layout layout-png
+.PHONY: all venv sim regulator blocks cload datasheet signoff test check divider layout layout-png
 
 all: check
 
@@ -48,6 +48,13 @@ divider:
 # pm_fast and undershoot over 0.5 nF to 4 nF, written to doc/cload.rst
 cload: venv
 	$(PYTHON) scripts/cload_sweep.py
+
+# electrical characteristics of doc/datasheet.rst, after a whole signoff run
+datasheet: venv
+	@for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt --at vdd=3.3 --at temp=27 || exit 1; \
+	done
+	$(PYTHON) scripts/datasheet_table.py
 
 # -----------------------------------------------------------------------------
 # Core layout

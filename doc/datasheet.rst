@@ -1,0 +1,274 @@
+.. ============================================================================
+.. datasheet.rst            Dinlo datasheet
+.. ============================================================================
+
+==========================================
+Dinlo 1.2 V memory-rail LDO, IHP SG13G2
+==========================================
+
+1. Description
+==============
+
+Dinlo is a trimmed, capacitor-stable low-dropout regulator hard macro for
+the 1.200 V rail of a microcontroller's embedded memory array. It runs from
+2.7 V to 3.6 V over -40 C to 105 C and supplies 10 uA to 5 mA into an array
+of about 1 nF behind its grid resistance, with no capacitor of its own at
+the output. Every device is an sg13_hv transistor or a kit passive.
+
+A flipped voltage follower (FVF) drives the pass device and forms the fast
+loop. Its input device M1 senses the output at its source, and an NMOS
+common-gate device carries the error current from node X to the pass gate
+Y, so X stays at a fixed level and its current sink never starves at heavy
+load. A PMOS level shifter at the current density of M1 drives the gate of
+M1 from VCTRL, so the V_SG of M1 cancels and VOUT follows VCTRL. A
+folded-cascode error amplifier (EA) compares the divided output with the
+0.600 V reference and integrates on C_CTRL, which forms the slow outer loop
+and removes the load error. A droop detector pulls Y down on a fast load
+step, and a clamp driven from X holds VOUT on the release. A 5-bit trim
+moves the divider tap in 3 mV steps.
+
+2. Block diagram
+================
+
+The regulator is built from the following blocks. The core (level shifter
+and FVF) is drawn, and the other blocks are given as netlists.
+
+::
+
+   VREF --Rsrc--+                       VIN
+                |                        |
+            +---v----+  VCTRL  +---------+-------------------------+
+   FB ----->|  EA    |-------->| level shifter: M_LS, I_LS -> VG   |
+     ^      | C_CTRL |         | FVF: M1 (source VSENSE, gate VG)  |
+     |      +--------+         |      X -> M2 (common gate) -> Y   |
+     |                         |      Y -> pass device -> VOUT     |
+     |      +--------+         |      R_Z, C_Z, M_Z on Y           |
+     +------|divider |<--VOUT--|      droop pull-down, X clamp     |
+            | 32 taps|         +-----------------------------------+
+   TRIM --->| rhigh  |          dinlo_core (drawn)
+            +--------+
+   EN ----> bias (beta multiplier with start-up)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block
+     - Function
+   * - ``dinlo_bias``
+     - Beta-multiplier bias with start-up injector and enable, 1 uA units
+   * - ``dinlo_ea``
+     - Folded-cascode EA with 3:1 recycling, integrating on C_CTRL (20 pF)
+   * - ``dinlo_shift``
+     - V_SG-cancelling PMOS level shifter, I_LS = I1 / 20, C_VG 3 pF
+   * - ``dinlo_fvf``
+     - FVF driver, common-gate stage, pass device (600 um by 0.4 um), R_Z C_Z
+       network, droop pull-down and release clamp
+   * - ``dinlo_divider``
+     - rhigh divider with a 32-tap switch tree, ratio 0.5 at code 16
+
+The core layout (``layout/dinlo_core.py``) is 171 um by 315 um.
+
+.. image:: dinlo_core_layout.png
+   :width: 60 %
+
+3. Pins
+=======
+
+The top cell ``dinlo`` has the following pins. The digital pins are static
+CMOS inputs referred to VIN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 28 44
+
+   * - Pin
+     - Type
+     - Level
+     - Function
+   * - VIN
+     - supply
+     - 2.7 V to 3.6 V
+     - input supply and pass-device source
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - VOUT
+     - output
+     - 1.200 V
+     - regulated rail to the array
+   * - VSENSE
+     - input
+     - tied to VOUT at the array
+     - FVF sense, the source of M1
+   * - VREF
+     - input
+     - 0.600 V
+     - outer-loop reference, a MOS gate
+   * - EN
+     - input
+     - 0 or VIN
+     - high enables, low turns the pass device and bias off
+   * - TRIM4..TRIM0
+     - input
+     - 0 or VIN
+     - offset-binary trim code, 16 is nominal
+
+4. Operating conditions
+=======================
+
+4.1 Absolute limits
+-------------------
+
+Dinlo has no protection of its own. The voltage limits of the kit's sg13_hv
+devices apply to every pin, and no run was made outside the recommended
+conditions below, so nothing is stated here beyond them.
+
+4.2 Recommended conditions
+--------------------------
+
+Every figure of section 5 holds under the following conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VIN
+     - 2.7
+     - 3.3
+     - 3.6
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Load current
+     - 0.01
+     -
+     - 5
+     - mA
+   * - Array capacitance behind 1 Ohm
+     - 0.5
+     - 1
+     - 2
+     - nF
+   * - Reference VREF, through 10 kOhm
+     -
+     - 0.600
+     -
+     - V
+   * - EN and TRIM pins, low and high
+     - 0
+     -
+     - VIN
+     - V
+
+5. Electrical characteristics
+=============================
+
+The following table gives each figure over the corners tt (3.3 V, 27 C
+nominal), slow (ss, resistors and MIM wcs) and fast (ff, resistors and MIM
+bcs), each at VIN of 2.7 V and 3.6 V and at -40 C and 105 C. Min and Max
+come from ``signoff run signoff/dinlo.toml``, and Typ from ``make
+datasheet`` at tt, 3.3 V, 27 C. Every run simulates ``dinlo_core`` from its
+extracted layout (capacitance only) and the other blocks from their netlists
+with estimated wire loads. The trim rows come from ten fixed-seed mismatch
+samples at each corner, and the untrimmed output error is also held as a
+band of mean +- 3 sigma (section 7).
+
+.. include:: datasheet_table.rst
+
+The loop gain of both loops, the load step and the supply rejection are
+drawn below. Each plot names its run.
+
+.. image:: plot_step.png
+   :width: 80 %
+
+.. image:: plot_loop.png
+   :width: 80 %
+
+.. image:: plot_psrr.png
+   :width: 80 %
+
+6. Array load
+=============
+
+Every testbench loads VOUT with the array model: 1 Ohm of grid resistance
+in series with the array capacitance, and the load current drawn at the
+node between them with 10 ns edges. VSENSE is tied to VOUT at the pin. The
+fast loop takes its light-load margin from the R_Z C_Z zero, so a larger
+array lowers the crossover and the margin at 10 uA. The fast-loop margin
+holds 45 deg at 10 uA and 5 mA from 0.5 nF to 2 nF, and falls to 42.8 deg
+at 4 nF (``make cload``, extracted core, each corner at its own supply and
+temperature, ``doc/cload.rst``). Below 0.5 nF the undershoot is no longer
+held by the array, and the model gives its trend (section 10).
+
+.. image:: plot_cload.png
+   :width: 80 %
+
+7. Trim
+=======
+
+The trim moves the divider tap in 3 mV steps over -48 mV to +45 mV about
+code 16 (codes 0 to 31). A tester trims each part once, at 27 C, 3.3 V and
+10 uA, as follows.
+
+1. Apply VIN = 3.3 V, VREF = 0.600 V through its source, EN high, 10 uA of
+   load, and wait 25 us after power-up.
+2. Read VOUT at every code from 0 to 31, each after 10 us.
+3. Pass the readings to ``dinlo.trim.choose_code``. It checks that the
+   readings rise in 3 mV steps within a factor of 1.5, and picks the code
+   nearest 1.200 V.
+4. Reject the part if that code reads more than 2 mV from 1.200 V, because
+   the part then lies outside the reach of the trim.
+5. Store the code and tie TRIM4..TRIM0 to it. No re-trim over temperature
+   or supply is needed.
+
+``dinlo/trim_bench.py`` runs this procedure on ten fixed-seed samples a
+corner and holds the chosen code at 2.7 V and 3.6 V, at -40 C, 27 C and
+105 C, and at 10 uA and 5 mA. The untrimmed band at 27 C was -14.0 mV to
++18.5 mV (mean +- 3 sigma, tt, extracted core), and the spread is split
+into its contributors in ``doc/accuracy.rst``.
+
+.. image:: plot_trim.png
+   :width: 80 %
+
+8. Enable and start-up
+======================
+
+While EN is low, the bias is off, Y is pulled to VIN so the pass device is
+off, and VCTRL rests at 0 V. The supply current is then 2.5 nA (``iq``, tt,
+extracted core). After EN rises, the bias starts within 1.4 us, the FVF
+lifts VOUT to about the V_SG of M1 at once, and VOUT then follows VCTRL as
+the EA slews C_CTRL to 1.2 V. VOUT is within 2 % of its final level within
+20 us with no load and with 240 Ohm (section 5). EN may also be tied to
+VIN, and a 100 us ramp of VIN then brings VOUT up with it (``ramp``).
+
+.. image:: plot_startup.png
+   :width: 80 %
+
+9. Layout and integration
+=========================
+
+VOUT and VSENSE leave the core as separate pins, and VSENSE should be
+joined to VOUT at the array's feed point, so that the grid drop up to that
+point is inside the fast loop. VREF is a MOS gate and may be fed through
+10 kOhm or less. The trim pins need static levels.
+
+10. Behavioural model
+=====================
+
+``model/dinlo.va`` is a Verilog-A model with the pins of section 3. ``make
+model`` compiles it with OpenVAF into ``build/model/dinlo.osdi``, which an
+ngspice deck loads before it instantiates the model in place of ``dinlo``.
+Its parameters come from block runs at each corner, and the ``model``
+testbench compares its undershoot with that of the transistors (row
+model_match, at most 20 %). ``doc/model.rst`` gives its parameters, how
+they are fitted, and the records that were run on it.
