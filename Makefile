@@ -6,12 +6,13 @@ CONFIG  ?= signoff/dinlo.toml
 PYTHON_EXE ?= python3
 BENCH   ?= dc
 CORNER  ?= tt
+PLOTS   ?=
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc step loop psrr startup ramp iq
 
-.PHONY: all venv sim regulator blocks cload signoff test check divider layout layout-png
+.PHONY: all venv sim regulator blocks cload plots signoff test check divider layout layout-png
 
 all: check
 
@@ -48,6 +49,10 @@ divider:
 # pm_fast and undershoot over 0.5 nF to 4 nF, written to doc/cload.rst
 cload: venv
 	$(PYTHON) scripts/cload_sweep.py
+
+# datasheet plots, doc/plot_*.png, each from its own runs in build/plots
+plots: venv
+	$(PYTHON) scripts/datasheet_plots.py $(PLOTS)
 
 # -----------------------------------------------------------------------------
 # Core layout
