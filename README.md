@@ -145,7 +145,11 @@ The following commands do the set-up and the runs, each making the venv first:
 BENCH=step CORNER=slow` runs one testbench at one corner while designing.
 `make blocks` runs the bias, EA and divider testbenches at every corner and
 crossing and writes doc/blocks.rst. `make cload` sweeps the array
-capacitance and writes doc/cload.rst. `make layout-png` redraws
+capacitance and writes doc/cload.rst. `make plots` draws the datasheet's
+plots (doc/plot_*.png) from runs of the step, loop, psrr, startup and trim
+testbenches that it starts itself, and the capacitance plot from
+build/model/cload.csv, which `make model-records` writes. `PLOTS=step` limits
+it to one plot. `make layout-png` redraws
 doc/dinlo_core_layout.png, and `make divider` regenerates
 spice/dinlo_divider.spice from scripts/dinlo_divider_gen.py. CI runs `.ci/run`,
 which installs what it uses, builds the layout and calls `make check`.
