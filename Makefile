@@ -6,12 +6,13 @@ CONFIG  ?= signoff/dinlo.toml
 PYTHON_EXE ?= python3
 BENCH   ?= dc
 CORNER  ?= tt
+PLOTS   ?=
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc step loop psrr startup ramp iq
 
-.PHONY: all venv sim regulator blocks cload datasheet signoff test check divider layout layout-png
+.PHONY: all venv sim regulator blocks cload datasheet plots signoff test check divider layout layout-png
 
 all: check
 
@@ -55,6 +56,10 @@ datasheet: venv
 	    signoff sim $(CONFIG) $$bench --corner tt --at vdd=3.3 --at temp=27 || exit 1; \
 	done
 	$(PYTHON) scripts/datasheet_table.py
+
+# datasheet plots, doc/plot_*.png, each from its own runs in build/plots
+plots: venv
+	$(PYTHON) scripts/datasheet_plots.py $(PLOTS)
 
 # -----------------------------------------------------------------------------
 # Core layout
