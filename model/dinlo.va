@@ -1,0 +1,336 @@
+// =============================================================================
+// dinlo.va                  Dinlo regulator behavioural model
+// =============================================================================
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module dinlo_va(VIN, VSS, VOUT, VSENSE, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
+
+inout VIN, VSS, VOUT, VSENSE, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
+electrical VIN, VSS, VOUT, VSENSE, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
+electrical vctrl, vg, gb, x, y, z, q, pd;
+
+// -----------------------------------------------------------------------------
+// Device law
+// -----------------------------------------------------------------------------
+
+// The device laws are written source-referred, with V_GS and V_DS taken
+// positive for both polarities. Every device sits with its bulk at its source
+// except M2, whose fit was taken with its source at the resting X.
+
+analog function real softplus;
+    input u;
+    real u;
+    begin
+        softplus = max(u, 0.0) + ln(1.0 + exp(-abs(u)));
+    end
+endfunction
+
+analog function real mos;
+    input vgs, vds, k, vt, s, n, lam, theta, sigma;
+    real vgs, vds, k, vt, s, n, lam, theta, sigma;
+    real vte, forward, reverse;
+    begin
+        vte = vt - sigma*vds;
+        forward = softplus((vgs - vte)/(2.0*s));
+        reverse = softplus((vgs - vte - n*vds)/(2.0*s));
+        mos = k*(forward*forward - reverse*reverse)*(1.0 + lam*abs(vds))
+              /(1.0 + theta*2.0*s*forward);
+    end
+endfunction
+
+analog function real mirror;
+    input v, i0, lam, knee;
+    real v, i0, lam, knee;
+    begin
+        mirror = i0*(1.0 + lam*v)*tanh(v/knee);
+    end
+endfunction
+
+// -----------------------------------------------------------------------------
+// Parameters
+// -----------------------------------------------------------------------------
+
+// device law: k (A), vt (V), s (V), n (1), lam (1/V), theta (1/V), sigma (1)
+parameter real pass_k      = 1.026e-4;   // A     device run, pass device MP
+parameter real pass_vt     = 0.5732;     // V     device run
+parameter real pass_s      = 0.03565;    // V     device run
+parameter real pass_n      = 1.518;      // 1     device run
+parameter real pass_lam    = 0.08791;    // 1/V   device run
+parameter real pass_theta  = 0.0;        // 1/V   device run
+parameter real pass_sigma  = 0.003225;   // 1     device run
+
+parameter real mz_k        = 3.98e-7;    // A     device run, M_Z
+parameter real mz_vt       = 0.5803;     // V     device run
+parameter real mz_s        = 0.03615;    // V     device run
+parameter real mz_n        = 1.546;      // 1     device run
+parameter real mz_lam      = 0.09811;    // 1/V   device run
+parameter real mz_theta    = 0.00223;    // 1/V   device run
+parameter real mz_sigma    = 6.3e-4;     // 1     device run
+
+parameter real m1_k        = 2.362e-5;   // A     device run, M1 (20 fingers)
+parameter real m1_vt       = 0.5813;     // V     device run
+parameter real m1_s        = 0.03557;    // V     device run
+parameter real m1_n        = 1.536;      // 1     device run
+parameter real m1_lam      = 0.08907;    // 1/V   device run
+parameter real m1_theta    = 0.0;        // 1/V   device run
+parameter real m1_sigma    = 0.001481;   // 1     device run
+
+parameter real copy_k      = 6.979e-6;   // A     device run, droop copy of M1
+parameter real copy_vt     = 0.5803;     // V     device run
+parameter real copy_s      = 0.0354;     // V     device run
+parameter real copy_n      = 1.545;      // 1     device run
+parameter real copy_lam    = 0.09242;    // 1/V   device run
+parameter real copy_theta  = 0.0;        // 1/V   device run
+parameter real copy_sigma  = 0.001182;   // 1     device run
+
+parameter real m2_k        = 1.103e-5;   // A     device run, M2 from the resting X
+parameter real m2_vt       = 0.6262;     // V     device run
+parameter real m2_s        = 0.0327;     // V     device run
+parameter real m2_n        = 1.528;      // 1     device run
+parameter real m2_lam      = 0.1008;     // 1/V   device run
+parameter real m2_theta    = 0.1424;     // 1/V   device run
+parameter real m2_sigma    = 0.0178;     // 1     device run
+
+parameter real mqd_k       = 2.9e-7;     // A     device run, Q diode MQD
+parameter real mqd_vt      = 0.5802;     // V     device run
+parameter real mqd_s       = 0.0356;     // V     device run
+parameter real mqd_n       = 1.548;      // 1     device run
+parameter real mqd_lam     = 0.09626;    // 1/V   device run
+parameter real mqd_theta   = 0.0;        // 1/V   device run
+parameter real mqd_sigma   = 6.1e-4;     // 1     device run
+
+parameter real mq_k        = 1.174e-6;   // A     device run, Q to PD mirror MQ
+parameter real mq_vt       = 0.5802;     // V     device run
+parameter real mq_s        = 0.0356;     // V     device run
+parameter real mq_n        = 1.548;      // 1     device run
+parameter real mq_lam      = 0.09626;    // 1/V   device run
+parameter real mq_theta    = 0.0;        // 1/V   device run
+parameter real mq_sigma    = 6.1e-4;     // 1     device run
+
+parameter real md_k        = 1.5e-6;     // A     device run, PD diode MD
+parameter real md_vt       = 0.6251;     // V     device run
+parameter real md_s        = 0.0326;     // V     device run
+parameter real md_n        = 1.525;      // 1     device run
+parameter real md_lam      = 0.102;      // 1/V   device run
+parameter real md_theta    = 0.1654;     // 1/V   device run
+parameter real md_sigma    = 0.01782;    // 1     device run
+
+parameter real mpd_k       = 8.944e-6;   // A     device run, Y pull-down MPD1
+parameter real mpd_vt      = 0.6251;     // V     device run
+parameter real mpd_s       = 0.0326;     // V     device run
+parameter real mpd_n       = 1.525;      // 1     device run
+parameter real mpd_lam     = 0.102;      // 1/V   device run
+parameter real mpd_theta   = 0.1654;     // 1/V   device run
+parameter real mpd_sigma   = 0.01782;    // 1     device run
+
+parameter real mxd_k       = 1.5e-6;     // A     device run, X diode MXD
+parameter real mxd_vt      = 0.6277;     // V     device run
+parameter real mxd_s       = 0.03295;    // V     device run
+parameter real mxd_n       = 1.526;      // 1     device run
+parameter real mxd_lam     = 0.1021;     // 1/V   device run
+parameter real mxd_theta   = 0.1593;     // 1/V   device run
+parameter real mxd_sigma   = 0.01763;    // 1     device run
+
+parameter real clamp_k     = 4.549e-5;   // A     device run, VOUT clamp MXC
+parameter real clamp_vt    = 0.6277;     // V     device run
+parameter real clamp_s     = 0.03295;    // V     device run
+parameter real clamp_n     = 1.526;      // 1     device run
+parameter real clamp_lam   = 0.1021;     // 1/V   device run
+parameter real clamp_theta = 0.1593;     // 1/V   device run
+parameter real clamp_sigma = 0.01763;    // 1     device run
+
+// mirror outputs: current (A), output slope (1/V), saturation knee (V)
+parameter real ib_i0       = 4.1e-5;     // A     sink run, I_B at X
+parameter real ib_lam      = 0.1;        // 1/V   sink run
+parameter real ib_knee     = 0.12;       // V     sink run
+parameter real iup_i0      = 9.8e-6;     // A     sink run, I_UP into Y
+parameter real iup_lam     = 0.0;        // 1/V   sink run
+parameter real iup_knee    = 0.3;        // V     sink run
+parameter real iq_i0       = 8.0e-6;     // A     sink run, droop sink at Q
+parameter real iq_lam      = 0.2;        // 1/V   sink run
+parameter real iq_knee     = 0.06;       // V     sink run
+parameter real ir_i0       = 0.5e-6;     // A     sink run, PD reset
+parameter real ir_lam      = 0.0;        // 1/V   sink run
+parameter real ir_knee     = 0.05;       // V     sink run
+parameter real ils_src     = 2.0e-6;     // A     sink run, I_LS into VCTRL
+parameter real ils_i0      = 1.99e-6;    // A     sink run, I_LS out of VG
+parameter real ils_knee    = 0.06;       // V     sink run
+parameter real ls_ratio    = 0.05;       // 1     netlist, width of M_LS over M1
+parameter real pu_ratio    = 8.0;        // 1     netlist, Y pull-up over MXD
+parameter real vb2         = 1.0568;     // V     core run, gate of M2
+
+// nodes
+parameter real c_x         = 2.5e-13;    // F     core run, X to ground
+parameter real c_gd1       = 8.0e-14;    // F     core run, X to VG
+parameter real c_y0        = 7.0e-13;    // F     core run, Y to VIN with the pass device off
+parameter real c_y1        = 8.7e-13;    // F     core run, Y to VIN with the pass device on
+parameter real c_y_mid     = 0.65;       // V     core run, V_SG of the pass device at mid-step
+parameter real c_y_width   = 0.05;       // V     core run, width of the step
+parameter real c_z         = 3.0e-11;    // F     core run, C_Z from Y to Z
+parameter real c_zb        = 1.0e-13;    // F     core run, Z to VSS
+parameter real r_z         = 2.0e4;      // Ohm   core run, R_Z from Z to VIN
+parameter real c_vg        = 3.1e-12;    // F     core run, VG to VCTRL
+parameter real c_gs1       = 1.6e-13;    // F     core run, VG to VSENSE
+parameter real r_gb        = 1.0e6;      // Ohm   core run, VG to GB
+parameter real c_gb        = 1.0e-12;    // F     core run, GB to VSS
+parameter real c_gsc       = 1.0e-13;    // F     core run, GB to VSENSE
+parameter real c_q         = 5.0e-14;    // F     droop run, Q to VSS
+parameter real c_gdc       = 2.0e-14;    // F     core run, Q to GB
+parameter real c_pd        = 4.0e-14;    // F     droop run, PD to VSS
+parameter real c_gdp       = 5.0e-15;    // F     core run, PD to Y
+
+// error amplifier
+parameter real ea_gm       = 2.0e-5;     // S     EA run, transconductance
+parameter real ea_isrc     = 1.0e-5;     // A     EA run, largest output current out
+parameter real ea_isnk     = 1.0e-5;     // A     EA run, largest output current in
+parameter real ea_voff     = 0.0;        // V     EA run, input offset
+parameter real ea_gout     = 5.7e-10;    // S     EA run, output conductance
+parameter real ea_vout     = 1.2;        // V     EA run, output level of the offset
+parameter real c_ctrl      = 2.0e-11;    // F     EA run, C_CTRL and output
+
+// divider: VOUT over tap = div_g0 + div_g1 code + div_g2 code^2
+parameter real div_g0      = 2.08;       // 1     divider run
+parameter real div_g1      = -5.0e-3;    // 1     divider run
+parameter real div_g2      = 0.0;        // 1     divider run
+parameter real div_r       = 6.0e5;      // Ohm   divider run, string
+
+// -----------------------------------------------------------------------------
+// Fixed values
+// -----------------------------------------------------------------------------
+
+// The logic width keeps the pin decode smooth, and the EN pulls stand for
+// the hv switches that hold Y at VIN and VCTRL at VSS while EN is low.
+localparam real vlogic  = 0.1;           // V
+localparam real g_en    = 1.0e-4;        // S
+localparam real g_off   = 1.0e-5;        // S
+localparam real g_leak  = 1.0e-12;       // S
+
+real vin, en, code, tap, vd, ea, i_up, i_xd;
+
+analog begin
+
+    // -------------------------------------------------------------------------
+    // Pins
+    // -------------------------------------------------------------------------
+
+    vin  = V(VIN, VSS);
+    en   = 0.5*(1.0 + tanh((V(EN, VSS) - 0.5*vin)/vlogic));
+    code =  1.0*0.5*(1.0 + tanh((V(TRIM0, VSS) - 0.5*vin)/vlogic))
+          + 2.0*0.5*(1.0 + tanh((V(TRIM1, VSS) - 0.5*vin)/vlogic))
+          + 4.0*0.5*(1.0 + tanh((V(TRIM2, VSS) - 0.5*vin)/vlogic))
+          + 8.0*0.5*(1.0 + tanh((V(TRIM3, VSS) - 0.5*vin)/vlogic))
+          + 16.0*0.5*(1.0 + tanh((V(TRIM4, VSS) - 0.5*vin)/vlogic));
+
+    // -------------------------------------------------------------------------
+    // Divider and error amplifier
+    // -------------------------------------------------------------------------
+
+    tap = V(VOUT, VSS)/(div_g0 + div_g1*code + div_g2*code*code);
+    I(VOUT, VSS) <+ V(VOUT, VSS)/div_r;
+
+    vd = V(VREF, VSS) - tap - ea_voff;
+    if (vd > 0.0)
+        ea = ea_isrc*tanh(ea_gm*vd/ea_isrc);
+    else
+        ea = ea_isnk*tanh(ea_gm*vd/ea_isnk);
+    I(vctrl, VSS) <+ -en*ea + ea_gout*(V(vctrl, VSS) - ea_vout);
+    I(vctrl, VSS) <+ c_ctrl*ddt(V(vctrl, VSS));
+    I(vctrl, VSS) <+ (1.0 - en)*g_off*V(vctrl, VSS);
+
+    // -------------------------------------------------------------------------
+    // Level shifter
+    // -------------------------------------------------------------------------
+
+    I(VIN, vctrl) <+ en*ils_src;
+    I(vctrl, vg)  <+ ls_ratio*mos(V(vctrl, vg), V(vctrl, vg),
+                                  m1_k, m1_vt, m1_s, m1_n, m1_lam, m1_theta, m1_sigma);
+    I(vg, VSS)    <+ en*mirror(V(vg, VSS), ils_i0, 0.0, ils_knee);
+    I(vg, vctrl)  <+ c_vg*ddt(V(vg, vctrl));
+    I(vg, VSENSE) <+ c_gs1*ddt(V(vg, VSENSE));
+
+    I(vg, gb)     <+ V(vg, gb)/r_gb;
+    I(gb, VSS)    <+ c_gb*ddt(V(gb, VSS));
+    I(gb, VSENSE) <+ c_gsc*ddt(V(gb, VSENSE));
+
+    // -------------------------------------------------------------------------
+    // Flipped voltage follower
+    // -------------------------------------------------------------------------
+
+    I(VSENSE, x) <+ mos(V(VSENSE, vg), V(VSENSE, x),
+                        m1_k, m1_vt, m1_s, m1_n, m1_lam, m1_theta, m1_sigma);
+    I(x, VSS)    <+ en*mirror(V(x, VSS), ib_i0, ib_lam, ib_knee);
+    I(y, x)      <+ mos(en*vb2 - V(x, VSS), V(y, x),
+                        m2_k, m2_vt, m2_s, m2_n, m2_lam, m2_theta, m2_sigma);
+    I(x, VSS)    <+ c_x*ddt(V(x, VSS));
+    I(x, vg)     <+ c_gd1*ddt(V(x, vg));
+
+    i_up = en*mirror(V(VIN, y), iup_i0, iup_lam, iup_knee);
+    I(VIN, y)    <+ i_up;
+    I(VIN, y)    <+ ddt(c_y0*V(VIN, y)
+                        + (c_y1 - c_y0)*c_y_width*softplus((V(VIN, y) - c_y_mid)/c_y_width));
+    I(VIN, y)    <+ (1.0 - en)*g_en*V(VIN, y);
+
+    // -------------------------------------------------------------------------
+    // Pass device and Y network
+    // -------------------------------------------------------------------------
+
+    I(VIN, VOUT) <+ mos(V(VIN, y), V(VIN, VOUT),
+                        pass_k, pass_vt, pass_s, pass_n, pass_lam, pass_theta, pass_sigma);
+
+    I(y, z)      <+ c_z*ddt(V(y, z));
+    I(VIN, z)    <+ V(VIN, z)/r_z;
+    I(VIN, z)    <+ mos(V(VIN, y), V(VIN, z),
+                        mz_k, mz_vt, mz_s, mz_n, mz_lam, mz_theta, mz_sigma);
+    I(z, VSS)    <+ c_zb*ddt(V(z, VSS));
+
+    // -------------------------------------------------------------------------
+    // Droop pull-down of Y
+    // -------------------------------------------------------------------------
+
+    I(VSENSE, q) <+ mos(V(VSENSE, gb), V(VSENSE, q),
+                        copy_k, copy_vt, copy_s, copy_n, copy_lam, copy_theta, copy_sigma);
+    I(q, VSS)    <+ en*mirror(V(q, VSS), iq_i0, iq_lam, iq_knee);
+    I(VOUT, q)   <+ mos(V(VOUT, q), V(VOUT, q),
+                        mqd_k, mqd_vt, mqd_s, mqd_n, mqd_lam, mqd_theta, mqd_sigma);
+    I(q, VSS)    <+ c_q*ddt(V(q, VSS));
+    I(q, gb)     <+ c_gdc*ddt(V(q, gb));
+
+    I(VOUT, pd)  <+ mos(V(VOUT, q), V(VOUT, pd),
+                        mq_k, mq_vt, mq_s, mq_n, mq_lam, mq_theta, mq_sigma);
+    I(pd, VSS)   <+ mos(V(pd, VSS), V(pd, VSS),
+                        md_k, md_vt, md_s, md_n, md_lam, md_theta, md_sigma);
+    I(pd, VSS)   <+ en*mirror(V(pd, VSS), ir_i0, ir_lam, ir_knee);
+    I(pd, VSS)   <+ c_pd*ddt(V(pd, VSS));
+    I(pd, y)     <+ c_gdp*ddt(V(pd, y));
+
+    I(y, VSS)    <+ mos(V(pd, VSS), V(y, VSS),
+                        mpd_k, mpd_vt, mpd_s, mpd_n, mpd_lam, mpd_theta, mpd_sigma);
+
+    // -------------------------------------------------------------------------
+    // Release clamp and pull-up of Y
+    // -------------------------------------------------------------------------
+
+    i_xd = mos(V(x, VSS), V(x, VSS),
+               mxd_k, mxd_vt, mxd_s, mxd_n, mxd_lam, mxd_theta, mxd_sigma);
+    I(x, VSS)    <+ i_xd;
+    I(VOUT, VSS) <+ mos(V(x, VSS), V(VOUT, VSS),
+                        clamp_k, clamp_vt, clamp_s, clamp_n, clamp_lam, clamp_theta, clamp_sigma);
+    I(VIN, y)    <+ pu_ratio*i_xd*tanh(V(VIN, y)/0.3);
+
+    // -------------------------------------------------------------------------
+    // Leakage to VSS
+    // -------------------------------------------------------------------------
+
+    I(vctrl, VSS) <+ g_leak*V(vctrl, VSS);
+    I(vg, VSS)    <+ g_leak*V(vg, VSS);
+    I(gb, VSS)    <+ g_leak*V(gb, VSS);
+    I(x, VSS)     <+ g_leak*V(x, VSS);
+    I(y, VSS)     <+ g_leak*V(y, VSS);
+    I(z, VSS)     <+ g_leak*V(z, VSS);
+    I(q, VSS)     <+ g_leak*V(q, VSS);
+    I(pd, VSS)    <+ g_leak*V(pd, VSS);
+end
+
+endmodule
