@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc step loop psrr startup ramp iq
 
-.PHONY: all venv sim regulator blocks cload signoff test check divider layout layout-png
+.PHONY: all venv sim regulator blocks cload signoff test check divider layout layout-png model model-records
 
 all: check
 
@@ -48,6 +48,18 @@ divider:
 # pm_fast and undershoot over 0.5 nF to 4 nF, written to doc/cload.rst
 cload: venv
 	$(PYTHON) scripts/cload_sweep.py
+
+# -----------------------------------------------------------------------------
+# Verilog-A model
+# -----------------------------------------------------------------------------
+
+model:
+	mkdir -p build/model
+	openvaf model/dinlo.va -o build/model/dinlo.osdi
+
+# sweeps on the model at tt, slow and fast, written to doc/model.rst and build/model
+model-records: venv model
+	$(PYTHON) scripts/model_records.py
 
 # -----------------------------------------------------------------------------
 # Core layout

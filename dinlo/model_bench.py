@@ -127,9 +127,8 @@ def core_devices(netlist_text):
     if not found:
         raise BenchError("the netlist holds no dinlo_core")
     body = found[0]
-    if NETS["q"] not in body.split():
-        if not re.search(rf"\b{NETS['q']}\b", body):
-            raise BenchError("dinlo_core is not the extracted core (no net xfvf_q); run the bench on the layout")
+    if not re.search(rf"\b{NETS['q']}\b", body):
+        raise BenchError("dinlo_core is not the extracted core (no net xfvf_q); run the bench on the layout")
     devices = []
     for line in body.splitlines():
         words = line.split()
@@ -326,7 +325,7 @@ def sink_runs(runner, op, laws, vdd):
 # -----------------------------------------------------------------------------
 
 INJECTED = ("x", "vg", "gb", "q", "pd")
-Y_LEVELS = (0.3, 0.7, 0.8, 1.0, 1.3)      # V, V_SG of the pass device for C_Y
+Y_LEVELS = (0.3, 0.7, 0.8, 1.0, 1.3)     # V, V_SG of the pass device for C_Y
 FAST = (20e6, 200e6)                    # Hz, band where every node is capacitive
 
 
@@ -344,13 +343,13 @@ def core_ac(runner, op, laws, vdd):
         control += [f"alter vy dc = {vdd - vsg:.4f}", f"ac dec 5 {FAST[0]:g} {FAST[1]:g}", f"wrdata ac_y{index}.txt i(vy)"]
     control += [f"alter vy dc = {op['y_light']:.6f}", "alter @vy[acmag] = 0"]
     for net in INJECTED:
-        control += [f"alter @i{net}[acmag] = 1", f"ac dec 5 {FAST[0]:g} {FAST[1]:g}", f"wrdata ac_{net}.txt v({probe(net)})"]
+        start = 1e3 if net == "gb" else FAST[0]
+        control += [f"alter @i{net}[acmag] = 1", f"ac dec 5 {start:g} {FAST[1]:g}", f"wrdata ac_{net}.txt v({probe(net)})"]
         if net in across:
             control.append(f"wrdata ac_{net}_{across[net]}.txt v({probe(across[net])})")
         control.append(f"alter @i{net}[acmag] = 0")
     control += ["alter @vsn[acmag] = 1", f"ac dec 5 {FAST[0]:g} {FAST[1]:g}",
-                f"wrdata ac_sn_vg.txt v({probe('vg')})", f"wrdata ac_sn_gb.txt v({probe('gb')})",
-                "alter @vsn[acmag] = 0", "alter @igb[acmag] = 1", "ac lin 1 1k 1k", "wrdata ac_gb_low.txt v({})".format(probe("gb"))]
+                f"wrdata ac_sn_vg.txt v({probe('vg')})", f"wrdata ac_sn_gb.txt v({probe('gb')})"]
     runner.run("core_ac", runner.deck("node admittances", body, control))
 
     def complex_table(name):
@@ -397,7 +396,7 @@ def core_ac(runner, op, laws, vdd):
     params["c_pd"] = total["pd"] - params["c_gdp"]
     if min(params[name] for name in ("c_vg", "c_gb", "c_x", "c_q", "c_pd")) <= 0:
         raise BenchError("a node capacitance came out negative after its couplings were split off")
-    freq, volts = complex_table("ac_gb_low.txt")
+    freq, volts = complex_table("ac_gb.txt")
     params["r_gb"] = float(1 / np.real(1 / volts[0]))
     return params, error
 
@@ -502,6 +501,14 @@ def step_deck(vdd, top, before_control=()):
     return text
 
 
+def simulator_options(header_text):
+    """The header's .option lines without its seed, so the model runs with the transistors' settings."""
+    lines = [re.sub(r"\bseed=\S+\s*", "", line) for line in header_text.splitlines() if line.lower().startswith(".option")]
+    if not lines:
+        raise BenchError("the header holds no .option line")
+    return lines
+
+
 def undershoot(runner, name, text):
     log = runner.run(name, text)
     return runner.values(name, log, ["undershoot_mv"])["undershoot_mv"]
@@ -560,7 +567,8 @@ def fit_all(runner, netlist_text, vdd):
     params.update(divider)
 
     quality = {"law_error": law_errors, "y_error": y_error, "droop_error_v": droop_error,
-               "divider_residual": divider_residual, "op": op, "ratio": ratio.tolist()}
+               "divider_residual": divider_residual, "op": op, "ratio": ratio.tolist(),
+               "derived": derived(params, op)}
     return params, quality
 
 
@@ -575,6 +583,17 @@ def check_complete(params):
         raise BenchError(f"the fit gave no number for {', '.join(bad)}")
 
 
+def derived(params, op):
+    """Figures of the fitted model at the resting point, for the records."""
+    law = {name: params[f"m1_{name}"] for name in fit.LAW}
+    vsg, vsd = op["vout_light"] - op["vg_light"], op["vout_light"] - op["x_light"]
+    threshold, limit = fit.droop_threshold(params, op["vout_light"], op["gb_light"], op["y_light"])
+    return {"i1_a": float(fit.mos(law, vsg, vsd)), "gm1_s": fit.transconductance(law, vsg, vsd),
+            "droop_threshold_v": threshold, "droop_limit_a": limit,
+            "slew_up_v_per_s": params["ea_isrc"] / params["c_ctrl"],
+            "slew_down_v_per_s": params["ea_isnk"] / params["c_ctrl"]}
+
+
 def write_records(folder, params, quality):
     (folder / "dinlo_params.spice").write_text(model_card(params) + "\n")
     lines = [f"{key:14s} {value:.6g}" for key, value in sorted(params.items())]
@@ -583,6 +602,7 @@ def write_records(folder, params, quality):
     lines += [f"y network rms {quality['y_error']:.4f}", f"droop path rms {quality['droop_error_v']:.4f} V",
               f"divider residual {quality['divider_residual']:.3g}"]
     lines += [f"{key:16s} {value:.6g}" for key, value in sorted(quality["op"].items())]
+    lines += [f"{key:18s} {value:.6g}" for key, value in sorted(quality["derived"].items())]
     (folder / "fit.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -615,9 +635,11 @@ def main(argv):
             print(f"{key} = {value:.8g}")
         return 0
 
+    # The model takes the transistors' simulator options, because with the
+    # default tolerances its few nodes let the time step pass over the minimum.
     compile_model(folder)
-    model = undershoot(runner, "step_model",
-                       step_deck(vdd, wrapper(folder / "dinlo_params.spice"), [f"pre_osdi {folder / 'dinlo.osdi'}"]))
+    top = simulator_options(Path(header).read_text()) + wrapper(folder / "dinlo_params.spice")
+    model = undershoot(runner, "step_model", step_deck(vdd, top, [f"pre_osdi {folder / 'dinlo.osdi'}"]))
     transistors = undershoot(runner, "step_transistors",
                              step_deck(vdd, [f'.include "{header}"', f'.include "{netlist}"', f'.include "{TOP}"']))
 

@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 from scipy.integrate import solve_ivp
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 
 class FitError(ValueError):
@@ -206,6 +206,8 @@ def fit_ea(vd, current):
     top = float(np.max(np.abs(current)))
     slope = np.gradient(current, vd)
     centre = int(np.argmin(np.abs(current)))
+    if slope[centre] <= 0:
+        raise FitError("the EA output current falls as V_REF rises, so its inputs are swapped")
 
     def error(values):
         return (ea_current(values * [1, top, top, 1], vd) - current) / top
@@ -271,6 +273,34 @@ def droop_path(params, times, vsense, gate, q_start, pd_start):
     if not solved.success:
         raise FitError(f"the droop-path integration failed: {solved.message}")
     return solved.y[0], solved.y[1]
+
+
+def droop_pulldown(params, vsense, gate, y):
+    """Static pull-down current of Y with VSENSE (= VOUT) held, from the droop laws."""
+    law = {name: {key: params[f"{name}_{key}"] for key in LAW} for name in ("copy", "mqd", "mq", "md", "mpd")}
+    q_sink = (params["iq_i0"], params["iq_lam"], params["iq_knee"])
+    reset = (params["ir_i0"], params["ir_lam"], params["ir_knee"])
+
+    def into_q(q):
+        return float(mos(law["copy"], vsense - gate, vsense - q) - mirror(q_sink, q) + mos(law["mqd"], vsense - q, vsense - q))
+
+    q = brentq(into_q, 0.0, vsense)
+
+    def into_pd(pd):
+        return float(mos(law["mq"], vsense - q, vsense - pd) - mos(law["md"], pd, pd) - mirror(reset, pd))
+
+    pd = brentq(into_pd, -0.1, vsense)
+    return float(mos(law["mpd"], pd, y))
+
+
+def droop_threshold(params, rest, gate, y, current=10e-6, span=0.2):
+    """Droop below the resting VSENSE at which the pull-down reaches current, and its value at span."""
+    drops = np.arange(0.0, span + 1e-9, 0.5e-3)
+    pulls = np.array([droop_pulldown(params, rest - drop, gate, y) for drop in drops])
+    above = np.nonzero(pulls >= current)[0]
+    if len(above) == 0:
+        raise FitError(f"the pull-down never reaches {current * 1e6:g} uA within {span * 1e3:g} mV of droop")
+    return float(drops[above[0]]), float(pulls[-1])
 
 
 def fit_droop_capacitances(params, times, vsense, gate, q, pd):

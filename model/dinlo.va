@@ -53,148 +53,148 @@ endfunction
 // -----------------------------------------------------------------------------
 
 // device law: k (A), vt (V), s (V), n (1), lam (1/V), theta (1/V), sigma (1)
-parameter real pass_k      = 1.026e-4;   // A     device run, pass device MP
-parameter real pass_vt     = 0.5732;     // V     device run
-parameter real pass_s      = 0.03565;    // V     device run
-parameter real pass_n      = 1.518;      // 1     device run
-parameter real pass_lam    = 0.08791;    // 1/V   device run
-parameter real pass_theta  = 0.0;        // 1/V   device run
-parameter real pass_sigma  = 0.003225;   // 1     device run
+parameter real pass_k      = 0.000108618;  // A     device run, pass device MP
+parameter real pass_vt     = 0.575569;     // V     device run
+parameter real pass_s      = 0.0357921;    // V     device run
+parameter real pass_n      = 1.42765;      // 1     device run
+parameter real pass_lam    = 0.0384915;    // 1/V   device run
+parameter real pass_theta  = 1.13352e-18;  // 1/V   device run
+parameter real pass_sigma  = 0.00472963;   // 1     device run
 
-parameter real mz_k        = 3.98e-7;    // A     device run, M_Z
-parameter real mz_vt       = 0.5803;     // V     device run
-parameter real mz_s        = 0.03615;    // V     device run
-parameter real mz_n        = 1.546;      // 1     device run
-parameter real mz_lam      = 0.09811;    // 1/V   device run
-parameter real mz_theta    = 0.00223;    // 1/V   device run
-parameter real mz_sigma    = 6.3e-4;     // 1     device run
+parameter real mz_k        = 4.30497e-07;  // A     device run, M_Z
+parameter real mz_vt       = 0.583684;     // V     device run
+parameter real mz_s        = 0.036594;     // V     device run
+parameter real mz_n        = 1.44534;      // 1     device run
+parameter real mz_lam      = 0.0418882;    // 1/V   device run
+parameter real mz_theta    = 1.25594e-16;  // 1/V   device run
+parameter real mz_sigma    = 0.00292133;   // 1     device run
 
-parameter real m1_k        = 2.362e-5;   // A     device run, M1 (20 fingers)
-parameter real m1_vt       = 0.5813;     // V     device run
-parameter real m1_s        = 0.03557;    // V     device run
-parameter real m1_n        = 1.536;      // 1     device run
-parameter real m1_lam      = 0.08907;    // 1/V   device run
-parameter real m1_theta    = 0.0;        // 1/V   device run
-parameter real m1_sigma    = 0.001481;   // 1     device run
+parameter real m1_k        = 2.51086e-05;  // A     device run, M1 (20 fingers)
+parameter real m1_vt       = 0.583931;     // V     device run
+parameter real m1_s        = 0.0357522;    // V     device run
+parameter real m1_n        = 1.44333;      // 1     device run
+parameter real m1_lam      = 0.0384637;    // 1/V   device run
+parameter real m1_theta    = 2.95516e-16;  // 1/V   device run
+parameter real m1_sigma    = 0.00310363;   // 1     device run
 
-parameter real copy_k      = 6.979e-6;   // A     device run, droop copy of M1
-parameter real copy_vt     = 0.5803;     // V     device run
-parameter real copy_s      = 0.0354;     // V     device run
-parameter real copy_n      = 1.545;      // 1     device run
-parameter real copy_lam    = 0.09242;    // 1/V   device run
-parameter real copy_theta  = 0.0;        // 1/V   device run
-parameter real copy_sigma  = 0.001182;   // 1     device run
+parameter real copy_k      = 7.46645e-06;  // A     device run, droop copy of M1
+parameter real copy_vt     = 0.583275;     // V     device run
+parameter real copy_s      = 0.0356548;    // V     device run
+parameter real copy_n      = 1.44769;      // 1     device run
+parameter real copy_lam    = 0.0394663;    // 1/V   device run
+parameter real copy_theta  = 5.32769e-20;  // 1/V   device run
+parameter real copy_sigma  = 0.00297317;   // 1     device run
 
-parameter real m2_k        = 1.103e-5;   // A     device run, M2 from the resting X
-parameter real m2_vt       = 0.6262;     // V     device run
-parameter real m2_s        = 0.0327;     // V     device run
-parameter real m2_n        = 1.528;      // 1     device run
-parameter real m2_lam      = 0.1008;     // 1/V   device run
-parameter real m2_theta    = 0.1424;     // 1/V   device run
-parameter real m2_sigma    = 0.0178;     // 1     device run
+parameter real m2_k        = 1.06421e-05;  // A     device run, M2 from the resting X
+parameter real m2_vt       = 0.707902;     // V     device run
+parameter real m2_s        = 0.0312173;    // V     device run
+parameter real m2_n        = 1.40741;      // 1     device run
+parameter real m2_lam      = 0.0415304;    // 1/V   device run
+parameter real m2_theta    = 0.143435;     // 1/V   device run
+parameter real m2_sigma    = 0.0213716;    // 1     device run
 
-parameter real mqd_k       = 2.9e-7;     // A     device run, Q diode MQD
-parameter real mqd_vt      = 0.5802;     // V     device run
-parameter real mqd_s       = 0.0356;     // V     device run
-parameter real mqd_n       = 1.548;      // 1     device run
-parameter real mqd_lam     = 0.09626;    // 1/V   device run
-parameter real mqd_theta   = 0.0;        // 1/V   device run
-parameter real mqd_sigma   = 6.1e-4;     // 1     device run
+parameter real mqd_k       = 3.55874e-07;  // A     device run, Q diode MQD
+parameter real mqd_vt      = 0.584158;     // V     device run
+parameter real mqd_s       = 0.0364904;    // V     device run
+parameter real mqd_n       = 1.44771;      // 1     device run
+parameter real mqd_lam     = 0.0408706;    // 1/V   device run
+parameter real mqd_theta   = 0.00360974;   // 1/V   device run
+parameter real mqd_sigma   = 0.00269315;   // 1     device run
 
-parameter real mq_k        = 1.174e-6;   // A     device run, Q to PD mirror MQ
-parameter real mq_vt       = 0.5802;     // V     device run
-parameter real mq_s        = 0.0356;     // V     device run
-parameter real mq_n        = 1.548;      // 1     device run
-parameter real mq_lam      = 0.09626;    // 1/V   device run
-parameter real mq_theta    = 0.0;        // 1/V   device run
-parameter real mq_sigma    = 6.1e-4;     // 1     device run
+parameter real mq_k        = 1.26828e-06;  // A     device run, Q to PD mirror MQ
+parameter real mq_vt       = 0.583617;     // V     device run
+parameter real mq_s        = 0.0359853;    // V     device run
+parameter real mq_n        = 1.44771;      // 1     device run
+parameter real mq_lam      = 0.0408706;    // 1/V   device run
+parameter real mq_theta    = 6.68799e-15;  // 1/V   device run
+parameter real mq_sigma    = 0.00269315;   // 1     device run
 
-parameter real md_k        = 1.5e-6;     // A     device run, PD diode MD
-parameter real md_vt       = 0.6251;     // V     device run
-parameter real md_s        = 0.0326;     // V     device run
-parameter real md_n        = 1.525;      // 1     device run
-parameter real md_lam      = 0.102;      // 1/V   device run
-parameter real md_theta    = 0.1654;     // 1/V   device run
-parameter real md_sigma    = 0.01782;    // 1     device run
+parameter real md_k        = 1.5124e-06;   // A     device run, PD diode MD
+parameter real md_vt       = 0.6176;       // V     device run
+parameter real md_s        = 0.0317784;    // V     device run
+parameter real md_n        = 1.45398;      // 1     device run
+parameter real md_lam      = 0.0424846;    // 1/V   device run
+parameter real md_theta    = 0.548895;     // 1/V   device run
+parameter real md_sigma    = 0.0194196;    // 1     device run
 
-parameter real mpd_k       = 8.944e-6;   // A     device run, Y pull-down MPD1
-parameter real mpd_vt      = 0.6251;     // V     device run
-parameter real mpd_s       = 0.0326;     // V     device run
-parameter real mpd_n       = 1.525;      // 1     device run
-parameter real mpd_lam     = 0.102;      // 1/V   device run
-parameter real mpd_theta   = 0.1654;     // 1/V   device run
-parameter real mpd_sigma   = 0.01782;    // 1     device run
+parameter real mpd_k       = 9.82502e-06;  // A     device run, Y pull-down MPD1
+parameter real mpd_vt      = 0.62882;      // V     device run
+parameter real mpd_s       = 0.0327453;    // V     device run
+parameter real mpd_n       = 1.45398;      // 1     device run
+parameter real mpd_lam     = 0.0424846;    // 1/V   device run
+parameter real mpd_theta   = 0.213188;     // 1/V   device run
+parameter real mpd_sigma   = 0.0194196;    // 1     device run
 
-parameter real mxd_k       = 1.5e-6;     // A     device run, X diode MXD
-parameter real mxd_vt      = 0.6277;     // V     device run
-parameter real mxd_s       = 0.03295;    // V     device run
-parameter real mxd_n       = 1.526;      // 1     device run
-parameter real mxd_lam     = 0.1021;     // 1/V   device run
-parameter real mxd_theta   = 0.1593;     // 1/V   device run
-parameter real mxd_sigma   = 0.01763;    // 1     device run
+parameter real mxd_k       = 1.51234e-06;  // A     device run, X diode MXD
+parameter real mxd_vt      = 0.617505;     // V     device run
+parameter real mxd_s       = 0.0317739;    // V     device run
+parameter real mxd_n       = 1.45709;      // 1     device run
+parameter real mxd_lam     = 0.042761;     // 1/V   device run
+parameter real mxd_theta   = 0.549492;     // 1/V   device run
+parameter real mxd_sigma   = 0.0192545;    // 1     device run
 
-parameter real clamp_k     = 4.549e-5;   // A     device run, VOUT clamp MXC
-parameter real clamp_vt    = 0.6277;     // V     device run
-parameter real clamp_s     = 0.03295;    // V     device run
-parameter real clamp_n     = 1.526;      // 1     device run
-parameter real clamp_lam   = 0.1021;     // 1/V   device run
-parameter real clamp_theta = 0.1593;     // 1/V   device run
-parameter real clamp_sigma = 0.01763;    // 1     device run
+parameter real clamp_k     = 4.95983e-05;  // A     device run, VOUT clamp MXC
+parameter real clamp_vt    = 0.631027;     // V     device run
+parameter real clamp_s     = 0.0330404;    // V     device run
+parameter real clamp_n     = 1.45709;      // 1     device run
+parameter real clamp_lam   = 0.042761;     // 1/V   device run
+parameter real clamp_theta = 0.203366;     // 1/V   device run
+parameter real clamp_sigma = 0.0192545;    // 1     device run
 
 // mirror outputs: current (A), output slope (1/V), saturation knee (V)
-parameter real ib_i0       = 4.1e-5;     // A     sink run, I_B at X
-parameter real ib_lam      = 0.1;        // 1/V   sink run
-parameter real ib_knee     = 0.12;       // V     sink run
-parameter real iup_i0      = 9.8e-6;     // A     sink run, I_UP into Y
-parameter real iup_lam     = 0.0;        // 1/V   sink run
-parameter real iup_knee    = 0.3;        // V     sink run
-parameter real iq_i0       = 8.0e-6;     // A     sink run, droop sink at Q
-parameter real iq_lam      = 0.2;        // 1/V   sink run
-parameter real iq_knee     = 0.06;       // V     sink run
-parameter real ir_i0       = 0.5e-6;     // A     sink run, PD reset
-parameter real ir_lam      = 0.0;        // 1/V   sink run
-parameter real ir_knee     = 0.05;       // V     sink run
-parameter real ils_src     = 2.0e-6;     // A     sink run, I_LS into VCTRL
-parameter real ils_i0      = 1.99e-6;    // A     sink run, I_LS out of VG
-parameter real ils_knee    = 0.06;       // V     sink run
-parameter real ls_ratio    = 0.05;       // 1     netlist, width of M_LS over M1
-parameter real pu_ratio    = 8.0;        // 1     netlist, Y pull-up over MXD
-parameter real vb2         = 1.0568;     // V     core run, gate of M2
+parameter real ib_i0       = 4.052e-05;    // A     sink run, I_B at X
+parameter real ib_lam      = 0.298131;     // 1/V   sink run
+parameter real ib_knee     = 0.0470322;    // V     sink run
+parameter real iup_i0      = 9.75039e-06;  // A     sink run, I_UP into Y
+parameter real iup_lam     = 0.00152003;   // 1/V   sink run
+parameter real iup_knee    = 0.0607664;    // V     sink run
+parameter real iq_i0       = 7.91201e-06;  // A     sink run, droop sink at Q
+parameter real iq_lam      = 0.197787;     // 1/V   sink run
+parameter real iq_knee     = 0.0518044;    // V     sink run
+parameter real ir_i0       = 4.71059e-07;  // A     sink run, PD reset
+parameter real ir_lam      = 0.386003;     // 1/V   sink run
+parameter real ir_knee     = 0.0462606;    // V     sink run
+parameter real ils_src     = 1.99846e-06;  // A     sink run, I_LS into VCTRL
+parameter real ils_i0      = 1.99211e-06;  // A     sink run, I_LS out of VG
+parameter real ils_knee    = 0.0558699;    // V     sink run
+parameter real ls_ratio    = 0.05;         // 1     netlist, width of M_LS over M1
+parameter real pu_ratio    = 8;            // 1     netlist, Y pull-up over MXD
+parameter real vb2         = 1.05676;      // V     core run, gate of M2
 
 // nodes
-parameter real c_x         = 2.5e-13;    // F     core run, X to ground
-parameter real c_gd1       = 8.0e-14;    // F     core run, X to VG
-parameter real c_y0        = 7.0e-13;    // F     core run, Y to VIN with the pass device off
-parameter real c_y1        = 8.7e-13;    // F     core run, Y to VIN with the pass device on
-parameter real c_y_mid     = 0.65;       // V     core run, V_SG of the pass device at mid-step
-parameter real c_y_width   = 0.05;       // V     core run, width of the step
-parameter real c_z         = 3.0e-11;    // F     core run, C_Z from Y to Z
-parameter real c_zb        = 1.0e-13;    // F     core run, Z to VSS
-parameter real r_z         = 2.0e4;      // Ohm   core run, R_Z from Z to VIN
-parameter real c_vg        = 3.1e-12;    // F     core run, VG to VCTRL
-parameter real c_gs1       = 1.6e-13;    // F     core run, VG to VSENSE
-parameter real r_gb        = 1.0e6;      // Ohm   core run, VG to GB
-parameter real c_gb        = 1.0e-12;    // F     core run, GB to VSS
-parameter real c_gsc       = 1.0e-13;    // F     core run, GB to VSENSE
-parameter real c_q         = 5.0e-14;    // F     droop run, Q to VSS
-parameter real c_gdc       = 2.0e-14;    // F     core run, Q to GB
-parameter real c_pd        = 4.0e-14;    // F     droop run, PD to VSS
-parameter real c_gdp       = 5.0e-15;    // F     core run, PD to Y
+parameter real c_x         = 2.43974e-13;  // F     core run, X to ground
+parameter real c_gd1       = 1.2764e-14;   // F     core run, X to VG
+parameter real c_y0        = 6.06271e-13;  // F     core run, Y to VIN with the pass device off
+parameter real c_y1        = 9.1987e-13;   // F     core run, Y to VIN with the pass device on
+parameter real c_y_mid     = 0.636743;     // V     core run, V_SG of the pass device at mid-step
+parameter real c_y_width   = 0.096771;     // V     core run, width of the step
+parameter real c_z         = 2.98491e-11;  // F     core run, C_Z from Y to Z
+parameter real c_zb        = 7.2506e-14;   // F     core run, Z to VSS
+parameter real r_z         = 19584.2;      // Ohm   core run, R_Z from Z to VIN
+parameter real c_vg        = 3.1096e-12;   // F     core run, VG to VCTRL
+parameter real c_gs1       = 1.68889e-13;  // F     core run, VG to VSENSE
+parameter real r_gb        = 1.20081e+06;  // Ohm   core run, VG to GB
+parameter real c_gb        = 1.03863e-12;  // F     core run, GB to VSS
+parameter real c_gsc       = 6.8023e-14;   // F     core run, GB to VSENSE
+parameter real c_q         = 6.47913e-14;  // F     droop run, Q to VSS
+parameter real c_gdc       = 4.63931e-15;  // F     core run, Q to GB
+parameter real c_pd        = 4.24117e-14;  // F     droop run, PD to VSS
+parameter real c_gdp       = 3.09151e-15;  // F     core run, PD to Y
 
 // error amplifier
-parameter real ea_gm       = 2.0e-5;     // S     EA run, transconductance
-parameter real ea_isrc     = 1.0e-5;     // A     EA run, largest output current out
-parameter real ea_isnk     = 1.0e-5;     // A     EA run, largest output current in
-parameter real ea_voff     = 0.0;        // V     EA run, input offset
-parameter real ea_gout     = 5.7e-10;    // S     EA run, output conductance
-parameter real ea_vout     = 1.2;        // V     EA run, output level of the offset
-parameter real c_ctrl      = 2.0e-11;    // F     EA run, C_CTRL and output
+parameter real ea_gm       = 1.93752e-05;  // S     EA run, transconductance
+parameter real ea_isrc     = 1.09375e-05;  // A     EA run, largest output current out
+parameter real ea_isnk     = 1.06072e-05;  // A     EA run, largest output current in
+parameter real ea_voff     = -6.0278e-05;  // V     EA run, input offset
+parameter real ea_gout     = 5.60506e-10;  // S     EA run, output conductance
+parameter real ea_vout     = 1.2;          // V     EA run, output level of the offset
+parameter real c_ctrl      = 2.00638e-11;  // F     EA run, C_CTRL and output
 
 // divider: VOUT over tap = div_g0 + div_g1 code + div_g2 code^2
-parameter real div_g0      = 2.08;       // 1     divider run
-parameter real div_g1      = -5.0e-3;    // 1     divider run
-parameter real div_g2      = 0.0;        // 1     divider run
-parameter real div_r       = 6.0e5;      // Ohm   divider run, string
+parameter real div_g0      = 1.92006;      // 1     divider run
+parameter real div_g1      = 0.00500222;   // 1     divider run
+parameter real div_g2      = -5.95932e-08; // 1     divider run
+parameter real div_r       = 598371;       // Ohm   divider run, string
 
 // -----------------------------------------------------------------------------
 // Fixed values
@@ -206,6 +206,7 @@ localparam real vlogic  = 0.1;           // V
 localparam real g_en    = 1.0e-4;        // S
 localparam real g_off   = 1.0e-5;        // S
 localparam real g_leak  = 1.0e-12;       // S
+localparam real pu_knee = 0.3;           // V, compliance of the Y pull-up mirror
 
 real vin, en, code, tap, vd, ea, i_up, i_xd;
 
@@ -317,7 +318,7 @@ analog begin
     I(x, VSS)    <+ i_xd;
     I(VOUT, VSS) <+ mos(V(x, VSS), V(VOUT, VSS),
                         clamp_k, clamp_vt, clamp_s, clamp_n, clamp_lam, clamp_theta, clamp_sigma);
-    I(VIN, y)    <+ pu_ratio*i_xd*tanh(V(VIN, y)/0.3);
+    I(VIN, y)    <+ pu_ratio*i_xd*tanh(V(VIN, y)/pu_knee);
 
     // -------------------------------------------------------------------------
     // Leakage to VSS
