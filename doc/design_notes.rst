@@ -310,3 +310,77 @@ Switching mismatch off group by group (``mm_ok=0``, 40 seeds, tt) gave an
 I_LS imbalance of 116 nA sigma, which is 89 % of the untrimmed variance. The
 EA offset gives 8 % and the divider 3 % (``doc/accuracy.rst``). Mirrors of
 four times the area are proposed and not applied yet.
+
+5. Verilog-A model
+==================
+
+The notes of this section come from the ``model`` testbench and its block
+runs on the extracted core. The figures are the model's against the
+transistors' unless a note says otherwise.
+
+5.1 Diodes taken as fractions of their mirrors
+----------------------------------------------
+
+The first droop path took the Q diode and the PD diode as a quarter and an
+eighth of the mirror devices that they drive. It gave 284 uA of pull-down of
+Y at 100 mV of droop, where the transistors give about 190 uA (forced-Y
+sweep, tt, less the share of M2). The 2 um diodes carry more current per width than the 8 um and
+16 um mirror devices, so the mirror gains are not the width ratios. Every
+diode now has a device run and a law of its own.
+
+5.2 Output conductance of the hv NMOS
+-------------------------------------
+
+Without a DIBL term the device law fitted the hv NMOS with a largest error of
+25 %, because their output conductance falls from about 30 %/V in weak
+inversion to 5 %/V in strong inversion. With the DIBL term the NMOS laws fit
+within 3 % rms (``devices`` run, tt).
+
+5.3 Sink currents from the mirror ratios
+----------------------------------------
+
+Taking I_B as 50 times the bias pin current gave 50 uA, but at its resting X
+of 0.375 V the sink sits in its knee and carries 45 uA, so M1 rests at 34 uA
+and not 40 uA. Every mirror output is now measured against its compliance in
+the ``sinks`` run, with the devices around it cut off, and fitted with its
+knee.
+
+5.4 C_Y at its resting value
+----------------------------
+
+The admittance of Y gives 0.70 pF at rest and 0.93 pF at a V_SG of 1.3 V
+(``core_ac``, tt). With C_Y held at 0.70 pF the model gave 81.3 mV of
+undershoot at tt, and with C_Y as a smooth step in V_SG 82.8 mV, against
+85.7 mV on the transistors. The step is fitted on five V_SG levels, because
+the fit on four levels moved the undershoot by 4 mV.
+
+5.5 Parameters that ngspice ignored
+-----------------------------------
+
+When C_Y became a function of V_SG, a card that still held ``c_y`` ran with
+only a warning ("unrecognized parameter"), and the model took its default.
+The testbench now fails on that warning, and it checks before any model run
+that the fit sets every parameter that dinlo.va declares and no other.
+
+5.6 Time step passing over the droop
+------------------------------------
+
+The model's step deck gave 79.1 mV at tt with ngspice's default tolerances
+and 82.6 mV with the transistors' options (method=gear, reltol=1e-4). With
+few nodes the time step grows to the 5 ns limit and passes over the bottom
+of the droop. The model's deck now takes the .option line of the header.
+
+5.7 Ringing after the first droop
+---------------------------------
+
+After the first droop the model's VOUT rings between 1.14 V and 1.23 V for
+about 200 ns, while the transistors settle near 1.185 V with the pull-down
+partly on (``step`` deck, tt). The static droop path agrees with the
+transistors, with Q and PD within 35 mV from 10 mV of droop on and the
+pull-down starting between 10 mV and 15 mV of droop in both (forced-Y sweep,
+tt), so the difference lies in the dynamics. The
+admittance of X and Q also shows an apparent capacitance of 1 pF to 2 pF
+below 100 kHz that falls to the model's values above 20 MHz, and the cause
+of that was not isolated. The undershoot figure comes from the first droop
+at every corner, so the ringing is stated among the model's limitations and
+not mended.

@@ -195,7 +195,7 @@ the model's undershoot with that of the transistors.
 
 The model keeps the nodes of the circuit in which the undershoot and the
 release are decided. They are VCTRL, VG, the copy gate GB, X, Y, Z, Q and PD.
-Every transistor that carries signal current is one device law of the form
+Every transistor that carries signal current is one device law of the form::
 
     I = k (F(u_f)^2 - F(u_r)^2) (1 + lam |V_DS|) / (1 + theta 2 s F(u_f))
 
@@ -244,7 +244,7 @@ RUNS = [
     ("core_op", "bias block and core, VCTRL held at 1.2 V, power-up then 10 uA and 5 mA", "operating point, VB2, bias pin currents"),
     ("devices", "I(V_GS, V_DS) of each device group of the core, from its own extracted lines", "every device law"),
     ("sinks", "each mirror output of the core against its compliance, the devices around it cut off", "I_B, I_UP, I_LS, Q sink, PD reset"),
-    ("core_ac", "admittance of Y at five V_SG, and of X, VG, GB, Q and PD, with VOUT and Y held", "C_Y, C_Z, R_Z, C_ZB, node and gate capacitances"),
+    ("core_ac", "admittance of Y at rest and at five V_SG, and of X, VG, GB, Q and PD, with VOUT and Y held", "C_Y, C_Z, R_Z, C_ZB, node and gate capacitances"),
     ("droop", "VSENSE falls 100 mV in 20 ns with Y held; the droop laws are integrated on it", "C_Q and C_PD"),
     ("ea", "EA from the bias block with its output held at 1.2 V, input swept and AC", "gm, largest currents, offset, output conductance, C_CTRL"),
     ("divider", "tap voltage at every code with VOUT held at 1.2 V", "div_g0, div_g1, div_g2, string resistance"),
@@ -291,9 +291,10 @@ The model leaves the following out.
 * Supply rejection and the output range of the EA. VCTRL is not limited.
 
 On the load step the model's first droop follows the transistors to within
-the percentages of section 4. After it, the transistors' pull-down settles
-partly on within about 200 ns, while the model's droop path rings between on
-and off for several hundred nanoseconds before it settles. Figures taken from
+the percentages of section 4. After it, the transistors' pull-down stays
+partly on and VOUT holds about 15 mV low until about 1 us, while the model's
+droop path rings between on and off for several hundred nanoseconds before it
+settles. Figures taken from
 the tail (settle, release overshoot) should therefore be read from the
 transistors."""
 

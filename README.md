@@ -118,9 +118,8 @@ The capacitance sweep (doc/cload.rst, extracted core) gives 42.8 deg at
 only, so its range is an upper bound for the crossings.
 
 With these figures `signoff run` ends in SIGNOFF OPEN on signoff/dinlo.toml:
-the model row stands in signoff/pending with the parts that are not built yet
-(Verilog-A model, the two planted circuit faults, datasheet) and the figures
-that are not yet met. No release can be cut while any does.
+the parts that are not built yet (the two planted circuit faults, datasheet)
+and the figures that are not yet met stand in signoff/pending. No release can be cut while any does.
 
 ## 3. Tools and commands
 
@@ -132,14 +131,17 @@ The project needs these tools, which the machine image provides:
 | ngspice   | every testbench, with the PSP and R3 models of the PDK               |
 | KLayout   | the core layout, as the klayout module of `$PYTHON_EXE`, with the kit's PCells |
 | Magic, Netgen | extraction and LVS of the core, run by `signoff`                 |
+| OpenVAF   | compiles the Verilog-A model model/dinlo.va for ngspice             |
 | IHP SG13G2 PDK 0.3.0 | device models, PCells and rule decks under `$PDK_ROOT/ihp-sg13g2` |
-| Python 3  | the trim procedure and its tests, in a venv under build/ (numpy, scipy, pytest, matplotlib) |
+| Python 3  | the trim procedure, the model fit and their tests, in a venv under build/ (numpy, scipy, pytest, matplotlib) |
 
 The following commands do the set-up and the runs, each making the venv first:
 
     make layout         # build/gds/dinlo_core.gds from layout/dinlo_core.py
     make regulator      # the regulator's testbenches at the typical corner, and a two-sample trim run
     make check          # pytest, then `signoff run` on every configuration in signoff/, then the open items
+    make model          # build/model/dinlo.osdi from model/dinlo.va
+    make model-records  # the model's sweeps at tt, slow and fast, into doc/model.rst and build/model/*.csv
 
 `make check` needs the layout, so `make layout` comes first. `make sim
 BENCH=step CORNER=slow` runs one testbench at one corner while designing.
@@ -191,8 +193,19 @@ and the droop copy share one row of 8 um fingers with dummies at both ends,
 M_LS between the two halves of M1, and every device sits in the well that its
 bulk names. Every regulator row takes its extracted netlist. The bias, EA and
 divider are not drawn, so they are simulated from their netlists with the
-kit's `cparasitic` on the nets between blocks, and no Verilog-A model exists
-yet. What is not met or not built stands in signoff/pending, which CI prints.
+kit's `cparasitic` on the nets between blocks. What is not met or not built
+stands in signoff/pending, which CI prints.
+
+The Verilog-A model `dinlo_va` (model/dinlo.va, doc/model.rst) has the ports
+of `dinlo` and keeps the devices and nodes of both loops, the droop path and
+the release clamp, each device as a fitted law. The `model` testbench
+(dinlo/model_bench.py) fits it at its corner from block runs of the bias, EA,
+extracted core and divider, then runs benches/step.sp on the model and on the
+transistors and prints both undershoots and their difference in percent. It
+writes its parameter card as dinlo_params.spice in its run folder. Its own
+runs share nothing with the other testbenches. The model rings after the first
+droop where the transistors settle, so figures of the tail are read from the
+transistors.
 
 ## 5. References
 
