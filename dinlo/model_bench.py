@@ -69,11 +69,9 @@ class Runner:
     def __init__(self, folder, header, netlist, vdd):
         self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
 
-    def deck(self, title, body, control, models=True):
-        lines = [f"dinlo model bench: {title}"]
-        if models:
-            lines += [f'.include "{self.header}"', f'.include "{self.netlist}"']
-        lines += [*body, ".control", "set num_threads=1", *control, ".endc", ".end", ""]
+    def deck(self, title, body, control):
+        lines = [f"dinlo model bench: {title}", f'.include "{self.header}"', f'.include "{self.netlist}"',
+                 *body, ".control", "set num_threads=1", *control, ".endc", ".end", ""]
         return "\n".join(lines)
 
     def run(self, name, text):

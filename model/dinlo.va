@@ -69,7 +69,7 @@ parameter real mz_lam      = 0.0418882;    // 1/V   device run
 parameter real mz_theta    = 1.25594e-16;  // 1/V   device run
 parameter real mz_sigma    = 0.00292133;   // 1     device run
 
-parameter real m1_k        = 2.51086e-05;  // A     device run, M1 (20 fingers)
+parameter real m1_k        = 2.51086e-05;  // A     device run, M1 of 20 fingers
 parameter real m1_vt       = 0.583931;     // V     device run
 parameter real m1_s        = 0.0357522;    // V     device run
 parameter real m1_n        = 1.44333;      // 1     device run

@@ -8,8 +8,12 @@ import math
 import re
 import subprocess
 import sys
+import textwrap
+import time
 import tomllib
 from pathlib import Path
+
+import numpy as np
 
 
 
@@ -29,6 +33,7 @@ CAPACITANCES = (0.25, 0.5, 1, 2, 4, 8)      # nF
 EDGES = (1, 3, 10, 30, 100)                 # ns
 TRIM_TEMPS = (-40, 27, 105)                 # C, at tt
 TRIM_LOAD = "10u"
+SETTLE_MV = 10.0                            # mV, the specification's settle limit
 
 LINE = re.compile(r"^(?P<bench>model|model_fit) (?P<corner>\w+)(?P<point>(?: \w+=\S+)*): (?P<body>.*)$")
 FOLDER = re.compile(r"runs in (\S+)")
@@ -50,14 +55,17 @@ def signoff_run(name, corner, temp=None):
         words += ["--at", f"temp={temp}"]
     command = " ".join(words)
     print(command, flush=True)
+    start = time.monotonic()
     done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
+    print(f"    {time.monotonic() - start:.0f} s", flush=True)
     figures, error = None, None
     for line in done.stdout.splitlines():
         match = LINE.match(line.strip())
         if match and match["bench"] == name:
-            pairs = [item.split("=", 1) for item in match["body"].split(", ")]
+            # signoff shortens a long list of figures, and the fit's card holds them all
+            body = re.sub(r" and \d+ more$", "", match["body"].strip())
             try:
-                figures = {key: float(value) for key, value in pairs}
+                figures = {key: float(value) for key, value in (item.split("=", 1) for item in body.split(", "))}
             except ValueError:
                 error = match["body"].strip()
     if figures is None and error is None:
@@ -78,6 +86,22 @@ def signoff_run(name, corner, temp=None):
         else:
             error, figures = f"{len(cards)} parameter cards in {found[1]}", None
     return {"command": command, "figures": figures, "card": card, "error": error}
+
+
+def transistor_cload():
+    """Undershoot of the step testbench against array capacitance from doc/cload.rst, where it is given."""
+    path = ROOT / "doc" / "cload.rst"
+    found = {}
+    if not path.is_file():
+        return found
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 9 and words[0] in CORNERS:
+            try:
+                found[words[0], float(words[3])] = float(words[-2] if words[-1] == "*" else words[-1])
+            except ValueError:
+                continue
+    return found
 
 
 def parameters(card):
@@ -104,9 +128,11 @@ def model_step(runner, osdi, card, vdd, name, cload=None, edge=None):
             raise bench.BenchError("benches/step.sp no longer holds the 40 us and 50 us edges")
         text = re.sub(pattern, f"40u 10u {40e-6 + edge * 1e-9:.6g} 5m 50u 5m {50e-6 + edge * 1e-9:.6g} 10u", text)
     try:
-        return bench.undershoot(runner, name, text), None
+        log = runner.run(name, text)
+        found = runner.values(name, log, ["undershoot_mv", "settle_mv"])
+        return found["undershoot_mv"], found["settle_mv"], None
     except bench.BenchError as error:
-        return None, str(error)
+        return None, None, str(error)
 
 
 def trim_deck(osdi, card, vdd):
@@ -235,20 +261,24 @@ The model uses no cross, timer, transition, idtmod or absdelay, because
 OpenVAF compiles them but computes them wrongly."""
 
 FIT = """\
-The command testbench ``model`` (dinlo/model_bench.py) runs the following
-block runs through the kit models and the netlist that signoff gives it, on
-the extracted dinlo_core and the schematic bias, EA and divider. The fits are
-in dinlo/model_fit.py."""
+The command testbench ``model`` (dinlo/model_bench.py) makes its block runs
+through the kit models and the netlist that signoff gives it, on the
+extracted dinlo_core and the schematic bias, EA and divider. The Y admittance
+is taken at rest and at five V_SG of the pass device, and the other nodes are
+driven with a test current while VOUT, VSENSE and Y are held, so that each
+node's response at its neighbours splits its capacitance into the couplings.
+The droop laws are integrated on the transistors' own VSENSE and GB
+waveforms to fit C_Q and C_PD. The fits are in dinlo/model_fit.py."""
 
 RUNS = [
-    ("core_op", "bias block and core, VCTRL held at 1.2 V, power-up then 10 uA and 5 mA", "operating point, VB2, bias pin currents"),
-    ("devices", "I(V_GS, V_DS) of each device group of the core, from its own extracted lines", "every device law"),
-    ("sinks", "each mirror output of the core against its compliance, the devices around it cut off", "I_B, I_UP, I_LS, Q sink, PD reset"),
-    ("core_ac", "admittance of Y at rest and at five V_SG, and of X, VG, GB, Q and PD, with VOUT and Y held", "C_Y, C_Z, R_Z, C_ZB, node and gate capacitances"),
-    ("droop", "VSENSE falls 100 mV in 20 ns with Y held; the droop laws are integrated on it", "C_Q and C_PD"),
-    ("ea", "EA from the bias block with its output held at 1.2 V, input swept and AC", "gm, largest currents, offset, output conductance, C_CTRL"),
-    ("divider", "tap voltage at every code with VOUT held at 1.2 V", "div_g0, div_g1, div_g2, string resistance"),
-    ("netlist", "width ratios read from the extracted core", "ls_ratio, pu_ratio"),
+    ("core_op", "bias and core, VCTRL at 1.2 V, 10 uA then 5 mA", "operating point, VB2"),
+    ("devices", "I(V_GS, V_DS) of each device group, own extracted lines", "every device law"),
+    ("sinks", "each mirror output against its compliance", "I_B, I_UP, I_LS, Q sink, reset"),
+    ("core_ac", "admittances of the nodes, VOUT and Y held", "capacitances, R_Z, C_Y(V_SG)"),
+    ("droop", "VSENSE falls 100 mV in 20 ns, Y held", "C_Q and C_PD"),
+    ("ea", "EA from the bias, output held at 1.2 V", "gm, currents, offset, gout, C_CTRL"),
+    ("divider", "tap at every code, VOUT held at 1.2 V", "div_g0 to div_g2, string"),
+    ("netlist", "width ratios of the extracted core", "ls_ratio, pu_ratio"),
 ]
 
 USE = """\
@@ -260,7 +290,7 @@ testbench use the model unchanged:
 
 ::
 
-    .model dinlo_fit dinlo_va pass_k=1.05e-04 ...
+    .model dinlo_fit dinlo_va pass_k=1.086e-04 pass_vt=0.5756 ...
     .subckt dinlo VIN VSS VOUT VSENSE VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
     nva VIN VSS VOUT VSENSE VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 dinlo_fit
     .ends dinlo
@@ -294,9 +324,8 @@ On the load step the model's first droop follows the transistors to within
 the percentages of section 4. After it, the transistors' pull-down stays
 partly on and VOUT holds about 15 mV low until about 1 us, while the model's
 droop path rings between on and off for several hundred nanoseconds before it
-settles. Figures taken from
-the tail (settle, release overshoot) should therefore be read from the
-transistors."""
+settles. Figures taken from the tail (settle, release overshoot) should
+therefore be read from the transistors."""
 
 
 def write(results, commands, points):
@@ -370,17 +399,41 @@ def write(results, commands, points):
               "A run that failed is marked as such.", ""]
     lines += heading("5.1 Undershoot against array capacitance", "-")
     lines += ["The array capacitance behind the 1 Ohm grid resistance was swept with the",
-              "10 ns edge of the load step. Undershoot is in mV.", ""]
-    lines += table(["Corner", *[f"{value:g} nF" for value in CAPACITANCES]],
-                   [[corner, *[number(results["cload"][corner, value]) for value in CAPACITANCES]] for corner in CORNERS])
+              "10 ns edge of the load step. Undershoot is in mV. The rows marked",
+              "transistors are the ``step`` figures of doc/cload.rst (extracted core,",
+              "each corner at its own point) where that sweep has the capacitance.", ""]
+    measured = transistor_cload()
+    cload_rows = []
+    for corner in CORNERS:
+        cload_rows.append([f"{corner}, model", *[number(results["cload"][corner, value]) for value in CAPACITANCES]])
+        if any((corner, float(value)) in measured for value in CAPACITANCES):
+            cload_rows.append([f"{corner}, transistors",
+                               *[f"{measured[corner, float(value)]:.1f}" if (corner, float(value)) in measured else ""
+                                 for value in CAPACITANCES]])
+    lines += table(["Corner", *[f"{value:g} nF" for value in CAPACITANCES]], cload_rows)
+    restless = [(corner, value, settle) for (corner, value), settle in results["cload_settle"].items()
+                if settle is not None and settle > SETTLE_MV]
+    if restless:
+        where = ", ".join(f"{corner} at {value:g} nF ({settle:.0f} mV)" for corner, value, settle in restless)
+        lines += textwrap.wrap(f"The model's error from 1 us after the step on (``settle_mv``) exceeds "
+                               f"{SETTLE_MV:g} mV at {where}. There its droop path stays in a limit cycle "
+                               "through the 10 us of full load, so those undershoots describe the model "
+                               "rather than the regulator.", 78) + [""]
     lines += heading("5.2 Undershoot against load-step edge", "-")
     lines += ["The edge of both load steps was swept with the 1 nF array. Undershoot is in",
               "mV.", ""]
     lines += table(["Corner", *[f"{value:g} ns" for value in EDGES]],
                    [[corner, *[number(results["edge"][corner, value]) for value in EDGES]] for corner in CORNERS])
     lines += heading("5.3 Trim transfer", "-")
-    lines += [f"VOUT at each code was read at tt and 3.3 V with {TRIM_LOAD}A of load, each",
+    lines += [f"VOUT at each code was read at tt and 3.3 V with {TRIM_LOAD[:-1]} uA of load, each",
               "temperature on its own card. VOUT is in V.", ""]
+    read = [levels for levels in results["trim"].values() if levels is not None]
+    if read:
+        steps = np.diff(np.array(read), axis=1) * 1e3
+        lines += textwrap.wrap(f"The steps lie between {steps.min():.2f} mV and {steps.max():.2f} mV at every "
+                               "code and temperature that was read, and code 16 reads "
+                               + ", ".join(f"{results['trim'][temp][16]:.4f} V at {temp} C" for temp in TRIM_TEMPS
+                                           if results["trim"][temp] is not None) + ".", 78) + [""]
     trim_rows = []
     for code in range(fit.CODES):
         trim_rows.append([code, *["failed" if results["trim"][temp] is None else f"{results['trim'][temp][code]:.4f}"
@@ -392,8 +445,8 @@ def write(results, commands, points):
 
     lines += heading("6. Limitations", "=") + LEAVES_OUT.split("\n") + [""]
     lines += heading("7. Runs", "=")
-    lines += [f"The records were made from the files of commit {revision()} by the following",
-              "commands, then the model runs of section 5 in build/model/runs.", "", "::", ""]
+    lines += textwrap.wrap(f"The records were made from the files of commit {revision()} by the following "
+                           "commands, then the model runs of section 5 in build/model/runs.", 78) + ["", "::", ""]
     lines += [f"    {command}" for command in commands] + [""]
     OUTPUT.write_text("\n".join(lines))
 
@@ -425,7 +478,7 @@ def derived_figures(card):
 
 def main():
     points = corner_points()
-    results = {"bench": {}, "cload": {}, "edge": {}, "trim": {}, "failures": []}
+    results = {"bench": {}, "cload": {}, "cload_settle": {}, "edge": {}, "trim": {}, "failures": []}
     commands = []
     fits = {}
     for corner in CORNERS:
@@ -453,13 +506,16 @@ def main():
         runner = bench.Runner(folder, None, None, vdd)
         for value in CAPACITANCES:
             name = f"cload_{corner}_{value:g}n"
-            figure, error = (None, "no parameter card") if card is None else model_step(runner, osdi, card, vdd, name, cload=value)
+            figure, settle, error = ((None, None, "no parameter card") if card is None
+                                     else model_step(runner, osdi, card, vdd, name, cload=value))
             results["cload"][corner, value] = figure
+            results["cload_settle"][corner, value] = settle
             if error:
                 results["failures"].append(f"{name}: {error}")
         for value in EDGES:
             name = f"edge_{corner}_{value:g}ns"
-            figure, error = (None, "no parameter card") if card is None else model_step(runner, osdi, card, vdd, name, edge=value)
+            figure, _, error = ((None, None, "no parameter card") if card is None
+                                else model_step(runner, osdi, card, vdd, name, edge=value))
             results["edge"][corner, value] = figure
             if error:
                 results["failures"].append(f"{name}: {error}")
