@@ -207,8 +207,10 @@ the release clamp, each device as a fitted law. The `model` testbench
 extracted core and divider, then runs benches/step.sp on the model and on the
 transistors and prints both undershoots and their difference in percent. It
 writes its parameter card as dinlo_params.spice in its run folder. Its own
-runs share nothing with the other testbenches. The model rings after the first
-droop where the transistors settle, so figures of the tail are read from the
+runs share nothing with the other testbenches. The `model_fit` testbench runs
+the fit alone and has no row, and `make model-records` uses it for the
+temperatures of the trim transfer. The model rings after the first droop
+where the transistors settle, so figures of the tail are read from the
 transistors.
 
 ## 5. References
