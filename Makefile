@@ -12,7 +12,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc step loop psrr startup ramp iq
 
-.PHONY: all venv sim regulator blocks cload datasheet plots signoff test check divider layout layout-png
+.PHONY: all venv sim regulator blocks cload datasheet plots signoff test check divider layout layout-png model model-records
 
 all: check
 
@@ -60,6 +60,18 @@ datasheet: venv
 # datasheet plots, doc/plot_*.png, each from its own runs in build/plots
 plots: venv
 	$(PYTHON) scripts/datasheet_plots.py $(PLOTS)
+
+# -----------------------------------------------------------------------------
+# Verilog-A model
+# -----------------------------------------------------------------------------
+
+model:
+	mkdir -p build/model
+	openvaf model/dinlo.va -o build/model/dinlo.osdi
+
+# sweeps on the model at tt, slow and fast, written to doc/model.rst and build/model
+model-records: venv model
+	$(PYTHON) scripts/model_records.py
 
 # -----------------------------------------------------------------------------
 # Core layout
