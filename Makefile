@@ -6,6 +6,7 @@ CONFIG  ?= signoff/dinlo.toml
 PYTHON_EXE ?= python3
 BENCH   ?= dc
 CORNER  ?= tt
+RELEASE ?=
 PLOTS   ?=
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
@@ -90,9 +91,17 @@ layout-png: layout
 test: venv
 	$(PYTHON) -m pytest -q
 
+# The configurations run side by side, so the core's runs fill the cores
+# that the regulator's last runs leave idle. Each log is printed when its
+# run ends.
 signoff: venv
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	    log=build/logs/$$(basename $$config .toml).signoff.log; \
+	    signoff run $(RELEASE) $$config > $$log 2>&1 & pids="$$pids $$!:$$log"; \
+	done; status=0; \
+	for entry in $$pids; do \
+	    wait $${entry%%:*} || status=1; cat $${entry#*:}; \
 	done; exit $$status
 
 # The open items are printed whatever the verdict.

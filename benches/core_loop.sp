@@ -134,11 +134,11 @@ end
 if regulating
   save v(vout) v(vsense) i(vpf)
   alter vpf acmag=1
-  ac dec 40 10 1g
+  ac dec 40 10k 1g
   let tv = -v(vout)/v(vsense)
   alter vpf acmag=0
   alter ipf acmag=1
-  ac dec 40 10 1g
+  ac dec 40 10k 1g
   let ti = i(vpf)/(1 - i(vpf))
   let tfast = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
   let gfast = db(tfast)

@@ -38,11 +38,11 @@ if regulating
   * The continuous phase may start a turn away, so it is folded into
   * (-360, 0] before the margin is taken.
   alter vpf acmag=1
-  ac dec 40 10 1g
+  ac dec 40 10k 1g
   let tv = -v(vout)/v(vsense)
   alter vpf acmag=0
   alter ipf acmag=1
-  ac dec 40 10 1g
+  ac dec 40 10k 1g
   let ti = i(vpf)/(1 - i(vpf))
   let tfast = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
   let gfast = db(tfast)
@@ -56,11 +56,11 @@ if regulating
 
   * outer loop
   alter vpo acmag=1
-  ac dec 40 0.1 100meg
+  ac dec 40 10 100meg
   let tv = -v(fbdiv)/v(fbea)
   alter vpo acmag=0
   alter ipo acmag=1
-  ac dec 40 0.1 100meg
+  ac dec 40 10 100meg
   let ti = i(vpo)/(1 - i(vpo))
   let touter = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
   let gouter = db(touter)

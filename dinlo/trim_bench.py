@@ -78,7 +78,7 @@ def sweep_deck(header, netlist, root, codes):
     return "\n".join(lines)
 
 
-def hold_deck(header, netlist, root, code):
+def hold_deck(header, netlist, root, code, step=20e-9):
     """VOUT at the held code over supply, load and temperature; points in HOLD_POINTS order."""
     low, high = HOLD_VIN
     lines = fixture(header, netlist, root)
@@ -94,7 +94,7 @@ def hold_deck(header, netlist, root, code):
     lines += [".control", "save v(vout)"]
     index = 0
     for temp in HOLD_TEMP:
-        lines += [f"option temp={temp}", f"tran 20n {end:.6g} 0 20n"]
+        lines += [f"option temp={temp}", f"tran 20n {end:.6g} 0 {step:.6g}"]
         for slot in range(len(states)):
             stop = START + HOLD * (slot + 1)
             lines += [f"meas tran vout_{index} avg v(vout) from={stop - WINDOW:.6g} to={stop:.6g}"]
@@ -106,7 +106,7 @@ def hold_deck(header, netlist, root, code):
 def readings(text, count):
     """The printed VOUT of each point, in order. A missing, repeated or garbled line fails."""
     if re.search(r"(?i)transient op|timestep too small|no convergence|^error", text, re.M):
-        raise TrimError("an operating point did not converge")
+        raise TrimError(NO_CONVERGENCE)
     found = {}
     for line in text.splitlines():
         match = READING.match(line)
@@ -132,6 +132,11 @@ def readings(text, count):
 # Run
 # -----------------------------------------------------------------------------
 
+FINE_STEP = 10e-9      # s, largest step of the second hold run
+
+NO_CONVERGENCE = "an operating point did not converge"
+
+
 def simulate(folder, name, text, count):
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -142,6 +147,19 @@ def simulate(folder, name, text, count):
     return readings(done.stdout + done.stderr, count)
 
 
+def hold(folder, header, netlist, root, code):
+    """The held code's readings. A run that stops with a time step too small
+    is repeated once with a 10 ns step, because one slow sample stopped so in
+    its cold power-up at 20 ns and ran through at 10 ns."""
+    count = len(HOLD_TEMP) * 4
+    try:
+        return simulate(folder, "hold", hold_deck(header, netlist, root, code), count)
+    except TrimError as error:
+        if str(error) != NO_CONVERGENCE:
+            raise
+    return simulate(folder, "hold_fine", hold_deck(header, netlist, root, code, FINE_STEP), count)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -149,7 +167,7 @@ def main():
 
     levels = simulate(folder, "sweep", sweep_deck(header, netlist, root, list(range(32))), 32)
     code, _ = choose_code(list(zip(range(32), levels)))
-    outputs = simulate(folder, "hold", hold_deck(header, netlist, root, code), len(HOLD_TEMP) * 4)
+    outputs = hold(folder, header, netlist, root, code)
 
     print(f"trim_code = {code}")
     print(f"vout_untrimmed_mv = {1000 * (levels[16] - TARGET):.4f}")

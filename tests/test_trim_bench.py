@@ -7,6 +7,7 @@ import re
 import pytest
 
 from dinlo.trim import TrimError
+from dinlo import trim_bench
 from dinlo.trim_bench import pin_sources, readings
 
 
@@ -84,3 +85,43 @@ def test_pins_change_at_each_slot():
     lines = pin_sources([0, 1], [0, 2e-05])
     lsb = next(line for line in lines if line.startswith("vc0 "))
     assert "pwl(0 0 2e-05 0 2.001e-05 1)" in lsb
+
+
+# -----------------------------------------------------------------------------
+# Second hold run
+# -----------------------------------------------------------------------------
+
+def test_hold_repeats_once_with_a_finer_step(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(folder, name, text, count):
+        calls.append((name, "0 1e-08" in text))
+        if name == "hold":
+            raise trim_bench.TrimError(trim_bench.NO_CONVERGENCE)
+        return [1.2] * count
+
+    monkeypatch.setattr(trim_bench, "simulate", fake)
+    assert trim_bench.hold(tmp_path, "h", "n", tmp_path, 16) == [1.2] * 12
+    assert calls == [("hold", False), ("hold_fine", True)]
+
+
+def test_hold_fails_when_the_finer_step_fails_too(monkeypatch, tmp_path):
+    def fake(folder, name, text, count):
+        raise trim_bench.TrimError(trim_bench.NO_CONVERGENCE)
+
+    monkeypatch.setattr(trim_bench, "simulate", fake)
+    with pytest.raises(trim_bench.TrimError, match="converge"):
+        trim_bench.hold(tmp_path, "h", "n", tmp_path, 16)
+
+
+def test_hold_does_not_repeat_a_bad_reading(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(folder, name, text, count):
+        calls.append(name)
+        raise trim_bench.TrimError("a reading lies outside 1.0 to 1.4 V, so the loop is not regulating")
+
+    monkeypatch.setattr(trim_bench, "simulate", fake)
+    with pytest.raises(trim_bench.TrimError, match="outside"):
+        trim_bench.hold(tmp_path, "h", "n", tmp_path, 16)
+    assert calls == ["hold"]
