@@ -218,7 +218,7 @@ def forced_core(op, extra):
     return [
         "vsup  VIN  0    {vdd}",
         f"ibsh  VIN  IBN_SH  {op['ibn_sh_light']:.6e}",
-        f"ibnf  VIN  IBN_FVF {op['ibn_fvf_light']:.6e}",
+        f"ibnf  VIN  IBN_FVF dc {op['ibn_fvf_light']:.6e} ac 0",
         f"ibpf  IBP_FVF 0    {op['ibp_fvf_light']:.6e}",
         f"vctrl VCTRL 0  {VCTRL}",
         "xcore VIN 0 SRC SRC VCTRL VIN IBN_SH IBN_FVF IBP_FVF dinlo_core",
@@ -325,6 +325,7 @@ def sink_runs(runner, op, laws, vdd):
 INJECTED = ("x", "vg", "gb", "q", "pd")
 Y_LEVELS = (0.3, 0.7, 0.8, 1.0, 1.3)     # V, V_SG of the pass device for C_Y
 FAST = (20e6, 200e6)                    # Hz, band where every node is capacitive
+LINE = "IBN_FVF"                        # FVF bias line, a pin of the core
 
 
 def core_ac(runner, op, laws, vdd):
@@ -333,8 +334,9 @@ def core_ac(runner, op, laws, vdd):
              f"vy    {probe('y')} 0 dc {op['y_light']:.6f} ac 0"]
     extra += [f"i{net}   0 {probe(net)} dc 0 ac 0" for net in INJECTED]
     body = forced_core(op, extra)
-    # Each injection also writes the node across its gate-drain capacitance.
-    across = {"x": "vg", "q": "gb"}
+    # Each injection also writes the node across its gate-drain capacitance,
+    # and the FVF bias line, which the drains of the three sinks kick.
+    across = {"x": ("vg", "ibn"), "q": ("gb", "ibn"), "pd": ("ibn",)}
     control = ["op", "alter @vy[acmag] = 1", "ac dec 10 1k 1g", "wrdata ac_y.txt i(vy)",
                f"wrdata ac_y_pd.txt v({probe('pd')})"]
     for index, vsg in enumerate(Y_LEVELS):
@@ -343,11 +345,13 @@ def core_ac(runner, op, laws, vdd):
     for net in INJECTED:
         start = 1e3 if net == "gb" else FAST[0]
         control += [f"alter @i{net}[acmag] = 1", f"ac dec 5 {start:g} {FAST[1]:g}", f"wrdata ac_{net}.txt v({probe(net)})"]
-        if net in across:
-            control.append(f"wrdata ac_{net}_{across[net]}.txt v({probe(across[net])})")
+        control += [f"wrdata ac_{net}_{other}.txt v({LINE if other == 'ibn' else probe(other)})"
+                    for other in across.get(net, ())]
         control.append(f"alter @i{net}[acmag] = 0")
     control += ["alter @vsn[acmag] = 1", f"ac dec 5 {FAST[0]:g} {FAST[1]:g}",
-                f"wrdata ac_sn_vg.txt v({probe('vg')})", f"wrdata ac_sn_gb.txt v({probe('gb')})"]
+                f"wrdata ac_sn_vg.txt v({probe('vg')})", f"wrdata ac_sn_gb.txt v({probe('gb')})",
+                "alter @vsn[acmag] = 0", "alter @ibnf[acmag] = 1", f"ac dec 5 1k {FAST[1]:g}",
+                f"wrdata ac_ibn.txt v({LINE})"]
     runner.run("core_ac", runner.deck("node admittances", body, control))
 
     def complex_table(name):
@@ -389,10 +393,20 @@ def core_ac(runner, op, laws, vdd):
     params["c_gb"] = total["gb"] - params["c_gsc"] - params["c_gdc"]
     freq, response = complex_table("ac_y_pd.txt")
     params["c_gdp"] = fit.coupling(freq, response, *FAST) * total["pd"]
-    params["c_x"] = total["x"] - params["c_gd1"]
-    params["c_q"] = total["q"] - params["c_gdc"]
-    params["c_pd"] = total["pd"] - params["c_gdp"]
-    if min(params[name] for name in ("c_vg", "c_gb", "c_x", "c_q", "c_pd")) <= 0:
+
+    freq, line = complex_table("ac_ibn.txt")
+    line_total = fit.node_capacitance(freq, 1 / line, *FAST)[0]
+    params["c_xb"] = share("ac_x_ibn.txt", "x") * line_total
+    params["c_qb"] = share("ac_q_ibn.txt", "q") * line_total
+    params["c_pdb"] = share("ac_pd_ibn.txt", "pd") * line_total
+    params["c_ibn"] = line_total - params["c_xb"] - params["c_qb"] - params["c_pdb"]
+    params["g_ibn"] = float(np.real(1 / line[0]))
+    params["ibn_gain"] = params["g_ibn"] / op["ibn_fvf_light"]
+
+    params["c_x"] = total["x"] - params["c_gd1"] - params["c_xb"]
+    params["c_q"] = total["q"] - params["c_gdc"] - params["c_qb"]
+    params["c_pd"] = total["pd"] - params["c_gdp"] - params["c_pdb"]
+    if min(params[name] for name in ("c_vg", "c_gb", "c_x", "c_q", "c_pd", "c_ibn")) <= 0:
         raise BenchError("a node capacitance came out negative after its couplings were split off")
     freq, volts = complex_table("ac_gb.txt")
     params["r_gb"] = float(1 / np.real(1 / volts[0]))
@@ -410,9 +424,10 @@ def droop_run(runner, op, params):
              f"vy    {probe('y')} 0 {op['y_light']:.6f}"]
     body = forced_core(op, extra)
     control = ["tran 0.2n 120n 0 0.2n", "wrdata droop_sn.txt v(SRC)", f"wrdata droop_gb.txt v({probe('gb')})",
-               f"wrdata droop_q.txt v({probe('q')})", f"wrdata droop_pd.txt v({probe('pd')})"]
+               f"wrdata droop_ibn.txt v({LINE})", f"wrdata droop_q.txt v({probe('q')})",
+               f"wrdata droop_pd.txt v({probe('pd')})"]
     runner.run("droop", runner.deck("droop path", body, control))
-    columns = [runner.table(f"droop_{name}.txt") for name in ("sn", "gb", "q", "pd")]
+    columns = [runner.table(f"droop_{name}.txt") for name in ("sn", "gb", "ibn", "q", "pd")]
     times = columns[0][:, 0]
     if any(len(column) != len(times) for column in columns):
         raise BenchError("the droop run's waveforms differ in length")

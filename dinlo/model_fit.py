@@ -245,27 +245,32 @@ def divider_gain(fit, code):
 # Droop detector
 # -----------------------------------------------------------------------------
 
-def droop_path(params, times, vsense, gate, q_start, pd_start):
-    """Q and PD of the droop path for given VSENSE and copy-gate waveforms (VOUT = VSENSE).
+def droop_path(params, times, vsense, gate, line, q_start, pd_start):
+    """Q and PD of the droop path for given VSENSE, copy-gate and bias-line waveforms (VOUT = VSENSE).
 
     The same equations as the droop section of dinlo.va, so that C_Q and
     C_PD can be fitted on the transistors' own waveforms.
     """
-    times, vsense, gate = (np.asarray(value, float) for value in (times, vsense, gate))
+    times, vsense, gate, line = (np.asarray(value, float) for value in (times, vsense, gate, line))
+    line = line - line[0]
     law = {name: {key: params[f"{name}_{key}"] for key in LAW} for name in ("copy", "mqd", "mq", "md")}
     q_sink = (params["iq_i0"], params["iq_lam"], params["iq_knee"])
     reset = (params["ir_i0"], params["ir_lam"], params["ir_knee"])
 
-    gate_slope = np.gradient(gate, times)
+    gate_slope, line_slope = np.gradient(gate, times), np.gradient(line, times)
 
     def slope(time, state):
         q, pd = state
         vs = np.interp(time, times, vsense)
         vgb = np.interp(time, times, gate)
-        into_q = (mos(law["copy"], vs - vgb, vs - q) - mirror(q_sink, q) + mos(law["mqd"], vs - q, vs - q)
-                  + params["c_gdc"] * np.interp(time, times, gate_slope))
-        into_pd = mos(law["mq"], vs - q, vs - pd) - mos(law["md"], pd, pd) - mirror(reset, pd)
-        return [into_q / (params["c_q"] + params["c_gdc"]), into_pd / (params["c_pd"] + params["c_gdp"])]
+        bias = math.exp(math.tanh(params["ibn_gain"] * float(np.interp(time, times, line))))
+        kick = float(np.interp(time, times, line_slope))
+        into_q = (mos(law["copy"], vs - vgb, vs - q) - bias * mirror(q_sink, q) + mos(law["mqd"], vs - q, vs - q)
+                  + params["c_gdc"] * np.interp(time, times, gate_slope) + params["c_qb"] * kick)
+        into_pd = (mos(law["mq"], vs - q, vs - pd) - mos(law["md"], pd, pd) - bias * mirror(reset, pd)
+                   + params["c_pdb"] * kick)
+        return [into_q / (params["c_q"] + params["c_gdc"] + params["c_qb"]),
+                into_pd / (params["c_pd"] + params["c_gdp"] + params["c_pdb"])]
 
     step = max(float(np.min(np.diff(times))), 1e-12)
     solved = solve_ivp(slope, (times[0], times[-1]), [q_start, pd_start], t_eval=times,
@@ -303,15 +308,15 @@ def droop_threshold(params, rest, gate, y, current=10e-6, span=0.2):
     return float(drops[above[0]]), float(pulls[-1])
 
 
-def fit_droop_capacitances(params, times, vsense, gate, q, pd):
+def fit_droop_capacitances(params, times, vsense, gate, line, q, pd):
     """C_Q and C_PD that make the droop path follow the transistors' Q and PD."""
     q, pd = np.asarray(q, float), np.asarray(pd, float)
-    if not len(times) == len(vsense) == len(gate) == len(q) == len(pd):
+    if not len(times) == len(vsense) == len(gate) == len(line) == len(q) == len(pd):
         raise FitError("the droop waveforms differ in length")
 
     def error(values):
         trial = dict(params, c_q=values[0] * 1e-15, c_pd=values[1] * 1e-15)
-        model_q, model_pd = droop_path(trial, times, vsense, gate, q[0], pd[0])
+        model_q, model_pd = droop_path(trial, times, vsense, gate, line, q[0], pd[0])
         return np.concatenate([model_q - q, model_pd - pd])
 
     guess = [params["c_q"] * 1e15, params["c_pd"] * 1e15]

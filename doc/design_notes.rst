@@ -373,14 +373,27 @@ of the droop. The model's deck now takes the .option line of the header.
 5.7 Ringing after the first droop
 ---------------------------------
 
-After the first droop the model's VOUT rings between 1.14 V and 1.23 V for
+After the first droop the model's VOUT rang between 1.14 V and 1.23 V for
 about 200 ns, while the transistors settle near 1.185 V with the pull-down
-partly on (``step`` deck, tt). The static droop path agrees with the
+partly on (``step`` deck, tt). The static droop path already agreed with the
 transistors, with Q and PD within 35 mV from 10 mV of droop on and the
 pull-down starting between 10 mV and 15 mV of droop in both (forced-Y sweep,
-tt), so the difference lies in the dynamics. The
-admittance of X and Q also shows an apparent capacitance of 1 pF to 2 pF
-below 100 kHz that falls to the model's values above 20 MHz, and the cause
-of that was not isolated. The undershoot figure comes from the first droop
-at every corner, so the ringing is stated among the model's limitations and
-not mended.
+tt), so the difference lay in the dynamics. In the forced-Y droop run the FVF
+bias line IBN_FVF falls 11 mV while X and Q fall and rises 6 mV above rest
+while they recover, because the drains of I_B and the Q sink kick their
+shared gate line. That moves all three sinks by up to 20 % and holds Q low
+after the droop. The model now has the line as a node with its diode,
+capacitance and couplings from X, Q and PD (``core_ac`` run). The droop-path
+fit error fell from 15 mV to 3.8 mV rms, the undershoot at tt went from
+82.6 mV to 85.7 mV against 85.7 mV on the transistors, and the ringing
+shrank to about 100 ns with VOUT down to 1.15 V at 100 ns. That rest is
+stated among the model's limitations.
+
+5.8 Start of the bias line without an operating point
+-----------------------------------------------------
+
+The pin-decode test starts the model with ``uic``, and X rising from 0 V
+kicked the new bias line so far that the exponential sink factor stopped the
+run with a time step too small. The factor is now exp(tanh(ibn_gain V)),
+which is within 1 % of the exponential over the 20 % swing of a droop and
+limited to a factor of e either way.

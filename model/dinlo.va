@@ -9,7 +9,7 @@ module dinlo_va(VIN, VSS, VOUT, VSENSE, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TR
 
 inout VIN, VSS, VOUT, VSENSE, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
 electrical VIN, VSS, VOUT, VSENSE, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
-electrical vctrl, vg, gb, x, y, z, q, pd;
+electrical vctrl, vg, gb, x, y, z, q, pd, ibn;
 
 // -----------------------------------------------------------------------------
 // Device law
@@ -162,7 +162,7 @@ parameter real pu_ratio    = 8;            // 1     netlist, Y pull-up over MXD
 parameter real vb2         = 1.05676;      // V     core run, gate of M2
 
 // nodes
-parameter real c_x         = 2.43974e-13;  // F     core run, X to ground
+parameter real c_x         = 1.72307e-13;  // F     core run, X to ground
 parameter real c_gd1       = 1.2764e-14;   // F     core run, X to VG
 parameter real c_y0        = 6.06271e-13;  // F     core run, Y to VIN with the pass device off
 parameter real c_y1        = 9.1987e-13;   // F     core run, Y to VIN with the pass device on
@@ -176,10 +176,18 @@ parameter real c_gs1       = 1.68889e-13;  // F     core run, VG to VSENSE
 parameter real r_gb        = 1.20081e+06;  // Ohm   core run, VG to GB
 parameter real c_gb        = 1.03863e-12;  // F     core run, GB to VSS
 parameter real c_gsc       = 6.8023e-14;   // F     core run, GB to VSENSE
-parameter real c_q         = 6.47913e-14;  // F     droop run, Q to VSS
+parameter real c_q         = 3.5767e-14;   // F     droop run, Q to VSS
 parameter real c_gdc       = 4.63931e-15;  // F     core run, Q to GB
-parameter real c_pd        = 4.24117e-14;  // F     droop run, PD to VSS
+parameter real c_pd        = 3.25827e-14;  // F     droop run, PD to VSS
 parameter real c_gdp       = 3.09151e-15;  // F     core run, PD to Y
+
+// FVF bias line, as its deviation from rest
+parameter real c_ibn       = 7.9667e-13;   // F     core run, bias line to VSS
+parameter real g_ibn       = 1.85448e-05;  // S     core run, bias line diode
+parameter real ibn_gain    = 18.5981;      // 1/V   core run, sink change per volt of the line
+parameter real c_xb        = 7.16672e-14;  // F     core run, X to the bias line
+parameter real c_qb        = 9.85445e-15;  // F     core run, Q to the bias line
+parameter real c_pdb       = 5.15619e-15;  // F     core run, PD to the bias line
 
 // error amplifier
 parameter real ea_gm       = 1.93752e-05;  // S     EA run, transconductance
@@ -208,7 +216,7 @@ localparam real g_off   = 1.0e-5;        // S
 localparam real g_leak  = 1.0e-12;       // S
 localparam real pu_knee = 0.3;           // V, compliance of the Y pull-up mirror
 
-real vin, en, code, tap, vd, ea, i_up, i_xd;
+real vin, en, code, tap, vd, ea, i_up, i_xd, line;
 
 analog begin
 
@@ -256,12 +264,26 @@ analog begin
     I(gb, VSENSE) <+ c_gsc*ddt(V(gb, VSENSE));
 
     // -------------------------------------------------------------------------
+    // FVF bias line
+    // -------------------------------------------------------------------------
+
+    // The drains of I_B, the Q sink and the PD reset kick their shared gate
+    // line, which moves all three sinks for some hundred nanoseconds.
+    I(ibn, VSS) <+ g_ibn*V(ibn, VSS) + c_ibn*ddt(V(ibn, VSS));
+    I(x, ibn)   <+ c_xb*ddt(V(x, ibn));
+    I(q, ibn)   <+ c_qb*ddt(V(q, ibn));
+    I(pd, ibn)  <+ c_pdb*ddt(V(pd, ibn));
+    // The swing of the line is limited to a factor of e either way, because a
+    // start without an operating point kicked it far enough to stall the run.
+    line = exp(tanh(ibn_gain*V(ibn, VSS)));
+
+    // -------------------------------------------------------------------------
     // Flipped voltage follower
     // -------------------------------------------------------------------------
 
     I(VSENSE, x) <+ mos(V(VSENSE, vg), V(VSENSE, x),
                         m1_k, m1_vt, m1_s, m1_n, m1_lam, m1_theta, m1_sigma);
-    I(x, VSS)    <+ en*mirror(V(x, VSS), ib_i0, ib_lam, ib_knee);
+    I(x, VSS)    <+ en*line*mirror(V(x, VSS), ib_i0, ib_lam, ib_knee);
     I(y, x)      <+ mos(en*vb2 - V(x, VSS), V(y, x),
                         m2_k, m2_vt, m2_s, m2_n, m2_lam, m2_theta, m2_sigma);
     I(x, VSS)    <+ c_x*ddt(V(x, VSS));
@@ -292,7 +314,7 @@ analog begin
 
     I(VSENSE, q) <+ mos(V(VSENSE, gb), V(VSENSE, q),
                         copy_k, copy_vt, copy_s, copy_n, copy_lam, copy_theta, copy_sigma);
-    I(q, VSS)    <+ en*mirror(V(q, VSS), iq_i0, iq_lam, iq_knee);
+    I(q, VSS)    <+ en*line*mirror(V(q, VSS), iq_i0, iq_lam, iq_knee);
     I(VOUT, q)   <+ mos(V(VOUT, q), V(VOUT, q),
                         mqd_k, mqd_vt, mqd_s, mqd_n, mqd_lam, mqd_theta, mqd_sigma);
     I(q, VSS)    <+ c_q*ddt(V(q, VSS));
@@ -302,7 +324,7 @@ analog begin
                         mq_k, mq_vt, mq_s, mq_n, mq_lam, mq_theta, mq_sigma);
     I(pd, VSS)   <+ mos(V(pd, VSS), V(pd, VSS),
                         md_k, md_vt, md_s, md_n, md_lam, md_theta, md_sigma);
-    I(pd, VSS)   <+ en*mirror(V(pd, VSS), ir_i0, ir_lam, ir_knee);
+    I(pd, VSS)   <+ en*line*mirror(V(pd, VSS), ir_i0, ir_lam, ir_knee);
     I(pd, VSS)   <+ c_pd*ddt(V(pd, VSS));
     I(pd, y)     <+ c_gdp*ddt(V(pd, y));
 
@@ -332,6 +354,7 @@ analog begin
     I(z, VSS)     <+ g_leak*V(z, VSS);
     I(q, VSS)     <+ g_leak*V(q, VSS);
     I(pd, VSS)    <+ g_leak*V(pd, VSS);
+    I(ibn, VSS)   <+ g_leak*V(ibn, VSS);
 end
 
 endmodule

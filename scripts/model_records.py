@@ -220,7 +220,8 @@ command testbench ``model`` repeats that fit at tt, slow and fast and compares
 the model's undershoot with that of the transistors.
 
 The model keeps the nodes of the circuit in which the undershoot and the
-release are decided. They are VCTRL, VG, the copy gate GB, X, Y, Z, Q and PD.
+release are decided. They are VCTRL, VG, the copy gate GB, X, Y, Z, Q, PD and
+the FVF bias line IBN_FVF.
 Every transistor that carries signal current is one device law of the form::
 
     I = k (F(u_f)^2 - F(u_r)^2) (1 + lam |V_DS|) / (1 + theta 2 s F(u_f))
@@ -248,6 +249,11 @@ The parts of the regulator appear as follows.
   VG, with the copy's gate capacitances), the Q sink, the Q diode and its
   mirror into PD, the PD diode and reset, and the pull-down of Y. Its
   threshold and current limit follow from these laws and are given below.
+* The FVF bias line: the gate line of I_B, the Q sink and the PD reset, as its
+  deviation from rest with the conductance of its diode, its capacitance and
+  the capacitances from X, Q and PD. The three sinks follow it as
+  exp(tanh(ibn_gain V)), so a droop, which pulls X and Q down, lowers them
+  and the recovery raises them for some hundred nanoseconds.
 * The release clamp and pull-up: the X diode, the clamp from VOUT to VSS on
   the X gate, and a pull-up of Y at the netlist's width ratio of the diode.
 * The divider and trim: each TRIM pin is read as 0.5 (1 + tanh((V - VIN/2) /
@@ -267,14 +273,14 @@ extracted dinlo_core and the schematic bias, EA and divider. The Y admittance
 is taken at rest and at five V_SG of the pass device, and the other nodes are
 driven with a test current while VOUT, VSENSE and Y are held, so that each
 node's response at its neighbours splits its capacitance into the couplings.
-The droop laws are integrated on the transistors' own VSENSE and GB
-waveforms to fit C_Q and C_PD. The fits are in dinlo/model_fit.py."""
+The droop laws are integrated on the transistors' own VSENSE, GB and bias
+line waveforms to fit C_Q and C_PD. The fits are in dinlo/model_fit.py."""
 
 RUNS = [
     ("core_op", "bias and core, VCTRL at 1.2 V, 10 uA then 5 mA", "operating point, VB2"),
     ("devices", "I(V_GS, V_DS) of each device group, own extracted lines", "every device law"),
     ("sinks", "each mirror output against its compliance", "I_B, I_UP, I_LS, Q sink, reset"),
-    ("core_ac", "admittances of the nodes, VOUT and Y held", "capacitances, R_Z, C_Y(V_SG)"),
+    ("core_ac", "admittances of the nodes, VOUT and Y held", "capacitances, R_Z, C_Y(V_SG), bias line"),
     ("droop", "VSENSE falls 100 mV in 20 ns, Y held", "C_Q and C_PD"),
     ("ea", "EA from the bias, output held at 1.2 V", "gm, currents, offset, gout, C_CTRL"),
     ("divider", "tap at every code, VOUT held at 1.2 V", "div_g0 to div_g2, string"),
@@ -310,8 +316,8 @@ The model leaves the following out.
   offset and the divider have no random part, so the model gives the
   untrimmed spread of none of them.
 * The bias block. Its currents are constants scaled by EN, with no start-up
-  time, and the coupling of the drains of X and Q into the shared FVF bias
-  line is not modelled.
+  time. Of the bias lines only IBN_FVF moves, and IBP_FVF, IBN_SH and the
+  cascode biases are held.
 * The gate capacitance of the pass device to VOUT, the divider tap pole and
   the wiring capacitance of VOUT.
 * The dependence of the capacitances of X, VG, GB, Q and PD on their bias
@@ -323,9 +329,10 @@ The model leaves the following out.
 On the load step the model's first droop follows the transistors to within
 the percentages of section 4. After it, the transistors' pull-down stays
 partly on and VOUT holds about 15 mV low until about 1 us, while the model's
-droop path rings between on and off for several hundred nanoseconds before it
-settles. Figures taken from the tail (settle, release overshoot) should
-therefore be read from the transistors."""
+droop path rings between on and off for about 100 ns more before it settles
+(VOUT down to 1.15 V at 100 ns at tt, against 1.18 V on the transistors).
+Figures taken from the tail (settle, release overshoot) should therefore be
+read from the transistors."""
 
 
 def write(results, commands, points):
@@ -430,7 +437,7 @@ def write(results, commands, points):
     read = [levels for levels in results["trim"].values() if levels is not None]
     if read:
         steps = np.diff(np.array(read), axis=1) * 1e3
-        lines += textwrap.wrap(f"The steps lie between {steps.min():.2f} mV and {steps.max():.2f} mV at every "
+        lines += textwrap.wrap(f"The steps lie between {steps.min():.3f} mV and {steps.max():.3f} mV at every "
                                "code and temperature that was read, and code 16 reads "
                                + ", ".join(f"{results['trim'][temp][16]:.4f} V at {temp} C" for temp in TRIM_TEMPS
                                            if results["trim"][temp] is not None) + ".", 78) + [""]

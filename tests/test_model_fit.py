@@ -181,7 +181,8 @@ def test_divider_with_a_repeated_code_fails():
 
 def droop_params():
     params = {"iq_i0": 7.9e-6, "iq_lam": 0.2, "iq_knee": 0.05, "ir_i0": 0.47e-6, "ir_lam": 0.4,
-              "ir_knee": 0.046, "c_q": 65e-15, "c_gdc": 5e-15, "c_pd": 42e-15, "c_gdp": 3e-15}
+              "ir_knee": 0.046, "c_q": 65e-15, "c_gdc": 5e-15, "c_pd": 42e-15, "c_gdp": 3e-15,
+              "c_qb": 8e-15, "c_pdb": 1e-15, "ibn_gain": 25.0}
     laws = {"copy": dict(PMOS, k=7.5e-6), "mqd": dict(PMOS, k=3.0e-7, vt=0.6), "mq": dict(PMOS, k=1.2e-6),
             "md": dict(NMOS, k=1.5e-6, vt=0.64), "mpd": dict(NMOS, k=9e-6)}
     for name, law in laws.items():
@@ -193,19 +194,32 @@ def droop_waveforms(params):
     times = np.arange(0, 80e-9, 0.5e-9)
     vsense = np.interp(times, [0, 10e-9, 30e-9, 80e-9], [1.19, 1.19, 1.09, 1.09])
     gate = np.full_like(times, 0.556)
+    line = np.interp(times, [0, 10e-9, 30e-9, 80e-9], [0.645, 0.645, 0.634, 0.640])
     start = 1.19 - 0.05
-    q, pd = fit.droop_path(params, times, vsense, gate, start, 0.0)
-    return times, vsense, gate, q, pd
+    q, pd = fit.droop_path(params, times, vsense, gate, line, start, 0.0)
+    return times, vsense, gate, line, q, pd
 
 
 def test_droop_capacitances_recovered():
     params = droop_params()
-    times, vsense, gate, q, pd = droop_waveforms(params)
+    times, vsense, gate, line, q, pd = droop_waveforms(params)
     assert pd[-1] > 0.5 and q[-1] < 0.5
     guess = dict(params, c_q=40e-15, c_pd=60e-15)
-    c_q, c_pd, rms = fit.fit_droop_capacitances(guess, times, vsense, gate, q, pd)
+    c_q, c_pd, rms = fit.fit_droop_capacitances(guess, times, vsense, gate, line, q, pd)
     assert rms < 1e-3
     assert (c_q, c_pd) == pytest.approx((65e-15, 42e-15), rel=0.02)
+
+
+def test_bias_line_slows_the_recovery_of_q():
+    params = droop_params()
+    times = np.arange(0, 120e-9, 0.5e-9)
+    vsense = np.interp(times, [0, 10e-9, 30e-9, 60e-9, 80e-9, 120e-9], [1.19, 1.19, 1.09, 1.09, 1.19, 1.19])
+    gate = np.full_like(times, 0.556)
+    still = np.full_like(times, 0.645)
+    raised = np.interp(times, [0, 60e-9, 80e-9, 120e-9], [0.645, 0.645, 0.655, 0.655])
+    q_still, _ = fit.droop_path(params, times, vsense, gate, still, 1.14, 0.0)
+    q_raised, _ = fit.droop_path(params, times, vsense, gate, raised, 1.14, 0.0)
+    assert q_raised[-1] < q_still[-1] - 0.05
 
 
 def test_droop_threshold_and_limit():
