@@ -80,7 +80,7 @@ holds the extracted core.
 | Supply rejection at 1 MHz, 5 mA | at least 20 dB | 32.5 dB | slow, -40 C, 2.7 V | psrr | met (stretch) |
 | Start-up to 2 %, no load and 240 Ohm | at most 20 us | 11.7 us | slow, no load, 105 C, 2.7 V | startup | met |
 | VOUT error 20 us after a 100 us VIN ramp | at most 24 mV | 0.000 mV | all | ramp | met |
-| Model against transistors on undershoot | at most 20 % | 4.3 % | slow | model | met |
+| Model against transistors on undershoot | at most 20 % | 5.8 % | fast | model | met |
 
 The model row comes from the `model` testbench as `make model-records` runs
 it with `signoff sim` at tt, slow and fast (doc/model.rst, section 4), on the
