@@ -155,7 +155,7 @@ Every figure of section 5 holds under the following conditions.
      - 5
      - mA
    * - Array capacitance behind 1 Ohm
-     - 0.5
+     - 1
      - 1
      - 2
      - nF
@@ -176,8 +176,8 @@ Every figure of section 5 holds under the following conditions.
 The following table gives each figure over the corners tt (3.3 V, 27 C
 nominal), slow (ss, resistors and MIM wcs) and fast (ff, resistors and MIM
 bcs), each at VIN of 2.7 V and 3.6 V and at -40 C and 105 C. Min and Max
-come from ``signoff run signoff/dinlo.toml``, and Typ from ``make
-datasheet`` at tt, 3.3 V, 27 C. Every run simulates ``dinlo_core`` from its
+come from ``signoff run --release signoff/dinlo.toml`` as CI runs it, and
+Typ from ``make datasheet`` at tt, 3.3 V, 27 C. Every run simulates ``dinlo_core`` from its
 extracted layout (capacitance only) and the other blocks from their netlists
 with estimated wire loads. The trim rows come from ten fixed-seed mismatch
 samples at each corner, and the untrimmed output error is also held as a
@@ -204,11 +204,21 @@ Every testbench loads VOUT with the array model: 1 Ohm of grid resistance
 in series with the array capacitance, and the load current drawn at the
 node between them with 10 ns edges. VSENSE is tied to VOUT at the pin. The
 fast loop takes its light-load margin from the R_Z C_Z zero, so a larger
-array lowers the crossover and the margin at 10 uA. The fast-loop margin
-holds 45 deg at 10 uA and 5 mA from 0.5 nF to 2 nF, and falls to 42.8 deg
-at 4 nF (``make cload``, extracted core, each corner at its own supply and
-temperature, ``doc/cload.rst``). Below 0.5 nF the undershoot is no longer
-held by the array, and the model gives its trend (section 10).
+array lowers the crossover and the margin at 10 uA, while a smaller array
+holds less charge through the droop. The fast-loop margin holds 45 deg at
+10 uA and 5 mA from 0.5 nF to 2 nF, and falls to 42.8 deg at 4 nF. The
+undershoot stays within 100 mV from 1 nF to 4 nF and exceeds it at 0.5 nF
+(``make cload``, extracted core, each corner at its own supply and
+temperature, ``doc/cload.rst``). The sweep ran on the core before its
+level-shifter mirrors were enlarged, and the extracted wiring on X, Y, VG
+and VOUT differs by under 2 fF between the two layouts. The range of
+section 4.2 is therefore 1 nF to 2 nF.
+
+The plot below gives the undershoot of the Verilog-A model over 0.25 nF to
+8 nF at each corner's own supply and temperature (``make model-records``).
+From 0.5 nF to 4 nF the model lies within 1 mV to 4 mV of the transistors.
+At 0.25 nF the model settles into a limit cycle, so those three points
+describe the model and not the regulator (``doc/model.rst``).
 
 .. image:: plot_cload.png
    :width: 80 %
@@ -223,9 +233,9 @@ code 16 (codes 0 to 31). A tester trims each part once, at 27 C, 3.3 V and
 1. Apply VIN = 3.3 V, VREF = 0.600 V through its source, EN high, 10 uA of
    load, and wait 25 us after power-up.
 2. Read VOUT at every code from 0 to 31, each after 10 us.
-3. Pass the readings to ``dinlo.trim.choose_code``. It checks that the
-   readings rise in 3 mV steps within a factor of 1.5, and picks the code
-   nearest 1.200 V.
+3. Pass the readings to ``dinlo.trim.choose_code``. It checks that VOUT
+   rises with the code by a fitted step of 2 mV to 4.5 mV per code, and
+   picks the code nearest 1.200 V.
 4. Reject the part if that code reads more than 2 mV from 1.200 V, because
    the part then lies outside the reach of the trim.
 5. Store the code and tie TRIM4..TRIM0 to it. No re-trim over temperature
@@ -233,9 +243,10 @@ code 16 (codes 0 to 31). A tester trims each part once, at 27 C, 3.3 V and
 
 ``dinlo/trim_bench.py`` runs this procedure on ten fixed-seed samples a
 corner and holds the chosen code at 2.7 V and 3.6 V, at -40 C, 27 C and
-105 C, and at 10 uA and 5 mA. The untrimmed band at 27 C was -14.0 mV to
-+18.5 mV (mean +- 3 sigma, tt, extracted core), and the spread is split
-into its contributors in ``doc/accuracy.rst``.
+105 C, and at 10 uA and 5 mA. The untrimmed band at 27 C, mean +- 3 sigma
+over ten samples, lies within -14.1 mV to +18.6 mV at the three corners
+(``trim``, extracted core), against the reach of -45 mV to +48 mV. The
+spread is split into its contributors in ``doc/accuracy.rst``.
 
 .. image:: plot_trim.png
    :width: 80 %
@@ -270,5 +281,31 @@ model`` compiles it with OpenVAF into ``build/model/dinlo.osdi``, which an
 ngspice deck loads before it instantiates the model in place of ``dinlo``.
 Its parameters come from block runs at each corner, and the ``model``
 testbench compares its undershoot with that of the transistors (row
-model_match, at most 20 %). ``doc/model.rst`` gives its parameters, how
-they are fitted, and the records that were run on it.
+model_match, at most 20 %). The following table gives the agreement from
+the same sign-off run as section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Model
+     - Transistors
+     - Error
+   * - tt, 3.3 V, 27 C
+     - 85.7 mV
+     - 85.7 mV
+     - 0.1 %
+   * - slow, 2.7 V, -40 C
+     - 95.7 mV
+     - 96.0 mV
+     - 0.3 %
+   * - fast, 3.6 V, 105 C
+     - 77.0 mV
+     - 72.8 mV
+     - 5.8 %
+
+The model rings for about 100 ns after the first droop where the
+transistors settle, so settle and release figures should be taken from the
+transistors. ``doc/model.rst`` gives its parameters, how they are fitted,
+and the records that were run on it.

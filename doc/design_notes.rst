@@ -267,6 +267,28 @@ it stopped with a time step too small. The deck now starts the fallback at
 once (``optran 0 0 0``), as the regulator's AC benches do, and all 24
 points print a margin.
 
+3.9 Trim hold run stopped in a cold power-up
+--------------------------------------------
+
+With the larger I_LS mirrors, slow sample 3 of ``trim`` stopped with a time
+step too small at 13.8 us of its -40 C hold run, in the power-up, and the
+row lost its value. The same deck with a largest step of 10 ns instead of
+20 ns ran through and read the held code within 1 mV. A hold run that stops
+so is now repeated once at 10 ns. A second stop, or any other failure,
+still fails the sample, and the repeat is logged as ``hold_fine.log``. The
+CI run repeated slow samples 3 and 6 so, and both read their held code.
+
+3.10 Sign-off time
+------------------
+
+The first whole run with the model testbench and three planted faults took
+26.3 min for ``signoff/dinlo.toml`` alone, and the core's configuration
+adds about 5 min, over the 30 min that CI aims at. The loop testbench took
+40 % of the CPU time in four AC sweeps. The fast-loop sweeps now start at
+10 kHz and the outer-loop sweeps at 10 Hz, four decades and two decades
+below their crossovers, which gave the same margins to 0.01 deg at fast,
+10 uA, -40 C, 2.7 V. The two configurations also run side by side.
+
 4. Blocks from their own testbenches
 ====================================
 

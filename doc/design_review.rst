@@ -117,7 +117,7 @@ at 2.7 V and 3.6 V and at -40 C and 105 C.
        at 0.5 uA (design notes 2.9). The schematic then gave 52.1 deg, 86.9 mV and 4.2 mV with a 9.5 uA droop sink, which was withdrawn for the mismatch hazard of design note 2.12. On the
        extracted core the droop path first rang (2.10), which moved Q and
        PD apart in the layout and the droop gain to 32x.
-     - ``loop`` and ``step``, extracted: pm_fast 51.4 deg (fast, 10 uA, -40 C, 2.7 V), undershoot 97.3 mV and settle 5.1 mV (slow, 105 C, 2.7 V). The 50 deg and 7 mV targets hold on the extracted core, the 88 mV target does not (design note 2.13)
+     - ``loop`` and ``step``, extracted: pm_fast 51.6 deg (fast, 10 uA, -40 C, 2.7 V), undershoot 97.4 mV and settle 5.2 mV (slow, 105 C, 2.7 V). The 50 deg and 7 mV targets hold on the extracted core, the 88 mV target does not (design note 2.13)
    * - R2
      - tt step. The droop rings at 33 MHz, sits 12 to 20 mV low for 0.5 us
        while Z recovers, and the EA winds VCTRL up by 9 mV.
@@ -134,7 +134,7 @@ at 2.7 V and 3.6 V and at -40 C and 105 C.
      - ``step`` prints ``release_settle_mv``. C_CTRL doubled and the clamp
        raised from 10x to 40x (design note 2.11). The overshoot target is
        not met after three attempts and stands in ``signoff/pending``.
-     - ``step``: ``overshoot_mv`` 61.3 to 82.4 mV, target 60 mV missed; ``release_settle_mv`` at most 9.9 mV (tt, -40 C, 3.6 V), target 10 mV met
+     - ``step``: ``overshoot_mv`` 61.3 to 82.5 mV, target 60 mV missed; ``release_settle_mv`` at most 9.9 mV (tt, -40 C, 3.6 V), target 10 mV met
    * - R4
      - The AC operating points converge only by the transient fallback,
        and ``vout_op_v`` judged nothing.
@@ -154,7 +154,7 @@ at 2.7 V and 3.6 V and at -40 C and 105 C.
        89 %, EA offset 8 %, divider 3 %. The seven I_LS mirror devices were
        doubled in W and L (four times the area, same V_ov), which cut the
        I_LS imbalance from 116 nA to 45.7 nA sigma.
-     - ``trim`` at tt, 10 samples, extracted core: 3-sigma band -14.0 to +18.5 mV (before: -22.0 to +25.5 mV), error after trim at most 2.8 mV
+     - ``trim``, 10 samples a corner, extracted core: 3-sigma band within -14.1 to +18.6 mV at tt, slow and fast (before: -31.1 to +33.7 mV), error after trim at most 3.2 mV
    * - R6
      - The bias, EA and divider testbenches never ran, and the bias
        start-up was shown at no corner.

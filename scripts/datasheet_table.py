@@ -27,14 +27,14 @@ FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
 # parameter, conditions, bench, figure, run-folder filter, unit, format
 ROWS = [
-    ("Output voltage error, untrimmed", "code 16, 10 uA and 5 mA", "dc", "vout_dev_mv", "", "mV", "{:.1f}"),
+    ("Output voltage error, untrimmed", "code 16, nominal devices, 10 uA and 5 mA", "dc", "vout_dev_mv", "", "mV", "{:.1f}"),
     ("Output voltage error, trimmed", "code from 27 C, held over VIN, temperature and load, 10 samples a corner",
      "trim", "vout_trim_dev_mv", "", "mV", "{:.1f}"),
     ("Untrimmed output error, one sample", "27 C, 3.3 V, 10 uA, code 16, 10 samples a corner",
      "trim", "vout_untrimmed_mv", "", "mV", "{:.1f}"),
     ("Load regulation", "10 uA to 5 mA", "dc", "load_reg_mv", "", "mV", "{:.3f}"),
-    ("Quiescent current", "no load, EN high", "iq", "iq_ua", "", "uA", "{:.1f}"),
-    ("Shutdown current", "EN low for 22 us", "iq", "ioff_na", "", "nA", "{:.1f}"),
+    ("Quiescent current", "no load, EN high, tt only", "iq", "iq_ua", "", "uA", "{:.1f}"),
+    ("Shutdown current", "EN low for 22 us, tt only", "iq", "ioff_na", "", "nA", "{:.1f}"),
     ("Undershoot", "10 uA to 5 mA in 10 ns", "step", "undershoot_mv", "", "mV", "{:.1f}"),
     ("Settle error", "from 1 us after the step", "step", "settle_mv", "", "mV", "{:.1f}"),
     ("Release overshoot", "5 mA to 10 uA in 10 ns", "step", "overshoot_mv", "", "mV", "{:.1f}"),

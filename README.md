@@ -53,55 +53,57 @@ for the loop testbench.
 
 ## 2. Results
 
-The following figures come from `signoff run signoff/dinlo.toml` with
-`dinlo_core` extracted from its layout (capacitance only) and the bias, EA and
-divider simulated from their netlists with estimated wire loads. The corners
-are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, resistors and MIM wcs) and fast
-(ff, 3.6 V, 105 C, resistors and MIM bcs), each at VIN of 2.7 V and 3.6 V and
-at -40 C and 105 C unless the row names fewer. The worst value and where it
-occurs are given. signoff's own table labels these rows "on the schematic",
-because three of the four blocks are schematic, while every run's netlist
-holds the extracted core.
+The following figures come from `signoff run --release signoff/dinlo.toml`,
+as CI runs it on a clean clone, with `dinlo_core` extracted from its layout
+(capacitance only) and the bias, EA and divider simulated from their
+netlists with estimated wire loads. The corners are tt (3.3 V, 27 C), slow
+(ss, 2.7 V, -40 C, resistors and MIM wcs) and fast (ff, 3.6 V, 105 C,
+resistors and MIM bcs), each at VIN of 2.7 V and 3.6 V and at -40 C and
+105 C unless the row names fewer. The worst value and where it occurs are
+given. signoff's own table labels these rows "on the schematic", because
+three of the four blocks are schematic, while every run's netlist holds the
+extracted core. The datasheet is doc/datasheet.rst.
 
 | Row | Limit | Worst | Where | Testbench | Status |
 |-----|-------|-------|-------|-----------|--------|
-| VOUT error at tt, code 16 | at most 10 mV | 1.0 mV | tt | dc | met |
-| VOUT error untrimmed, code 16 | at most 45 mV | 3.2 mV | fast, 105 C, 3.6 V | dc | met |
-| VOUT error after trim, under mismatch | at most 10 mV | 3.4 mV | tt, sample 7 of 10 | trim | met |
-| Untrimmed spread, mean +- 3 sigma | -45 mV to 48 mV | -31.1 mV to 33.7 mV | slow, 10 samples | trim | met (stretch) |
-| Load regulation, 10 uA to 5 mA | at most 6 mV | 0.006 mV | fast, 105 C, 3.6 V | dc | met |
-| Quiescent current, no load | at most 120 uA | 77.4 uA | tt | iq | met |
-| Undershoot, 10 uA to 5 mA in 10 ns | at most 100 mV | 97.3 mV | slow, 105 C, 2.7 V | step | met |
-| Undershoot, stretch goal | at most 60 mV | 97.3 mV | slow, 105 C, 2.7 V | step | missed (stretch) |
-| Settle, error from 1 us after the step | at most 10 mV | 5.1 mV | slow, 105 C, 2.7 V | step | met |
-| Fast-loop phase margin, 10 uA and 5 mA | at least 45 deg | 51.4 deg | fast, 10 uA, -40 C, 2.7 V | loop | met |
-| Outer-loop phase margin, 10 uA and 5 mA | at least 45 deg | 84.8 deg | fast, 10 uA, 105 C, 2.7 V | loop | met |
-| Supply rejection at 10 kHz, 5 mA | at least 40 dB | 45.2 dB | fast, 105 C, 3.6 V | psrr | met |
+| VOUT error at tt, code 16 | at most 10 mV | 0.6 mV | tt | dc | met |
+| VOUT error untrimmed, code 16 | at most 45 mV | 2.2 mV | fast, 105 C, 3.6 V | dc | met |
+| VOUT error after trim, under mismatch | at most 10 mV | 3.2 mV | fast, sample 4 of 10 | trim | met |
+| Untrimmed spread, mean +- 3 sigma | -45 mV to 48 mV | -14.1 mV to 18.6 mV | fast, 10 samples | trim | met (stretch) |
+| Load regulation, 10 uA to 5 mA | at most 6 mV | 0.005 mV | fast, 105 C, 3.6 V | dc | met |
+| Quiescent current, no load | at most 120 uA | 77.3 uA | tt | iq | met |
+| Undershoot, 10 uA to 5 mA in 10 ns | at most 100 mV | 97.4 mV | slow, 105 C, 2.7 V | step | met |
+| Undershoot, stretch goal | at most 60 mV | 97.4 mV | slow, 105 C, 2.7 V | step | missed (stretch) |
+| Settle, error from 1 us after the step | at most 10 mV | 5.2 mV | slow, 105 C, 2.7 V | step | met |
+| Fast-loop phase margin, 10 uA and 5 mA | at least 45 deg | 51.6 deg | fast, 10 uA, -40 C, 2.7 V | loop | met |
+| Outer-loop phase margin, 10 uA and 5 mA | at least 45 deg | 84.7 deg | fast, 10 uA, 105 C, 2.7 V | loop | met |
+| Supply rejection at 10 kHz, 5 mA | at least 40 dB | 46.5 dB | fast, 105 C, 3.6 V | psrr | met |
 | Supply rejection at 1 MHz, 5 mA | at least 20 dB | 32.5 dB | slow, -40 C, 2.7 V | psrr | met (stretch) |
 | Start-up to 2 %, no load and 240 Ohm | at most 20 us | 11.7 us | slow, no load, 105 C, 2.7 V | startup | met |
-| VOUT error 20 us after a 100 us VIN ramp | at most 24 mV | 0.000 mV | all | ramp | met |
-| Model against transistors on undershoot | at most 20 % | 5.8 % | fast | model | met |
+| VOUT error 20 us after a 100 us VIN ramp | at most 24 mV | 0.04 mV | slow, -40 C, 2.7 V | ramp | met |
+| Model against transistors on undershoot | at most 20 % | 5.8 % | fast (model 77.0 mV, transistors 72.8 mV) | model | met |
 
-The model row comes from the `model` testbench as `make model-records` runs
-it with `signoff sim` at tt, slow and fast (doc/model.rst, section 4), on the
-extracted core like every other row.
+The three planted circuit faults are caught: the bias resistor at half
+length by iq (1083 uA), a node-name slip in the divider's upper leg by
+vout_typ (35.3 mV, and the model's output moves with it, doc/model.rst,
+section 6), and the tap tree's last level inverted by vout_typ (47.4 mV).
 
 The core alone is held to the fast-loop margin in its own configuration,
 `signoff/dinlo_core.toml` (kind analog), which also requires zero DRC errors
-and an LVS match. Its figures come from `signoff run signoff/dinlo_core.toml`
-on the extracted core.
+and an LVS match. Its figures come from `signoff run --release
+signoff/dinlo_core.toml` on the extracted core.
 
 | Row or check | Limit | Worst | Where | Status |
 |--------------|-------|-------|-------|--------|
 | DRC, the kit's KLayout deck | no error | no violation | dinlo_core | met |
 | LVS, Magic and Netgen | a match | 56 devices and 9 ports match | dinlo_core | met |
 | Layout fault (M_LS drawn at 0.5 um) | caught | caught by LVS | tests/faults/mls_length.patch | met |
-| Fast-loop margin of the core alone, 10 uA and 5 mA | at least 45 deg | 51.9 deg | fast, 10 uA, -40 C, 2.7 V | met |
+| Fast-loop margin of the core alone, 10 uA and 5 mA | at least 45 deg | 52.1 deg | fast, 10 uA, -40 C, 2.7 V | met |
 
-The core alone gives 51.9 deg at the point where the regulator gives
-51.4 deg (fast, 10 uA, -40 C, 2.7 V). The extracted wiring adds 1215 fF in
-all, of which 173 fF is on Y, 73 fF on X and 63 fF on VG. With these figures
-`signoff run signoff/dinlo_core.toml` ends in SIGNOFF PASS.
+The core alone gives 52.1 deg at the point where the regulator gives
+51.6 deg (fast, 10 uA, -40 C, 2.7 V). The extracted wiring adds 1310 fF in
+all, of which 173 fF is on Y, 73 fF on X and 61 fF on VG. Both
+configurations end in SIGNOFF PASS with the release bars.
 
 The testbenches print more figures than the rows judge. The following table
 gives those that the design holds to a target of its own. All come from the
@@ -109,21 +111,26 @@ same runs, on the extracted core, except the capacitance range.
 
 | Figure | Target | Worst | Where | Testbench | Status |
 |--------|--------|-------|-------|-----------|--------|
-| Release overshoot, 5 mA to 10 uA | at most 60 mV | 82.4 mV | slow, -40 C, 2.7 V | step, `overshoot_mv` | missed |
+| Release overshoot, 5 mA to 10 uA | at most 60 mV | 82.5 mV (best 61.3 mV) | slow, -40 C, 2.7 V | step, `overshoot_mv` | missed, out of reach after three attempts |
 | Release settle, error 1 us to 10 us after the release | at most 10 mV | 9.9 mV | tt, -40 C, 3.6 V | step, `release_settle_mv` | met |
 | Shutdown current, EN low for 22 us | none | 2.5 nA | tt | iq, `ioff_na` | printed |
-| Peak VOUT at start-up | none | 1.203 V | fast, no load, 105 C, 3.6 V | startup, `peak_v` | printed |
+| Peak VOUT at start-up | none | 1.202 V | fast, no load, 105 C, 3.6 V | startup, `peak_v` | printed |
 | Array capacitance that keeps 45 deg | 1 nF at least | 0.5 nF to 2 nF | each corner at its own point | `make cload` | met |
+| Array capacitance that keeps 100 mV of undershoot | 1 nF at least | 1 nF to 4 nF | each corner at its own point | `make cload` | met |
 
 The fast loop crosses at 1.4 MHz to 2.1 MHz at 10 uA and at 4.9 MHz to
 8.7 MHz at 5 mA, and the outer loop at 58 kHz to 93 kHz (loop, all corners).
 The capacitance sweep (doc/cload.rst, extracted core) gives 42.8 deg at
 4 nF (slow, 5 mA). It runs each corner at its own supply and temperature
-only, so its range is an upper bound for the crossings.
+only, so its range is an upper bound for the crossings. It ran on the core
+before the level shifter's mirrors were enlarged; the extracted wiring on
+X, Y, VG and VOUT differs by under 2 fF between the two layouts.
 
-With these figures `signoff run` ends in SIGNOFF OPEN on signoff/dinlo.toml:
-the parts that are not built yet (the two planted circuit faults, datasheet)
-and the figures that are not yet met stand in signoff/pending. No release can be cut while any does.
+signoff/pending, which CI prints, holds two figures of the design's own
+that analysis and three recorded attempts show out of reach (the release
+overshoot, and the droop detector's hazard under mismatch, design notes
+2.11 and 2.12), and one row on signoff itself (its netlist label). No
+specification row is open.
 
 ## 3. Tools and commands
 
@@ -144,6 +151,7 @@ The following commands do the set-up and the runs, each making the venv first:
     make layout         # build/gds/dinlo_core.gds from layout/dinlo_core.py
     make regulator      # the regulator's testbenches at the typical corner, and a two-sample trim run
     make check          # pytest, then `signoff run` on every configuration in signoff/, then the open items
+    make check RELEASE=--release   # the same with the release bars, as CI runs it
     make model          # build/model/dinlo.osdi from model/dinlo.va
     make model-records  # the model's sweeps at tt, slow and fast, into doc/model.rst and build/model/*.csv
 
@@ -155,10 +163,14 @@ capacitance and writes doc/cload.rst. `make plots` draws the datasheet's
 plots (doc/plot_*.png) from runs of the step, loop, psrr, startup and trim
 testbenches that it starts itself, and the capacitance plot from
 build/model/cload.csv, which `make model-records` writes. `PLOTS=step` limits
-it to one plot. `make layout-png` redraws
+it to one plot. `make datasheet` runs the testbenches at tt, 3.3 V, 27 C and
+writes the characteristics table of doc/datasheet.rst from them and from the
+last whole sign-off run. `make layout-png` redraws
 doc/dinlo_core_layout.png, and `make divider` regenerates
 spice/dinlo_divider.spice from scripts/dinlo_divider_gen.py. CI runs `.ci/run`,
-which installs what it uses, builds the layout and calls `make check`.
+which installs what it uses, builds the layout and the model and calls `make
+check RELEASE=--release`. The two configurations run side by side, and each
+one's log is printed when it ends.
 
 Dinlo has no synthesised logic. The trim decode is a static binary tree of hv
 switches with hv inverters, so the logic checks of the sign-off (reset test,
@@ -194,9 +206,10 @@ and is not part of the circuit.
 | `itl1=1000 itl2=1000` | all runs | more Newton iterations for the operating points |
 | `.nodeset` near the regulating solution, and `optran` with a 20 us supply ramp | loop, psrr, core_loop | the bias start-up and the integrating EA also admit dead DC solutions; where Newton fails, the operating point is the regulator's own power-up |
 | maximum time step 5 ns to 20 ns | transient testbenches | fast internal edges at start-up |
+| a trim hold run that stops with a time step too small is repeated once at 10 ns | trim | one slow sample stopped so in its cold power-up at 20 ns (doc/design_notes.rst, 3.9) |
 
 The core (`dinlo_shift` and `dinlo_fvf`) is drawn by layout/dinlo_core.py
-from the kit's PCells (doc/dinlo_core_layout.png, 145 um by 315 um). M1, M_LS
+from the kit's PCells (doc/dinlo_core_layout.png, 171 um by 315 um). M1, M_LS
 and the droop copy share one row of 8 um fingers with dummies at both ends,
 M_LS between the two halves of M1, and every device sits in the well that its
 bulk names. Every regulator row takes its extracted netlist. The bias, EA and
