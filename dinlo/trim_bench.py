@@ -149,8 +149,8 @@ def simulate(folder, name, text, count):
 
 def hold(folder, header, netlist, root, code):
     """The held code's readings. A run that stops with a time step too small
-    is repeated once with a 10 ns step, because one slow sample stopped so in
-    its cold power-up at 20 ns and ran through at 10 ns."""
+    is repeated once with a 10 ns step, because slow samples stopped so in
+    their cold power-up at 20 ns and ran through at 10 ns."""
     count = len(HOLD_TEMP) * 4
     try:
         return simulate(folder, "hold", hold_deck(header, netlist, root, code), count)

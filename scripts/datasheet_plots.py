@@ -26,6 +26,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from dinlo.spice_log import figures  # noqa: E402
 from dinlo.trim import TrimError  # noqa: E402
 from dinlo.trim_bench import TRIM_LOAD, TRIM_TEMP, TRIM_VIN, readings  # noqa: E402
 
@@ -124,24 +125,9 @@ ORDER = ("trim_tt", "loop_10u", "loop_5m", "step_slow", "step_tt",
 # Deck and log helpers
 # -----------------------------------------------------------------------------
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?: (?P<point>[^:]*))?: (?P<body>.*)$")
 FAILURE = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|^\s*error\b|^\s*error:|"
                      r"unable to open|no such command|undefined parameter")
-
-
-def figures(text):
-    """Every "name = number" line of an ngspice log; a later line wins."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            found[match[1]] = float(match[2])
-        except ValueError:
-            continue
-    return found
 
 
 def run_figures(text, bench):

@@ -11,15 +11,16 @@ runs at tt, 3.3 V, 27 C that `make datasheet` makes with `signoff sim`
 script, so the table never holds a gap.
 """
 
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from dinlo.spice_log import figures  # noqa: E402
 
 FULL = Path("build/signoff/dinlo/spec")
 TYPICAL = Path("build/signoff")
 OUTPUT = Path("doc/datasheet_table.rst")
-
-FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
 # -----------------------------------------------------------------------------
 # Table rows
@@ -59,15 +60,6 @@ ROWS = [
 # Reading the runs
 # -----------------------------------------------------------------------------
 
-def figures(log):
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
 def run_logs(folder, bench, where):
     logs = []
     for run in sorted((folder / bench).glob("*/")):
@@ -87,7 +79,7 @@ def run_logs(folder, bench, where):
 def values(logs, figure):
     result = []
     for log in logs:
-        found = figures(log)
+        found = figures(log.read_text(errors="replace"))
         if figure not in found:
             raise SystemExit(f"{log}: {figure} not printed")
         result.append(found[figure])
