@@ -31,6 +31,7 @@ MOS = {
     "s_mns2":  ("nmosHV",  8.0,   2,  4.00),
     "s_mnsc":  ("nmosHV", 16.0,   1,  1.00),
     "s_mnen":  ("nmosHV",  4.0,   1,  0.45),
+    "s_mst":   ("nmosHV",  2.0,   1,  4.00),
     "s_mpd":   ("pmosHV",  8.0,   2,  2.00),
     "s_mpdc":  ("pmosHV",  8.0,   1,  1.00),
     "s_mpn":   ("pmosHV",  8.0,   1,  1.00),
@@ -44,10 +45,11 @@ MOS = {
     "f_mnc":   ("nmosHV",  4.0,   1,  1.00),
     "f_mb":    ("nmosHV", 10.0,  20,  1.00),
     "f_m2":    ("nmosHV", 10.0,   2,  0.45),
-    "f_mq0":   ("nmosHV",  4.0,   9,  1.00),
+    "f_mnd2":  ("nmosHV",  2.0,   1,  1.00),
+    "f_mni":   ("nmosHV",  2.0,   3,  1.00),
+    "f_mrs":   ("nmosHV",  5.5,   1,  2.00),
     "f_md":    ("nmosHV",  2.0,   1,  0.45),
-    "f_mdr":   ("nmosHV",  2.0,   1,  1.00),
-    "f_mpd1":  ("nmosHV",  8.0,   2,  0.45),
+    "f_mpd1":  ("nmosHV",  5.3,   2,  0.60),
     "f_mxd":   ("nmosHV",  2.0,   1,  0.45),
     "f_mxc":   ("nmosHV", 10.0,   8,  0.45),
     "f_mxu":   ("nmosHV",  4.0,   1,  0.45),
@@ -57,15 +59,19 @@ MOS = {
     "f_mup":   ("pmosHV", 10.0,   8,  1.00),
     "f_mupc":  ("pmosHV", 10.0,   8,  1.00),
     "f_mp":    ("pmosHV", 10.0,  60,  0.40),
-    "f_mz":    ("pmosHV",  2.5,   1,  0.45),
+    "f_mz":    ("pmosHV",  3.0,   1,  0.45),
     "f_men":   ("pmosHV",  2.0,   1,  0.45),
     "f_mud":   ("pmosHV",  5.0,   1,  0.45),
     "f_mpu":   ("pmosHV", 10.0,   2,  0.45),
     "f_m1":    ("pmosHV",  8.0,  20,  0.45),
-    "f_m1b":   ("pmosHV",  8.0,   6,  0.45),
-    "f_mqd":   ("pmosHV",  2.0,   1,  0.45),
-    "f_mq":    ("pmosHV",  8.0,   1,  0.45),
+    "f_m1b":   ("pmosHV",  8.0,   2,  0.45),
+    "f_mcd":   ("pmosHV",  8.0,   1,  1.00),
+    "f_msh":   ("pmosHV",  8.0,   4,  1.00),
+    "f_mr1":   ("pmosHV",  8.0,   1,  1.00),
+    "f_mcg":   ("pmosHV",  8.0,   1,  0.45),
+    "f_mr2":   ("pmosHV",  8.0,   2,  0.45),
     "dummy":   ("pmosHV",  8.0,   1,  0.45),
+    "dummy_h": ("pmosHV",  8.0,   1,  1.00),
 }
 
 # Long resistors are drawn as equal straight segments in series.
@@ -76,6 +82,8 @@ RES = {
     "f_rx":    ("rhigh",  0.5,  108.0,   4),
     "f_rpc":   ("rhigh",  0.5,   36.0,   2),
     "f_rgb":   ("rhigh",  0.5,  360.0,  12),
+    "f_rf":    ("rhigh",  0.5,  360.0,  12),
+    "f_rd":    ("rhigh",  0.5,   10.0,   2),
     "f_rz":    ("rppd",   2.0,  154.0,   7),
 }
 
@@ -87,6 +95,8 @@ MIM = {
     "f_cz4":   70.5,
     "s_cvg":   45.0,
     "f_cgb":   26.0,
+    "f_cf":    37.0,
+    "f_cbh":   18.0,
 }
 
 # -----------------------------------------------------------------------------
@@ -104,6 +114,7 @@ NETS = {
     "s_mns2":  ("s.NS",     "IBN_SH",   "VSS",      "VSS"),
     "s_mnsc":  ("VG",       "s.VBNC",   "s.NS",     "VSS"),
     "s_mnen":  ("s.NCS",    "EN",       "VSS",      "VSS"),
+    "s_mst":   ("VIN",      "IBN_SH",   "s.VBNC",   "VSS"),
     "s_mpd":   ("s.PD",     "s.VBP",    "VIN",      "VIN"),
     "s_mpdc":  ("s.VBP",    "s.VBPC",   "s.PD",     "VIN"),
     "s_mpn":   ("s.VBNC",   "s.VBP",    "VIN",      "VIN"),
@@ -117,9 +128,10 @@ NETS = {
     "f_mnc":   ("f.VBPC",   "IBN_FVF",  "VSS",      "VSS"),
     "f_mb":    ("X",        "IBN_FVF",  "VSS",      "VSS"),
     "f_m2":    ("Y",        "f.VB2",    "X",        "VSS"),
-    "f_mq0":   ("f.Q",      "IBN_FVF",  "VSS",      "VSS"),
-    "f_md":    ("f.PD",     "f.PD",     "VSS",      "VSS"),
-    "f_mdr":   ("f.PD",     "IBN_FVF",  "VSS",      "VSS"),
+    "f_mnd2":  ("f.ND",     "f.ND",     "VSS",      "VSS"),
+    "f_mni":   ("f.QH",     "f.ND",     "VSS",      "VSS"),
+    "f_mrs":   ("f.VBH",    "IBN_FVF",  "VSS",      "VSS"),
+    "f_md":    ("f.PD",     "f.PD",     "f.SD",     "VSS"),
     "f_mpd1":  ("Y",        "f.PD",     "VSS",      "VSS"),
     "f_mxd":   ("X",        "X",        "VSS",      "VSS"),
     "f_mxc":   ("VOUT",     "X",        "VSS",      "VSS"),
@@ -135,15 +147,21 @@ NETS = {
     "f_mud":   ("f.PU",     "f.PU",     "VIN",      "VIN"),
     "f_mpu":   ("Y",        "f.PU",     "VIN",      "VIN"),
     "f_m1":    ("X",        "VG",       "VSENSE",   "VSENSE"),
-    "f_m1b":   ("f.Q",      "f.GB",     "VSENSE",   "VSENSE"),
-    "f_mqd":   ("f.Q",      "f.Q",      "VOUT",     "VOUT"),
-    "f_mq":    ("f.PD",     "f.Q",      "VOUT",     "VOUT"),
+    "f_m1b":   ("f.ND",     "f.GB",     "VSENSE",   "VSENSE"),
+    "f_mcd":   ("f.QH",     "f.QH",     "VIN",      "VIN"),
+    "f_msh":   ("f.QH",     "f.QF",     "VIN",      "VIN"),
+    "f_mr1":   ("f.N1",     "f.N1",     "VIN",      "VIN"),
+    "f_mcg":   ("f.PD",     "f.VBH",    "f.QH",     "VIN"),
+    "f_mr2":   ("f.VBH",    "f.VBH",    "f.N1",     "VIN"),
     "dummy":   ("VSENSE",   "VSENSE",   "VSENSE",   "VSENSE"),
+    "dummy_h": ("VIN",      "VIN",      "VIN",      "VIN"),
     "s_rnc":   ("s.NCR",    "s.NCS"),
     "s_rpc":   ("VIN",      "s.PCR"),
     "f_rx":    ("f.XR",     "VSS"),
     "f_rpc":   ("VIN",      "f.PCR"),
     "f_rgb":   ("VG",       "f.GB"),
+    "f_rf":    ("f.QH",     "f.QF"),
+    "f_rd":    ("f.SD",     "VSS"),
     "f_rz":    ("VIN",      "f.Z"),
     "f_cz1":   ("Y",        "f.Z"),
     "f_cz2":   ("Y",        "f.Z"),
@@ -151,6 +169,8 @@ NETS = {
     "f_cz4":   ("Y",        "f.Z"),
     "s_cvg":   ("VG",       "VCTRL"),
     "f_cgb":   ("f.GB",     "VSS"),
+    "f_cf":    ("f.QF",     "VIN"),
+    "f_cbh":   ("f.VBH",    "VIN"),
 }
 
 PORTS = ["VIN", "VSS", "VOUT", "VSENSE", "VCTRL", "EN", "IBN_SH", "IBN_FVF",
@@ -166,7 +186,7 @@ ROWS = [
     [(None, [("s_mns1", 1), ("s_mnd", 1), ("s_mns2", 1), ("s_mnp", 1),
              ("s_mnp", 1), ("s_mns2", 1), ("s_mnd", 1), ("s_mns1", 1),
              ("s_mnb", 1), ("s_mndc", 1), ("s_mnpc", 1), ("s_mnc", 1),
-             ("s_mnsc", 1), ("s_mnen", 1)]),
+             ("s_mnsc", 1), ("s_mnen", 1), ("s_mst", 1)]),
      (None, ["s_rnc", "s_rpc", "f_rx", "f_rpc", "f_rgb", "f_rz"]),
      ("VIN", [("s_mps1", 1), ("s_mpd", 1), ("s_mps2", 1), ("s_mps2", 1),
               ("s_mpd", 1), ("s_mps1", 1), ("s_mpn", 1),
@@ -174,20 +194,23 @@ ROWS = [
               ("f_mud", 1)])],
     [(None, [("f_mnc", 1), ("f_mb", 10), ("f_mnd", 1), ("f_mb", 10),
              ("f_m2", 2), ("f_mxd", 1), ("f_mxc", 8), ("f_mxu", 1),
-             ("f_m2r", 1), ("f_mpd1", 2), ("f_md", 1), ("f_mdr", 1),
-             ("f_mq0", 9)]),
-     ("VOUT", [("f_mqd", 1), ("f_mq", 1)]),
-     ("VSENSE", [("dummy", 1), ("f_m1b", 6), ("f_m1", 10)]),
+             ("f_m2r", 1)]),
+     ("VSENSE", [("dummy", 1), ("f_m1b", 2), ("f_m1", 10)]),
      ("VCTRL", [("s_mls", 1)]),
      ("VSENSE", [("f_m1", 10), ("dummy", 1)])],
     [("VIN", [("f_mp", 60), ("f_mupc", 8), ("f_mup", 4), ("f_mpd", 1),
               ("f_mpb", 1), ("f_mup", 4), ("f_mz", 1), ("f_men", 1),
-              ("f_mpu", 2)])],
+              ("f_mpu", 2), ("dummy_h", 1), ("f_msh", 2), ("f_mcd", 1),
+              ("f_msh", 2), ("dummy_h", 1), ("f_mr1", 1), ("f_mr2", 2),
+              ("f_mcg", 1)]),
+     (None, ["f_rf", ("f_mni", 3), ("f_mnd2", 1), ("f_mrs", 1), ("f_md", 1),
+             ("f_mpd1", 2), "f_rd"])],
 ]
 
 # C_Z as a 2 x 2 block, with C_VG and C_GB below it beside the C_Z tails
 MIM_PLACE = [("f_cz1", 0, 0), ("f_cz2", 1, 0), ("f_cz3", 0, 1), ("f_cz4", 1, 1)]
-MIM_BELOW = {"s_cvg": 0, "f_cgb": 1}      # plate, the tail it follows
+# plate, the C_Z tail it follows (None: the left edge)
+MIM_BELOW = {"f_cbh": None, "s_cvg": 0, "f_cgb": 1, "f_cf": 1}
 
 # -----------------------------------------------------------------------------
 # Drawing rules (um)
@@ -203,7 +226,7 @@ TAP_TO_DEV = 2.0
 DEV_GAP    = 1.0
 WELL_GAP   = 2.2
 SLOT_MIN   = 1.7
-EDGE       = {"f.Q": -1, "f.PD": 1}                  # channel order
+EDGE       = {"f.QH": -4, "f.PD": -3, "f.ND": -2, "f.QF": -1, "Y": 2}  # channel order
 
 L = {name: (number, 0) for name, number in [
     ("Activ", 1), ("GatPoly", 5), ("Cont", 6), ("Metal1", 8), ("Metal2", 10),
@@ -458,9 +481,10 @@ def channel(index, bottom, row_lanes, extra_nets=()):
         if net not in nets:
             nets.append(net)
 
-    # Q and PD go to the two edges of the channel. Side by side they coupled
-    # 15 fF across the 6x Q-to-PD mirror, a Miller capacitance that turned the
-    # droop pull-down into a 17 MHz relaxation oscillation.
+    # PD and ND go to the bottom edge of the channel and Y to the top, with
+    # the other tracks between them. A droop detector's node beside Y
+    # couples its swing back across the pull-down mirror, which earlier
+    # turned the pull-down into a 17 MHz relaxation oscillation.
     nets.sort(key=lambda net: EDGE.get(net, 0))
     y = bottom + 0.6
     for net in nets:
@@ -503,10 +527,14 @@ def mim_block(y0):
     tails.append((side / 2, "Y", "top", y_block))
     tails.append((side + gap + side / 2, "f.Z", "bottom", y_block))
 
-    # C_VG and C_GB below it, each to the right of a C_Z tail
+    # C_VBH, C_VG, C_GB and C_F below it, each right of a C_Z tail or of the
+    # plate before it
+    right = 0.0
     for name, after in MIM_BELOW.items():
         plate = MIM[name]
-        x = tails[after][0] + 4.0
+        start = 2.0 if after is None else tails[after][0] + 4.0
+        x = max(start, right + 4.0)
+        right = x + plate
         place("cmim", {"w": f"{plate}u", "l": f"{plate}u"}, x, y0 + 4.0)
         topnet, bottomnet = NETS[name]
         tails.append((x + plate / 2 - 3.0, topnet, "top", y0 + 4.0))
@@ -536,7 +564,7 @@ def check_floorplan():
                     else member
                 drawn[name] = drawn.get(name, 0) + fingers
     for name, (_, _, fingers, _) in MOS.items():
-        if name != "dummy" and drawn.get(name) != fingers:
+        if not name.startswith("dummy") and drawn.get(name) != fingers:
             raise SystemExit(f"{name}: {drawn.get(name)} fingers drawn, "
                              f"{fingers} in the table")
     for name, (_, _, length, segments) in RES.items():
@@ -555,7 +583,8 @@ def build():
         row_lanes = []
         top_ = row(groups, y, row_lanes)
         last = index == len(ROWS) - 1
-        mim_nets = ["Y", "f.Z", "VG", "VCTRL", "f.GB", "VSS"] if last else []
+        mim_nets = (["Y", "f.Z", "VG", "VCTRL", "f.GB", "VSS", "f.QF", "VIN",
+                     "f.VBH"] if last else [])
         y = channel(index, top_ + 0.3, row_lanes, mim_nets) + 1.0
 
     # MIM tails land on the top channel

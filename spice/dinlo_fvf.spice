@@ -48,28 +48,45 @@ xcz2   Y     Z                 cap_cmim     w=70.5u l=70.5u
 xcz3   Y     Z                 cap_cmim     w=70.5u l=70.5u
 xcz4   Y     Z                 cap_cmim     w=70.5u l=70.5u
 xrz    VIN   Z     VSS         rppd         w=2u   l=154u    ; R_Z 20 kOhm
-xmz    Z     Y     VIN   VIN   sg13_hv_pmos w=2.5u l=0.45u   ; trades cold 5 mA margin against hot
+xmz    Z     Y     VIN   VIN   sg13_hv_pmos w=3u   l=0.45u   ; trades 5 mA margin against release
 xmen   Y     EN    VIN   VIN   sg13_hv_pmos w=2u   l=0.45u   ; pass off while EN low
 
 * -----------------------------------------------------------------------------
 * Droop pull-down of Y
 * -----------------------------------------------------------------------------
 
-* An M1 copy of six fingers against about 75 % of its current. Once a
-* droop cuts the copy below 9 uA, the shortfall flows in the MQ diode and is
-* multiplied by 32 into Y, so the pull-down is proportional and idles at zero.
-* The copy is close to saturation at rest, so Q has a high gain. Its gate is
-* taken from VG through an RC to keep the Miller current off VG, which
-* otherwise costs 15 deg of fast-loop margin at 10 uA and -40 C.
-xm1b   Q     GB    VSENSE VSENSE sg13_hv_pmos w=48u  l=0.45u ng=6
+* Droop copy of M1, its gate filtered from VG so that its Miller current
+* stays off VG. Its current is mirrored up into QH.
+xm1b   ND    GB    VSENSE VSENSE sg13_hv_pmos w=16u  l=0.45u ng=2  ; 2 of M1's 20 fingers, 3.4 uA
 xrgb   VG    GB    VSS         rhigh        w=0.5u l=360u    ; 1 MOhm
 xcgb   GB    VSS               cap_cmim     w=26u  l=26u     ; 1 pF holds GB through a droop
-xmq0   Q     IBN   VSS   VSS   sg13_hv_nmos w=36u  l=1u    ng=9   ; 9 uA, more idles on under mismatch
-xmqd   Q     Q     VOUT  VOUT  sg13_hv_pmos w=2u   l=0.45u
-xmq    PD    Q     VOUT  VOUT  sg13_hv_pmos w=8u   l=0.45u        ; 4x, 6x rang on the extracted core
-xmd    PD    PD    VSS   VSS   sg13_hv_nmos w=2u   l=0.45u
-xmdr   PD    IBN   VSS   VSS   sg13_hv_nmos w=2u   l=1u           ; 0.5 uA reset of PD
-xmpd1  Y     PD    VSS   VSS   sg13_hv_nmos w=16u  l=0.45u ng=2   ; 8x, 12x rings in the tail
+xmnd2  ND    ND    VSS   VSS   sg13_hv_nmos w=2u   l=1u
+xmni   QH    ND    VSS   VSS   sg13_hv_nmos w=6u   l=1u    ng=3  ; 3x into QH
+
+* The sink at QH is split between the diode MCD and MSH, whose gate is QH
+* filtered over 2 us. At rest MSH carries 4/5 of it by the width ratio
+* alone, whatever the copy's current, so MCD can never idle off. A droop
+* that cuts the sink below the held 4/5 turns MCD off and lifts QH.
+xmcd   QH    QH    VIN   VIN   sg13_hv_pmos w=8u   l=1u
+xmsh   QH    QF    VIN   VIN   sg13_hv_pmos w=32u  l=1u    ng=4  ; 4 units of MCD
+xrf    QH    QF    VSS         rhigh        w=0.5u l=360u    ; 1 MOhm
+xcf    QF    VIN               cap_cmim     w=37u  l=37u     ; 2 pF
+
+* Common-gate output from QH. Its gate sits two replica drops below VIN, so
+* MCD, MCG, MR1 and MR2 form a translinear loop and MCG idles at 2.6 % to
+* 3.8 % of MCD (58 nA to 101 nA). QH then has to rise only a few nVt to hand
+* it the whole shortfall.
+xmcg   PD    VBH   QH    VIN   sg13_hv_pmos w=8u   l=0.45u
+xmr1   N1    N1    VIN   VIN   sg13_hv_pmos w=8u   l=1u          ; replica of MCD
+xmr2   VBH   VBH   N1    VIN   sg13_hv_pmos w=16u  l=0.45u ng=2  ; replica of MCG
+xmrs   VBH   IBN   VSS   VSS   sg13_hv_nmos w=5.5u l=2u          ; 0.7 uA, long so VIN moves it little
+xcbh   VBH   VIN               cap_cmim     w=18u  l=18u     ; 0.5 pF, holds VBH against the QH swing
+
+* Degenerated mirror into Y, 4x at rest and about 20x at full current, so
+* the pull-down grows faster than the shortfall.
+xmd    PD    PD    SD    VSS   sg13_hv_nmos w=2u   l=0.45u
+xrd    SD    VSS   VSS         rhigh        w=0.5u l=10u     ; 28 kOhm
+xmpd1  Y     PD    VSS   VSS   sg13_hv_nmos w=10.6u l=0.6u ng=2 ; at 0.45 um DIBL raised its idle gain with VIN
 
 * -----------------------------------------------------------------------------
 * Release clamp and pull-up of Y

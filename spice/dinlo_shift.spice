@@ -32,6 +32,11 @@ xrnc   NCR   NCS   VSS         rhigh        w=0.5u l=54u  ; 150 kOhm
 * Opened while EN is low, because VBP floats then and this branch drew 12 uA.
 xmnen  NCS   EN    VSS   VSS   sg13_hv_nmos w=4u   l=0.45u
 
+* VBNC and VBP hold each other up, so on a slow supply ramp the branch can
+* rest with no current and IBN at VIN. This device then lifts VBNC. In
+* operation IBN sits about 0.25 V below VBNC and it is off.
+xmst   VIN   IBN   VBNC  VSS   sg13_hv_nmos w=2u   l=4u
+
 xrpc   VIN   PCR   VSS         rhigh        w=0.5u l=54u  ; 150 kOhm
 xmpc   VBPC  VBPC  PCR   VIN   sg13_hv_pmos w=8u   l=1u
 xmnb   VBPC  IBN   VSS   VSS   sg13_hv_nmos w=8u   l=2u
