@@ -20,9 +20,13 @@
 .control
 set num_threads=1
 
-* Where Newton fails, the operating point comes from a 60 us transient with
-* the supplies ramped over 20 us, which is the regulator's own power-up.
-optran 0 0 0 10n 60u 20u
+* Each operating point is found by gmin stepping from the node sets, which
+* converged at every point of the rows and in every mismatch sample run.
+* Only where it fails does a 25 us transient follow. That transient steps the
+* voltage sources but scales the DC current sources by (1 - cos(pi t/ramp))/2
+* with no stop, so the load is whole only at an odd multiple of the ramp, and
+* the run ends as the ramp does.
+optran 0 1 1 10n 25u 25u
 op
 
 * -----------------------------------------------------------------------------
@@ -40,7 +44,8 @@ let vsg_pass_v = v(vin) - v(xdut.xcore.y)
 let ibn_op_v   = v(xdut.ibn_fvf)
 print vout_op_v vctrl_op_v x_op_v vsg_pass_v ibn_op_v
 
-let regulating = abs(vout_op_v - 1.2) lt 0.02
+* Untrimmed parts sit up to 21 mV off at code 16; 45 mV is the trim reach.
+let regulating = abs(vout_op_v - 1.2) lt 0.045
 let regulating = regulating and vctrl_op_v gt 1.15 and vctrl_op_v lt 1.27
 let regulating = regulating and x_op_v     gt 0.24 and x_op_v     lt 0.48
 let regulating = regulating and vsg_pass_v gt 0.35 and vsg_pass_v lt 1.30

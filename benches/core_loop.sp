@@ -94,11 +94,11 @@ rout   VCTRL 0     1.76G
 .control
 set num_threads=1
 
-* Where Newton fails, the operating point comes from a 60 us power-up with
-* the supplies ramped over 20 us. Gmin and source stepping are skipped: with
-* them, the AC analysis's own operating point failed at slow, 5 mA, -40 C
-* after they left the transient fallback a bad start.
-optran 0 0 0 10n 60u 20u
+* Gmin and source stepping come first. The 60 us power-up with the current
+* sources ramped over 20 us stopped with a time step too small at slow and
+* -40 C, both loads and both supplies, once the droop detector's filter
+* nodes were added. Where stepping fails, that power-up still follows.
+optran 0 1 1 10n 60u 20u
 op
 
 * -----------------------------------------------------------------------------
