@@ -10,6 +10,8 @@ RELEASE ?=
 PLOTS   ?=
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
+GDS     := build/gds/dinlo_core.gds
+OSDI    := build/model/dinlo.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc step loop psrr startup ramp iq
 
@@ -31,57 +33,67 @@ venv: $(PYTHON)
 # Benches
 # -----------------------------------------------------------------------------
 
+# Every run extracts the drawn core, so each target that simulates needs
+# the layout, and the model's records need the compiled model as well.
+
 # one bench at one corner, while designing
-sim: venv
+sim: venv $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the regulator's benches at the typical corner
-regulator: venv
+regulator: venv $(GDS)
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --at vdd=3.3 --at temp=27
 	signoff sim $(CONFIG) trim --corner tt --samples 2
 
 # block testbenches at every corner and crossing, written to doc/blocks.rst
-blocks: venv
+blocks: venv $(GDS)
 	$(PYTHON) scripts/dinlo_blocks.py
 
 divider:
 	$(PYTHON) scripts/dinlo_divider_gen.py
 
 # pm_fast and undershoot over 0.5 nF to 4 nF, written to doc/cload.rst
-cload: venv
+cload: venv $(GDS)
 	$(PYTHON) scripts/cload_sweep.py
 
 # electrical characteristics of doc/datasheet.rst, after a whole signoff run
-datasheet: venv
+datasheet: venv $(GDS)
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt --at vdd=3.3 --at temp=27 || exit 1; \
 	done
 	$(PYTHON) scripts/datasheet_table.py
 
 # datasheet plots, doc/plot_*.png, each from its own runs in build/plots
-plots: venv
+plots: venv $(GDS)
 	$(PYTHON) scripts/datasheet_plots.py $(PLOTS)
 
 # -----------------------------------------------------------------------------
 # Verilog-A model
 # -----------------------------------------------------------------------------
 
-model:
+model: $(OSDI)
+
+$(OSDI): model/dinlo.va
 	mkdir -p build/model
-	openvaf model/dinlo.va -o build/model/dinlo.osdi
+	openvaf model/dinlo.va -o $@
 
 # sweeps on the model at tt, slow and fast, written to doc/model.rst and build/model
-model-records: venv model
+model-records: venv $(GDS) $(OSDI)
 	$(PYTHON) scripts/model_records.py
 
 # -----------------------------------------------------------------------------
 # Core layout
 # -----------------------------------------------------------------------------
 
+# A planted layout fault patches the script and runs make layout, so the
+# phony target always draws afresh.
 layout:
 	$(PYTHON_EXE) layout/dinlo_core.py
 
-layout-png: layout
+$(GDS): layout/dinlo_core.py
+	$(PYTHON_EXE) layout/dinlo_core.py
+
+layout-png: $(GDS)
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/dinlo_core.gds doc/dinlo_core_layout.png
 
 # -----------------------------------------------------------------------------
@@ -91,14 +103,22 @@ layout-png: layout
 test: venv
 	$(PYTHON) -m pytest -q
 
-# The configurations run side by side, so the core's runs fill the cores
-# that the regulator's last runs leave idle. Each log is printed when its
-# run ends.
-signoff: venv
+# The configurations run side by side, each on its share of the cores in
+# eighths, roughly as their CPU time divides (doc/design_notes.rst, 3.12).
+# Each log is printed when its run ends.
+CORES  ?= $(shell nproc)
+SHARES := dinlo:5 dinlo_mismatch:2 dinlo_core:1
+
+signoff: venv $(GDS)
 	@mkdir -p build/logs; pids=""; \
 	for config in $(CONFIGS); do \
-	    log=build/logs/$$(basename $$config .toml).signoff.log; \
-	    signoff run $(RELEASE) $$config > $$log 2>&1 & pids="$$pids $$!:$$log"; \
+	    name=$$(basename $$config .toml); share=1; \
+	    for entry in $(SHARES); do \
+	        [ "$${entry%%:*}" = "$$name" ] && share=$${entry#*:}; \
+	    done; \
+	    jobs=$$(( $(CORES) * share / 8 )); [ $$jobs -ge 1 ] || jobs=1; \
+	    log=build/logs/$$name.signoff.log; \
+	    signoff run $(RELEASE) -j $$jobs $$config > $$log 2>&1 & pids="$$pids $$!:$$log"; \
 	done; status=0; \
 	for entry in $$pids; do \
 	    wait $${entry%%:*} || status=1; cat $${entry#*:}; \
