@@ -23,27 +23,47 @@ TOP = ROOT / "spice" / "dinlo.spice"
 PORTS = "VIN VSS VOUT VSENSE VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0"
 
 # Nets of the extracted dinlo_core, as Magic names them from the layout labels
-NETS = {"x": "x", "y": "y", "vg": "vg", "gb": "xfvf_gb", "q": "xfvf_q", "pd": "xfvf_pd",
-        "z": "xfvf_z", "vb2": "xfvf_vb2", "pu": "xfvf_pu"}
+NETS = {"x": "x", "y": "y", "vg": "vg", "gb": "xfvf_gb", "nd": "xfvf_nd", "qh": "xfvf_qh", "qf": "xfvf_qf",
+        "vbh": "xfvf_vbh", "n1": "xfvf_n1", "pd": "xfvf_pd", "sd": "xfvf_sd", "z": "xfvf_z", "vb2": "xfvf_vb2",
+        "pu": "xfvf_pu"}
 
 # name: gate, source, drain, polarity (a diode has its gate on its drain)
 DEVICES = {
-    "pass":  ("y",       "VIN",    "VOUT",    "p"),
-    "mz":    ("y",       "VIN",    "xfvf_z",  "p"),
-    "m1":    ("vg",      "VSENSE", "x",       "p"),
-    "copy":  ("xfvf_gb", "VSENSE", "xfvf_q",  "p"),
-    "mq":    ("xfvf_q",  "VOUT",   "xfvf_pd", "p"),
-    "mqd":   ("xfvf_q",  "VOUT",   "xfvf_q",  "p"),
-    "m2":    ("xfvf_vb2", "x",     "y",       "n"),
-    "mpd":   ("xfvf_pd", "VSS",    "y",       "n"),
-    "md":    ("xfvf_pd", "VSS",    "xfvf_pd", "n"),
-    "clamp": ("x",       "VSS",    "VOUT",    "n"),
-    "mxd":   ("x",       "VSS",    "x",       "n"),
+    "pass":  ("y",        "VIN",      "VOUT",     "p"),
+    "mz":    ("y",        "VIN",      "xfvf_z",   "p"),
+    "m1":    ("vg",       "VSENSE",   "x",        "p"),
+    "copy":  ("xfvf_gb",  "VSENSE",   "xfvf_nd",  "p"),
+    "m2":    ("xfvf_vb2", "x",        "y",        "n"),
+    "mni":   ("xfvf_nd",  "VSS",      "xfvf_qh",  "n"),
+    "nd":    ("xfvf_nd",  "VSS",      "xfvf_nd",  "n"),
+    "msh":   ("xfvf_qf",  "VIN",      "xfvf_qh",  "p"),
+    "mcd":   ("xfvf_qh",  "VIN",      "xfvf_qh",  "p"),
+    "mcg":   ("xfvf_vbh", "xfvf_qh",  "xfvf_pd",  "p"),
+    "mr1":   ("xfvf_n1",  "VIN",      "xfvf_n1",  "p"),
+    "mr2":   ("xfvf_vbh", "xfvf_n1",  "xfvf_vbh", "p"),
+    "mpd":   ("xfvf_pd",  "VSS",      "y",        "n"),
+    "md":    ("xfvf_pd",  "xfvf_sd",  "xfvf_pd",  "n"),
+    "clamp": ("x",        "VSS",      "VOUT",     "n"),
+    "mxd":   ("x",        "VSS",      "x",        "n"),
 }
 
 # A diode's sweep has V_DS = V_GS, so its n, lam and sigma come from the
-# wider device that it mirrors into.
-DIODE_SHAPE = {"mqd": "mq", "md": "mpd", "mxd": "clamp"}
+# wider device that it mirrors into, or from its replica.
+DIODE_SHAPE = {"nd": "mni", "mcd": "msh", "mr1": "msh", "mr2": "mcg", "md": "mpd", "mxd": "clamp"}
+
+# M2 sits with its bulk off its source and is swept from the resting X.
+# MCG, MR2 and MD are swept where they sit, so that their laws take the bulk
+# effect along their own path: MCG with its gate held at the resting VBH and
+# its source swept up to VIN, MR2 under MR1 in the replica and MD over its
+# resistor in the core. From the resting source MCG falls short by half at
+# full droop.
+SOURCE_AT = {"m2": "x"}
+GATE_AT = {"mcg": "vbh"}
+REPLICA = ("mr1", "mr2")
+BRANCH = "md"
+
+# VBH sink, swept as its own extracted lines with its gate on the bias line
+SINK = ("IBN_FVF", "VSS", "xfvf_vbh", "n")
 
 VGS_STEP, VGS_TOP = 0.05, 1.8          # V, device sweeps
 VDS_STEP, VDS_TOP = 0.1, 3.0           # V
@@ -125,8 +145,8 @@ def core_devices(netlist_text):
     if not found:
         raise BenchError("the netlist holds no dinlo_core")
     body = found[0]
-    if not re.search(rf"\b{NETS['q']}\b", body):
-        raise BenchError("dinlo_core is not the extracted core (no net xfvf_q); run the bench on the layout")
+    if not re.search(rf"\b{NETS['qh']}\b", body):
+        raise BenchError(f"dinlo_core is not the extracted core (no net {NETS['qh']}); run the bench on the layout")
     devices = []
     for line in body.splitlines():
         words = line.split()
@@ -135,8 +155,8 @@ def core_devices(netlist_text):
     return devices
 
 
-def device_lines(devices, name):
-    gate, source, drain, polarity = DEVICES[name]
+def device_lines(devices, name, terminals=None):
+    gate, source, drain, polarity = terminals or DEVICES[name]
     model = f"sg13_hv_{'pmos' if polarity == 'p' else 'nmos'}"
     ends = sorted((source, drain))
     lines = []
@@ -176,7 +196,7 @@ def ratios(devices):
 # Operating point of the core
 # -----------------------------------------------------------------------------
 
-OP_NETS = ("x", "y", "vg", "gb", "q", "pd", "z", "vb2")
+OP_NETS = ("x", "y", "vg", "gb", "nd", "qh", "qf", "vbh", "n1", "pd", "sd", "z", "vb2")
 OP_TIMES = {"light": 29e-6, "heavy": 49e-6}
 
 
@@ -203,8 +223,8 @@ def core_op(runner):
     names = []
     for state, time in OP_TIMES.items():
         for net in ("vout",) + OP_NETS:
-            node = "vout" if net == "vout" else probe(net)
-            control.append(f"meas tran {net}_{state} find v({node}) at={time:g}")
+            target = "vout" if net == "vout" else probe(net)
+            control.append(f"meas tran {net}_{state} find v({target}) at={time:g}")
             names.append(f"{net}_{state}")
         for pin, source in (("ibn_sh", "vash"), ("ibn_fvf", "vanf"), ("ibp_fvf", "vapf")):
             control.append(f"meas tran {pin}_{state} find i({source}) at={time:g}")
@@ -234,16 +254,30 @@ def grid(step, top):
     return np.round(np.arange(0, top + step / 2, step), 6)
 
 
-def device_runs(runner, devices, op):
+def gate_top(name, op, vdd):
+    """Top of the V_GS sweep; a device with its gate held stops with its source at the rail of its bulk."""
+    if name not in GATE_AT:
+        return VGS_TOP
+    gate = op[f"{GATE_AT[name]}_light"]
+    room = vdd - gate if DEVICES[name][3] == "p" else gate
+    return min(VGS_TOP, float(np.floor(room / VGS_STEP + 1e-9) * VGS_STEP))
+
+
+def device_runs(runner, devices, op, vdd):
     """I(V_GS, V_DS) of every device group of the core, with its own extracted lines."""
     body, control = [], []
-    source_level = {"p": 3.0, "n": 0.0}
-    for name, (gate, source, drain, polarity) in DEVICES.items():
-        body.append(f".subckt dev_{name} d g s b")
-        body += device_lines(devices, name)
-        body.append(f".ends dev_{name}")
-        level = op["x_light"] if name == "m2" else source_level[polarity]
-        body += [f"vs_{name} s_{name} 0 {level:.6f}", f"vb_{name} b_{name} 0 0"]
+    rail = {"p": vdd, "n": 0.0}
+    alone = [name for name in DEVICES if name not in REPLICA and name != BRANCH]
+    for name in alone + list(REPLICA):
+        body += [f".subckt dev_{name} d g s b", *device_lines(devices, name), f".ends dev_{name}"]
+    for name in alone:
+        gate, source, drain, polarity = DEVICES[name]
+        if name in GATE_AT:
+            body.append(f"vg_{name} g_{name} 0 {op[f'{GATE_AT[name]}_light']:.6f}")
+        else:
+            level = op[f"{SOURCE_AT[name]}_light"] if name in SOURCE_AT else rail[polarity]
+            body.append(f"vs_{name} s_{name} 0 {level:.6f}")
+        body.append(f"vb_{name} b_{name} 0 {rail[polarity]:.6f}")
         # sources from the source node outwards, so both polarities sweep upwards
         sign = "s_{0} {1}_{0}" if polarity == "p" else "{1}_{0} s_{0}"
         body.append(f"vds_{name} {sign.format(name, 'd')} 0")
@@ -253,56 +287,102 @@ def device_runs(runner, devices, op):
         else:
             body.append(f"vgs_{name} {sign.format(name, 'g')} 0")
             body.append(f"x_{name} d_{name} g_{name} s_{name} b_{name} dev_{name}")
-            control += [f"dc vgs_{name} 0 {VGS_TOP} {VGS_STEP} vds_{name} 0 {VDS_TOP} {VDS_STEP}",
+            control += [f"dc vgs_{name} 0 {gate_top(name, op, vdd)} {VGS_STEP} vds_{name} 0 {VDS_TOP} {VDS_STEP}",
                         f"wrdata dev_{name}.txt i(vds_{name})"]
+
+    # replica pair from VIN, MR1 over MR2, with VBH swept down from VIN
+    upper, lower = REPLICA
+    body += [f"vs_rep s_rep 0 {vdd:.6f}", "vds_rep s_rep d_rep 0",
+             f"x_{upper} n1_rep n1_rep s_rep s_rep dev_{upper}",
+             f"x_{lower} d_rep d_rep n1_rep s_rep dev_{lower}"]
+    control += [f"dc vds_rep 0 {VDS_TOP} {VGS_STEP}", "wrdata dev_replica.txt i(vds_rep) v(n1_rep)"]
     runner.run("devices", runner.deck("device sweeps", body, control))
 
     laws, errors = {}, {}
     vgs, vds = grid(VGS_STEP, VGS_TOP), grid(VDS_STEP, VDS_TOP)
-    for name in [name for name in DEVICES if name not in DIODE_SHAPE] + list(DIODE_SHAPE):
+    for name in [name for name in alone if name not in DIODE_SHAPE] + [name for name in alone if name in DIODE_SHAPE]:
         gate, source, drain, polarity = DEVICES[name]
         if gate == drain:
             data = runner.table(f"dev_{name}.txt", rows=len(vgs))
             volts, current = data[:, 0], -data[:, 1]
             laws[name], errors[name] = fit.fit_device(volts, volts, current, shape=laws[DIODE_SHAPE[name]])
         else:
-            data = runner.table(f"dev_{name}.txt", rows=len(vgs) * len(vds))
-            laws[name], errors[name] = fit.fit_device(np.tile(vgs, len(vds)), np.repeat(vds, len(vgs)), -data[:, 1])
+            gates = grid(VGS_STEP, gate_top(name, op, vdd))
+            data = runner.table(f"dev_{name}.txt", rows=len(gates) * len(vds))
+            laws[name], errors[name] = fit.fit_device(np.tile(gates, len(vds)), np.repeat(vds, len(gates)), -data[:, 1])
+
+    data = runner.table("dev_replica.txt", columns=4, rows=len(grid(VGS_STEP, VDS_TOP)))
+    current, n1 = -data[:, 1], data[:, 3]
+    drops = {upper: vdd - n1, lower: n1 - (vdd - data[:, 0])}
+    for name in REPLICA:
+        laws[name], errors[name] = fit.fit_device(drops[name], drops[name], current, shape=laws[DIODE_SHAPE[name]])
     return laws, errors
+
+
+# -----------------------------------------------------------------------------
+# PD branch
+# -----------------------------------------------------------------------------
+
+PD_TOP = 1.2                            # V, PD in the branch run
+
+
+def branch_run(runner, op, laws):
+    """PD swept over MD and R_D in the core at rest, Y and VSENSE held, for the MD law and R_D."""
+    extra = [f"vsn   SRC  0    {op['vout_light']:.6f}",
+             f"vy    {probe('y')} 0 {op['y_light']:.6f}",
+             f"vpd   {probe('pd')} 0 0"]
+    control = [f"dc vpd 0 {PD_TOP} 0.02", f"wrdata branch.txt i(vpd) v({probe('sd')})"]
+    runner.run("branch", runner.deck("PD branch", forced_core(op, extra), control))
+
+    data = runner.table("branch.txt", columns=4)
+    pd, sd = data[:, 0], data[:, 3]
+    # MCG feeds its idle current into PD. At 0 V MD is off and all of it
+    # flows into the source, and the MCG law scales it along the sweep.
+    qh, vbh = op["qh_light"], op["vbh_light"]
+    idle = data[0, 1] * fit.mos(laws["mcg"], qh - vbh, qh - pd) / fit.mos(laws["mcg"], qh - vbh, qh - pd[0])
+    current = idle - data[:, 1]
+    on = current > 0.2e-6
+    if on.sum() < 4:
+        raise BenchError("the PD branch carries too little current to fit R_D")
+    r_d = float(np.sum(sd[on] * current[on]) / np.sum(current[on] ** 2))
+    law, error = fit.fit_device(pd - sd, pd - sd, current, shape=laws[DIODE_SHAPE[BRANCH]])
+    return law, error, r_d
 
 
 # -----------------------------------------------------------------------------
 # Mirror outputs
 # -----------------------------------------------------------------------------
 
-def sink_runs(runner, op, laws, vdd):
+def sink_runs(runner, op, devices, vdd):
     """Every bias current of the core against its compliance, with the devices around it cut off.
 
-    VOUT, VSENSE, VG, VCTRL and Q share one source, so M1, the droop copy, M_LS
-    and the Q diode all sit at zero V_GS. M2 is cut by holding its gate at 0 V.
+    VOUT, VSENSE, VG and VCTRL share one source, so M1, M_LS and the droop
+    copy (its gate on VG through R_GB) sit at zero V_GS. M2 is cut by holding
+    its gate at 0 V, and the Y pull-down by holding PD at 0 V. The VBH sink is
+    its own extracted lines beside the core, with its gate on the bias line.
     """
     extra = [
         "vsn   SRC  0    1.2",
         f"vvg   {probe('vg')} SRC 0",
-        f"vq    {probe('q')} SRC 0",
         f"vb2   {probe('vb2')} 0 0",
+        f"vpd   {probe('pd')} 0 0",
         f"vx    {probe('x')} 0 0.2",
         f"vy    {probe('y')} 0 {vdd - 0.8:.4f}",
-        f"vpd   {probe('pd')} 0 0.3",
+        ".subckt dev_sink d g s b", *device_lines(devices, "VBH sink", SINK), ".ends dev_sink",
+        f"x_sink d_sink {SINK[0]} 0 0 dev_sink",
+        "vsink d_sink 0 1",
     ]
     body = forced_core(op, extra)
     body = [line.replace(f"vctrl VCTRL 0  {VCTRL}", "vctrl VCTRL SRC 0") for line in body]
     control = [
-        "dc vsn 0.05 1.3 0.05", "wrdata sink_q.txt i(vq)", "wrdata sink_vg.txt i(vvg)", "wrdata sink_ctrl.txt i(vctrl)",
+        "dc vsn 0.05 1.3 0.05", "wrdata sink_vg.txt i(vvg)", "wrdata sink_ctrl.txt i(vctrl)",
         "dc vx 0.0 0.5 0.025", "wrdata sink_x.txt i(vx)",
         f"dc vy {vdd - 1.6:.4f} {vdd - 0.02:.4f} 0.02", "wrdata sink_y.txt i(vy)",
-        "dc vpd 0.0 0.4 0.02", "wrdata sink_pd.txt i(vpd)",
+        "dc vsink 0.0 2.0 0.025", "wrdata sink_vbh.txt i(vsink)",
     ]
     runner.run("sinks", runner.deck("mirror outputs", body, control))
 
     params = {}
-    data = runner.table("sink_q.txt")
-    params.update(zip(("iq_i0", "iq_lam", "iq_knee"), fit.fit_mirror(data[:, 0], -data[:, 1])))
     data = runner.table("sink_vg.txt")
     i0, lam, knee = fit.fit_mirror(data[:, 0], -data[:, 1])
     params.update(ils_i0=i0 * (1 + lam * op["vg_light"]), ils_knee=knee)
@@ -312,9 +392,8 @@ def sink_runs(runner, op, laws, vdd):
     params.update(zip(("ib_i0", "ib_lam", "ib_knee"), fit.fit_mirror(data[:, 0], -data[:, 1])))
     data = runner.table("sink_y.txt")
     params.update(zip(("iup_i0", "iup_lam", "iup_knee"), fit.fit_mirror(vdd - data[:, 0], data[:, 1])))
-    data = runner.table("sink_pd.txt")
-    reset = -data[:, 1] - fit.mos(laws["md"], data[:, 0], data[:, 0])
-    params.update(zip(("ir_i0", "ir_lam", "ir_knee"), fit.fit_mirror(data[:, 0], reset)))
+    data = runner.table("sink_vbh.txt")
+    params.update(zip(("irs_i0", "irs_lam", "irs_knee"), fit.fit_mirror(data[:, 0], -data[:, 1])))
     return params
 
 
@@ -322,41 +401,55 @@ def sink_runs(runner, op, laws, vdd):
 # Node capacitances
 # -----------------------------------------------------------------------------
 
-INJECTED = ("x", "vg", "gb", "q", "pd")
+# Every node of the model that holds charge, each driven in turn with the
+# others free, so that the inverse of their transfer impedances gives each
+# capacitance and coupling apart from the conductances and transconductances.
+DRIVEN = ("x", "vg", "gb", "nd", "qh", "qf", "vbh", "n1", "pd", "sd", "line")
+
+# coupling: the quiet node, the node that swings
+# The transcapacitances of the kit's MOS model are not reciprocal, so each
+# coupling is read as the charge that the swinging node puts on the quiet
+# one. Read the other way, X to the bias line is three times larger.
+COUPLINGS = {"c_gd1": ("vg", "x"), "c_xb": ("line", "x"), "c_gdc": ("gb", "nd"), "c_gdi": ("nd", "qh"),
+             "c_gsg": ("vbh", "qh"), "c_ndp": ("nd", "pd"), "c_qhp": ("qh", "pd")}
 Y_LEVELS = (0.3, 0.7, 0.8, 1.0, 1.3)     # V, V_SG of the pass device for C_Y
 FAST = (20e6, 200e6)                    # Hz, band where every node is capacitive
+SLOW = (10, 1e3)                        # Hz, band for the resistors and the bias line diode
 LINE = "IBN_FVF"                        # FVF bias line, a pin of the core
 
 
+def node(net):
+    return LINE if net == "line" else probe(net)
+
+
 def core_ac(runner, op, laws, vdd):
-    """Admittance of Y, X, VG, GB, Q and PD with VOUT, VSENSE and Y held at the resting point."""
+    """Admittance of Y and of every droop and FVF node, with VOUT, VSENSE and Y held at the resting point."""
     extra = [f"vsn   SRC  0    dc {op['vout_light']:.6f} ac 0",
              f"vy    {probe('y')} 0 dc {op['y_light']:.6f} ac 0"]
-    extra += [f"i{net}   0 {probe(net)} dc 0 ac 0" for net in INJECTED]
+    extra += [f"i{net}   0 {probe(net)} dc 0 ac 0" for net in DRIVEN if net != "line"]
     body = forced_core(op, extra)
-    # Each injection also writes the node across its gate-drain capacitance,
-    # and the FVF bias line, which the drains of the three sinks kick.
-    across = {"x": ("vg", "ibn"), "q": ("gb", "ibn"), "pd": ("ibn",)}
-    control = ["op", "alter @vy[acmag] = 1", "ac dec 10 1k 1g", "wrdata ac_y.txt i(vy)",
-               f"wrdata ac_y_pd.txt v({probe('pd')})"]
+    voltages = " ".join(f"v({node(net)})" for net in DRIVEN)
+    fast = f"ac dec 5 {FAST[0]:g} {FAST[1]:g}"
+    control = ["op", "alter @vy[acmag] = 1", "ac dec 10 1k 1g", "wrdata ac_y.txt i(vy)"]
     for index, vsg in enumerate(Y_LEVELS):
-        control += [f"alter vy dc = {vdd - vsg:.4f}", f"ac dec 5 {FAST[0]:g} {FAST[1]:g}", f"wrdata ac_y{index}.txt i(vy)"]
-    control += [f"alter vy dc = {op['y_light']:.6f}", "alter @vy[acmag] = 0"]
-    for net in INJECTED:
-        start = 1e3 if net == "gb" else FAST[0]
-        control += [f"alter @i{net}[acmag] = 1", f"ac dec 5 {start:g} {FAST[1]:g}", f"wrdata ac_{net}.txt v({probe(net)})"]
-        control += [f"wrdata ac_{net}_{other}.txt v({LINE if other == 'ibn' else probe(other)})"
-                    for other in across.get(net, ())]
-        control.append(f"alter @i{net}[acmag] = 0")
-    control += ["alter @vsn[acmag] = 1", f"ac dec 5 {FAST[0]:g} {FAST[1]:g}",
-                f"wrdata ac_sn_vg.txt v({probe('vg')})", f"wrdata ac_sn_gb.txt v({probe('gb')})",
-                "alter @vsn[acmag] = 0", "alter @ibnf[acmag] = 1", f"ac dec 5 1k {FAST[1]:g}",
-                f"wrdata ac_ibn.txt v({LINE})"]
+        control += [f"alter vy dc = {vdd - vsg:.4f}", fast, f"wrdata ac_y{index}.txt i(vy)"]
+    control += [f"alter vy dc = {op['y_light']:.6f}", fast, f"wrdata ac_from_y.txt {voltages}",
+                "alter @vy[acmag] = 0", "alter @vsn[acmag] = 1", fast, f"wrdata ac_from_sn.txt {voltages}",
+                "alter @vsn[acmag] = 0"]
+    for net in DRIVEN:
+        source = "ibnf" if net == "line" else f"i{net}"
+        control += [f"alter @{source}[acmag] = 1", fast, f"wrdata ac_into_{net}.txt {voltages}",
+                    f"ac dec 5 {SLOW[0]:g} {SLOW[1]:g}", f"wrdata ac_slow_{net}.txt {voltages}",
+                    f"alter @{source}[acmag] = 0"]
     runner.run("core_ac", runner.deck("node admittances", body, control))
 
     def complex_table(name):
         data = runner.table(name, columns=3)
         return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+    def responses(name):
+        data = runner.table(name, columns=3 * len(DRIVEN))
+        return data[:, 0], data[:, 1::3] + 1j * data[:, 2::3]
 
     params = {}
     freq, current = complex_table("ac_y.txt")
@@ -374,42 +467,41 @@ def core_ac(runner, op, laws, vdd):
         values.append(fit.node_capacitance(freq, -current, *FAST)[0] - network["c_zb"])
     params.update(fit.fit_gate_capacitance(levels, values))
 
-    total, drive = {}, {}
-    for net in INJECTED:
-        freq, drive[net] = complex_table(f"ac_{net}.txt")
-        total[net] = fit.node_capacitance(freq, 1 / drive[net], *FAST)[0]
-
-    def share(name, driven=None):
-        freq, response = complex_table(name)
-        return fit.coupling(freq, response if driven is None else response / drive[driven], *FAST)
-
-    # A node's response to a drive at its neighbour splits the neighbour's
-    # capacitance, because at these frequencies every other node is held.
-    params["c_gs1"] = share("ac_sn_vg.txt") * total["vg"]
-    params["c_gd1"] = share("ac_x_vg.txt", "x") * total["vg"]
-    params["c_vg"] = total["vg"] - params["c_gs1"] - params["c_gd1"]
-    params["c_gsc"] = share("ac_sn_gb.txt") * total["gb"]
-    params["c_gdc"] = share("ac_q_gb.txt", "q") * total["gb"]
-    params["c_gb"] = total["gb"] - params["c_gsc"] - params["c_gdc"]
-    freq, response = complex_table("ac_y_pd.txt")
-    params["c_gdp"] = fit.coupling(freq, response, *FAST) * total["pd"]
-
-    freq, line = complex_table("ac_ibn.txt")
-    line_total = fit.node_capacitance(freq, 1 / line, *FAST)[0]
-    params["c_xb"] = share("ac_x_ibn.txt", "x") * line_total
-    params["c_qb"] = share("ac_q_ibn.txt", "q") * line_total
-    params["c_pdb"] = share("ac_pd_ibn.txt", "pd") * line_total
-    params["c_ibn"] = line_total - params["c_xb"] - params["c_qb"] - params["c_pdb"]
-    params["g_ibn"] = float(np.real(1 / line[0]))
-    params["ibn_gain"] = params["g_ibn"] / op["ibn_fvf_light"]
+    index = {net: place for place, net in enumerate(DRIVEN)}
+    freq, _ = responses("ac_into_x.txt")
+    impedance = np.stack([responses(f"ac_into_{net}.txt")[1] for net in DRIVEN], axis=2)
+    capacitance, admittance = fit.capacitance_matrix(freq, impedance, *FAST)
+    total = {net: capacitance[place, place] for net, place in index.items()}
+    for name, (quiet, swinging) in COUPLINGS.items():
+        params[name] = float(capacitance[index[quiet], index[swinging]])
+    from_sense = fit.held_coupling(freq, admittance, responses("ac_from_sn.txt")[1], *FAST)
+    from_y = fit.held_coupling(freq, admittance, responses("ac_from_y.txt")[1], *FAST)
+    params.update(c_gs1=from_sense[index["vg"]], c_gsc=from_sense[index["gb"]], c_gdp=from_y[index["pd"]])
 
     params["c_x"] = total["x"] - params["c_gd1"] - params["c_xb"]
-    params["c_q"] = total["q"] - params["c_gdc"] - params["c_qb"]
-    params["c_pd"] = total["pd"] - params["c_gdp"] - params["c_pdb"]
-    if min(params[name] for name in ("c_vg", "c_gb", "c_x", "c_q", "c_pd", "c_ibn")) <= 0:
-        raise BenchError("a node capacitance came out negative after its couplings were split off")
-    freq, volts = complex_table("ac_gb.txt")
-    params["r_gb"] = float(1 / np.real(1 / volts[0]))
+    params["c_vg"] = total["vg"] - params["c_gs1"] - params["c_gd1"]
+    params["c_gb"] = total["gb"] - params["c_gsc"] - params["c_gdc"]
+    params["c_nd"] = total["nd"] - params["c_gdc"] - params["c_gdi"] - params["c_ndp"]
+    params["c_qh"] = total["qh"] - params["c_gdi"] - params["c_gsg"] - params["c_qhp"]
+    params["c_f"] = total["qf"]
+    params["c_bh"] = total["vbh"] - params["c_gsg"]
+    params["c_n1"] = total["n1"]
+    params["c_pd"] = total["pd"] - params["c_gdp"] - params["c_ndp"] - params["c_qhp"]
+    params["c_sd"] = total["sd"]
+    params["c_ibn"] = total["line"] - params["c_xb"]
+    nodes = ("c_x", "c_vg", "c_gb", "c_nd", "c_qh", "c_f", "c_bh", "c_n1", "c_pd", "c_sd", "c_ibn")
+    if min(params[name] for name in nodes + tuple(COUPLINGS)) <= 0:
+        raise BenchError("a node capacitance or coupling came out negative")
+
+    # R_GB and R_F are the only paths from GB and QF at DC, and the bias line
+    # diode is the only conductance of the line.
+    freq, _ = responses("ac_slow_x.txt")
+    slow = np.stack([responses(f"ac_slow_{net}.txt")[1] for net in DRIVEN], axis=2)
+    lowest = np.linalg.inv(slow[0])
+    params["r_gb"] = float(-1 / lowest[index["gb"], index["vg"]].real)
+    params["r_f"] = float(-1 / lowest[index["qf"], index["qh"]].real)
+    params["g_ibn"] = float(lowest[index["line"], index["line"]].real)
+    params["ibn_gain"] = params["g_ibn"] / op["ibn_fvf_light"]
     return params, error
 
 
@@ -417,22 +509,27 @@ def core_ac(runner, op, laws, vdd):
 # Droop path
 # -----------------------------------------------------------------------------
 
-def droop_run(runner, op, params):
-    """Q and PD while VSENSE falls 100 mV in 20 ns with Y held, to fit C_Q and C_PD."""
+def droop_run(runner, op, params, vdd):
+    """The droop nodes while VSENSE falls 100 mV in 20 ns with Y held, to fit C_QH and C_PD."""
     start, low = op["vout_light"], op["vout_light"] - RAMP
     extra = [f"vsn   SRC  0    pwl(0 {start:.6f} 20n {start:.6f} {20e-9 + RAMP_TIME:g} {low:.6f})",
              f"vy    {probe('y')} 0 {op['y_light']:.6f}"]
     body = forced_core(op, extra)
-    control = ["tran 0.2n 120n 0 0.2n", "wrdata droop_sn.txt v(SRC)", f"wrdata droop_gb.txt v({probe('gb')})",
-               f"wrdata droop_ibn.txt v({LINE})", f"wrdata droop_q.txt v({probe('q')})",
-               f"wrdata droop_pd.txt v({probe('pd')})"]
+    nets = ("gb", "line") + fit.DROOP_NODES
+    control = ["tran 0.2n 120n 0 0.2n", "wrdata droop_sn.txt v(SRC)"]
+    control += [f"wrdata droop_{net}.txt v({node(net)})" for net in nets]
     runner.run("droop", runner.deck("droop path", body, control))
-    columns = [runner.table(f"droop_{name}.txt") for name in ("sn", "gb", "ibn", "q", "pd")]
-    times = columns[0][:, 0]
-    if any(len(column) != len(times) for column in columns):
-        raise BenchError("the droop run's waveforms differ in length")
-    c_q, c_pd, error = fit.fit_droop_capacitances(params, times, *(column[:, 1] for column in columns))
-    return {"c_q": c_q, "c_pd": c_pd}, error
+
+    sense = runner.table("droop_sn.txt")
+    times = sense[:, 0]
+    waves = {}
+    for net in nets:
+        column = runner.table(f"droop_{net}.txt")
+        if len(column) != len(times):
+            raise BenchError("the droop run's waveforms differ in length")
+        waves[net] = column[:, 1]
+    observed = {net: waves[net] for net in fit.DROOP_NODES}
+    return fit.fit_droop_capacitances(params, times, vdd, sense[:, 1], waves["gb"], waves["line"], observed)
 
 
 # -----------------------------------------------------------------------------
@@ -567,13 +664,14 @@ def fit_all(runner, netlist_text, vdd):
 
     op = core_op(runner)
     params["vb2"] = op["vb2_light"]
-    laws, law_errors = device_runs(runner, devices, op)
+    laws, law_errors = device_runs(runner, devices, op, vdd)
+    laws[BRANCH], law_errors[BRANCH], params["r_d"] = branch_run(runner, op, laws)
     for name, law in laws.items():
         params.update({f"{name}_{key}": value for key, value in law.items()})
-    params.update(sink_runs(runner, op, laws, vdd))
+    params.update(sink_runs(runner, op, devices, vdd))
     capacitances, y_error = core_ac(runner, op, laws, vdd)
     params.update(capacitances)
-    droop, droop_error = droop_run(runner, op, params)
+    droop, droop_error = droop_run(runner, op, params, vdd)
     params.update(droop)
     params.update(ea_run(runner))
     divider, divider_residual, ratio = divider_run(runner, vdd)
@@ -581,7 +679,7 @@ def fit_all(runner, netlist_text, vdd):
 
     quality = {"law_error": law_errors, "y_error": y_error, "droop_error_v": droop_error,
                "divider_residual": divider_residual, "op": op, "ratio": ratio.tolist(),
-               "derived": derived(params, op)}
+               "derived": derived(params, op, vdd)}
     return params, quality
 
 
@@ -596,11 +694,12 @@ def check_complete(params):
         raise BenchError(f"the fit gave no number for {', '.join(bad)}")
 
 
-def derived(params, op):
+def derived(params, op, vdd):
     """Figures of the fitted model at the resting point, for the records."""
     law = {name: params[f"m1_{name}"] for name in fit.LAW}
     vsg, vsd = op["vout_light"] - op["vg_light"], op["vout_light"] - op["x_light"]
-    threshold, limit = fit.droop_threshold(params, op["vout_light"], op["gb_light"], op["y_light"])
+    guess = [op[f"{net}_light"] for net in fit.DROOP_NODES]
+    threshold, limit = fit.droop_threshold(params, vdd, op["vout_light"], op["gb_light"], op["y_light"], guess)
     return {"i1_a": float(fit.mos(law, vsg, vsd)), "gm1_s": fit.transconductance(law, vsg, vsd),
             "droop_threshold_v": threshold, "droop_limit_a": limit,
             "slew_up_v_per_s": params["ea_isrc"] / params["c_ctrl"],

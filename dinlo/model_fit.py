@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 from scipy.integrate import solve_ivp
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import least_squares, root
 
 
 class FitError(ValueError):
@@ -117,14 +117,19 @@ def fit_mirror(volts, current):
 # Node admittances
 # -----------------------------------------------------------------------------
 
+def band(freq, low, high):
+    freq = np.asarray(freq, float)
+    inside = (freq >= low) & (freq <= high)
+    if inside.sum() < 2:
+        raise FitError(f"no AC points between {low:g} Hz and {high:g} Hz")
+    return inside, 2 * math.pi * freq[inside]
+
+
 def node_capacitance(freq, admittance, low, high):
     """Mean capacitance and conductance of a node over the band low to high."""
-    freq, admittance = np.asarray(freq, float), np.asarray(admittance, complex)
-    band = (freq >= low) & (freq <= high)
-    if band.sum() < 2:
-        raise FitError(f"no AC points between {low:g} Hz and {high:g} Hz")
-    omega = 2 * math.pi * freq[band]
-    return float(np.mean(admittance[band].imag / omega)), float(np.mean(admittance[band].real))
+    inside, omega = band(freq, low, high)
+    admittance = np.asarray(admittance, complex)[inside]
+    return float(np.mean(admittance.imag / omega)), float(np.mean(admittance.real))
 
 
 def y_network(values, freq):
@@ -176,13 +181,28 @@ def fit_gate_capacitance(vsg, capacitance):
     return {"c_y0": float(low), "c_y1": float(high), "c_y_mid": float(middle), "c_y_width": float(width)}
 
 
-def coupling(freq, ratio, low, high):
-    """Mean magnitude of a node's response to VSENSE over a band, as a capacitive division."""
-    freq, ratio = np.asarray(freq, float), np.asarray(ratio, complex)
-    band = (freq >= low) & (freq <= high)
-    if band.sum() < 2:
-        raise FitError(f"no AC points between {low:g} Hz and {high:g} Hz")
-    return float(np.mean(np.abs(ratio[band])))
+def capacitance_matrix(freq, impedance, low, high):
+    """Node capacitances from the transfer impedances of a set of driven nodes.
+
+    impedance[f, i, j] is the voltage at node i for a unit current into node j.
+    Returns the mean capacitance matrix over the band, each node's total on the
+    diagonal and each coupling, positive, off it, and the admittance matrix at
+    every frequency.
+    """
+    impedance = np.asarray(impedance, complex)
+    admittance = np.linalg.inv(impedance)
+    inside, omega = band(freq, low, high)
+    capacitance = np.mean(admittance[inside].imag / omega[:, None, None], axis=0)
+    off = ~np.eye(len(capacitance), dtype=bool)
+    capacitance[off] = -capacitance[off]
+    return capacitance, admittance
+
+
+def held_coupling(freq, admittance, response, low, high):
+    """Capacitance from each node of the set to a held node, from their response to a unit drive there."""
+    current = np.einsum("fij,fj->fi", np.asarray(admittance, complex), np.asarray(response, complex))
+    inside, omega = band(freq, low, high)
+    return np.mean(current[inside].imag / omega[:, None], axis=0)
 
 
 # -----------------------------------------------------------------------------
@@ -242,86 +262,165 @@ def divider_gain(fit, code):
 
 
 # -----------------------------------------------------------------------------
-# Droop detector
+# Droop pull-down
 # -----------------------------------------------------------------------------
 
-def droop_path(params, times, vsense, gate, line, q_start, pd_start):
-    """Q and PD of the droop path for given VSENSE, copy-gate and bias-line waveforms (VOUT = VSENSE).
+# The states of the droop path in the order of the equations below, and the
+# laws that it takes from the device runs.
+DROOP_NODES = ("nd", "qh", "qf", "vbh", "n1", "pd", "sd")
+DROOP_LAWS = ("copy", "nd", "mni", "msh", "mcd", "mcg", "mr1", "mr2", "md", "mpd")
+DROOP_FITTED = ("c_qh", "c_pd")
+DROOP_COUPLINGS = (("nd", "qh", "c_gdi"), ("qh", "vbh", "c_gsg"), ("nd", "pd", "c_ndp"), ("qh", "pd", "c_qhp"))
 
-    The same equations as the droop section of dinlo.va, so that C_Q and
-    C_PD can be fitted on the transistors' own waveforms.
+
+def droop_laws(params):
+    return {name: {key: params[f"{name}_{key}"] for key in LAW} for name in DROOP_LAWS}
+
+
+def droop_currents(params, laws, state, vin, vsense, gate, bias=1.0):
+    """Current into each droop node without its capacitances, as the droop section of dinlo.va."""
+    nd, qh, qf, vbh, n1, pd, sd = state
+    copy = mos(laws["copy"], vsense - gate, vsense - nd)
+    diode = mos(laws["nd"], nd, nd)
+    sink = mos(laws["mni"], nd, qh)
+    split = mos(laws["mcd"], vin - qh, vin - qh) + mos(laws["msh"], vin - qf, vin - qh)
+    into_qf = (qh - qf) / params["r_f"]
+    output = mos(laws["mcg"], qh - vbh, qh - pd)
+    upper = mos(laws["mr1"], vin - n1, vin - n1)
+    lower = mos(laws["mr2"], n1 - vbh, n1 - vbh)
+    replica = bias * mirror((params["irs_i0"], params["irs_lam"], params["irs_knee"]), vbh)
+    degenerated = mos(laws["md"], pd - sd, pd - sd)
+    return np.array([copy - diode, split - sink - output - into_qf, into_qf, lower - replica,
+                     upper - lower, output - degenerated, degenerated - sd / params["r_d"]], float)
+
+
+def droop_capacitances(params):
+    """Capacitance matrix of the droop states, couplings off the diagonal."""
+    c = np.diag([params["c_nd"] + params["c_gdc"], params["c_qh"], params["c_f"], params["c_bh"], params["c_n1"],
+                 params["c_pd"] + params["c_gdp"], params["c_sd"]])
+    for first, second, name in DROOP_COUPLINGS:
+        i, j = DROOP_NODES.index(first), DROOP_NODES.index(second)
+        c[i, i] += params[name]
+        c[j, j] += params[name]
+        c[i, j] = c[j, i] = -params[name]
+    return c
+
+
+def droop_path(params, times, vin, vsense, gate, line, start):
+    """Droop states for given VSENSE, copy-gate and bias-line waveforms, with Y held.
+
+    The same equations as the droop section of dinlo.va, so that its
+    capacitances can be fitted on the transistors' own waveforms. start
+    holds the states at the first time.
     """
     times, vsense, gate, line = (np.asarray(value, float) for value in (times, vsense, gate, line))
     line = line - line[0]
-    law = {name: {key: params[f"{name}_{key}"] for key in LAW} for name in ("copy", "mqd", "mq", "md")}
-    q_sink = (params["iq_i0"], params["iq_lam"], params["iq_knee"])
-    reset = (params["ir_i0"], params["ir_lam"], params["ir_knee"])
-
-    gate_slope, line_slope = np.gradient(gate, times), np.gradient(line, times)
+    laws = droop_laws(params)
+    inverse = np.linalg.inv(droop_capacitances(params))
+    gate_slope = np.gradient(gate, times)
+    into_gate = np.zeros(len(DROOP_NODES))
 
     def slope(time, state):
-        q, pd = state
-        vs = np.interp(time, times, vsense)
-        vgb = np.interp(time, times, gate)
         bias = math.exp(math.tanh(params["ibn_gain"] * float(np.interp(time, times, line))))
-        kick = float(np.interp(time, times, line_slope))
-        into_q = (mos(law["copy"], vs - vgb, vs - q) - bias * mirror(q_sink, q) + mos(law["mqd"], vs - q, vs - q)
-                  + params["c_gdc"] * np.interp(time, times, gate_slope) + params["c_qb"] * kick)
-        into_pd = (mos(law["mq"], vs - q, vs - pd) - mos(law["md"], pd, pd) - bias * mirror(reset, pd)
-                   + params["c_pdb"] * kick)
-        return [into_q / (params["c_q"] + params["c_gdc"] + params["c_qb"]),
-                into_pd / (params["c_pd"] + params["c_gdp"] + params["c_pdb"])]
+        currents = droop_currents(params, laws, state, vin, float(np.interp(time, times, vsense)),
+                                  float(np.interp(time, times, gate)), bias)
+        into_gate[0] = params["c_gdc"] * float(np.interp(time, times, gate_slope))
+        return inverse @ (currents + into_gate)
 
     step = max(float(np.min(np.diff(times))), 1e-12)
-    solved = solve_ivp(slope, (times[0], times[-1]), [q_start, pd_start], t_eval=times,
+    solved = solve_ivp(slope, (times[0], times[-1]), np.asarray(start, float), t_eval=times,
                        method="LSODA", max_step=10 * step, rtol=1e-5, atol=1e-7)
     if not solved.success:
         raise FitError(f"the droop-path integration failed: {solved.message}")
-    return solved.y[0], solved.y[1]
+    return solved.y
 
 
-def droop_pulldown(params, vsense, gate, y):
-    """Static pull-down current of Y with VSENSE (= VOUT) held, from the droop laws."""
-    law = {name: {key: params[f"{name}_{key}"] for key in LAW} for name in ("copy", "mqd", "mq", "md", "mpd")}
-    q_sink = (params["iq_i0"], params["iq_lam"], params["iq_knee"])
-    reset = (params["ir_i0"], params["ir_lam"], params["ir_knee"])
+def droop_rest(params, vin, vsense, gate, guess, held=None):
+    """Static droop states, with QF equal to QH or, with held, QF held there (a droop too short for R_F C_F).
 
-    def into_q(q):
-        return float(mos(law["copy"], vsense - gate, vsense - q) - mirror(q_sink, q) + mos(law["mqd"], vsense - q, vsense - q))
+    Newton starts from guess. Where it fails, as it does from a start far
+    from the solution, the path first settles through its capacitances.
+    """
+    laws = droop_laws(params)
+    filtered = DROOP_NODES.index("qf")
+    free = [index for index in range(len(DROOP_NODES)) if held is None or index != filtered]
 
-    q = brentq(into_q, 0.0, vsense)
+    def states(values):
+        state = np.array(guess, float)
+        state[free] = values
+        if held is not None:
+            state[filtered] = held
+        return state
 
-    def into_pd(pd):
-        return float(mos(law["mq"], vsense - q, vsense - pd) - mos(law["md"], pd, pd) - mirror(reset, pd))
+    def error(values):
+        return droop_currents(params, laws, states(values), vin, vsense, gate)[free] * 1e6
 
-    pd = brentq(into_pd, -0.1, vsense)
-    return float(mos(law["mpd"], pd, y))
+    def solve(start):
+        found = root(error, np.asarray(start, float)[free], method="hybr", options={"xtol": 1e-10})
+        return found if found.success and np.max(np.abs(found.fun)) < 1e-4 else None
+
+    found = solve(guess)
+    if found is None:
+        inverse = np.linalg.inv(droop_capacitances(params))
+        if held is not None:
+            inverse[filtered] = 0.0
+        span = 10 * params["r_f"] * params["c_f"] if held is None else 2e-6
+        settled = solve_ivp(lambda time, state: inverse @ droop_currents(params, laws, state, vin, vsense, gate),
+                            (0.0, span), states(np.asarray(guess, float)[free]), method="LSODA",
+                            rtol=1e-6, atol=1e-8)
+        found = solve(settled.y[:, -1]) if settled.success else None
+    if found is None:
+        raise FitError(f"no static droop state at VSENSE {vsense:.4f} V")
+    return states(found.x)
 
 
-def droop_threshold(params, rest, gate, y, current=10e-6, span=0.2):
-    """Droop below the resting VSENSE at which the pull-down reaches current, and its value at span."""
+def droop_pulldown(params, y, state):
+    """Pull-down of Y at a static droop state."""
+    pd = state[DROOP_NODES.index("pd")]
+    return float(mos(droop_laws(params)["mpd"], pd, y))
+
+
+def droop_threshold(params, vin, rest, gate, y, guess, current=10e-6, span=0.2):
+    """Droop below the resting VSENSE at which the pull-down reaches current, and its value at span.
+
+    QF is held at its resting level, because R_F C_F is far longer than a droop.
+    """
+    state = droop_rest(params, vin, rest, gate, guess)
+    held = state[DROOP_NODES.index("qf")]
     drops = np.arange(0.0, span + 1e-9, 0.5e-3)
-    pulls = np.array([droop_pulldown(params, rest - drop, gate, y) for drop in drops])
+    pulls = []
+    for drop in drops:
+        state = droop_rest(params, vin, rest - drop, gate, state, held=held)
+        pulls.append(droop_pulldown(params, y, state))
+    pulls = np.array(pulls)
     above = np.nonzero(pulls >= current)[0]
     if len(above) == 0:
         raise FitError(f"the pull-down never reaches {current * 1e6:g} uA within {span * 1e3:g} mV of droop")
     return float(drops[above[0]]), float(pulls[-1])
 
 
-def fit_droop_capacitances(params, times, vsense, gate, line, q, pd):
-    """C_Q and C_PD that make the droop path follow the transistors' Q and PD."""
-    q, pd = np.asarray(q, float), np.asarray(pd, float)
-    if not len(times) == len(vsense) == len(gate) == len(line) == len(q) == len(pd):
+def fit_droop_capacitances(params, times, vin, vsense, gate, line, observed):
+    """C_QH and C_PD that make the droop path follow the transistors' ND, QH and PD.
+
+    observed maps each droop node to its waveform; every node starts there.
+    Returns the fitted values and the rms error in volts.
+    """
+    if any(len(observed[name]) != len(times) for name in DROOP_NODES) or not (
+            len(times) == len(vsense) == len(gate) == len(line)):
         raise FitError("the droop waveforms differ in length")
+    start = [observed[name][0] for name in DROOP_NODES]
+    compared = [DROOP_NODES.index(name) for name in ("nd", "qh", "pd")]
+    target = np.concatenate([np.asarray(observed[DROOP_NODES[index]], float) for index in compared])
 
     def error(values):
-        trial = dict(params, c_q=values[0] * 1e-15, c_pd=values[1] * 1e-15)
-        model_q, model_pd = droop_path(trial, times, vsense, gate, line, q[0], pd[0])
-        return np.concatenate([model_q - q, model_pd - pd])
+        trial = dict(params, **{name: value * 1e-15 for name, value in zip(DROOP_FITTED, values)})
+        states = droop_path(trial, times, vin, vsense, gate, line, start)
+        return np.concatenate([states[index] for index in compared]) - target
 
-    guess = [params["c_q"] * 1e15, params["c_pd"] * 1e15]
+    guess = [params[name] * 1e15 for name in DROOP_FITTED]
     result = least_squares(error, guess, bounds=([1, 1], [2000, 2000]), diff_step=1e-3, xtol=1e-4, max_nfev=60)
-    return float(result.x[0] * 1e-15), float(result.x[1] * 1e-15), float(np.sqrt(np.mean(result.fun ** 2)))
+    fitted = {name: float(value * 1e-15) for name, value in zip(DROOP_FITTED, result.x)}
+    return fitted, float(np.sqrt(np.mean(result.fun ** 2)))
 
 
 # -----------------------------------------------------------------------------

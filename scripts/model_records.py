@@ -220,8 +220,8 @@ command testbench ``model`` repeats that fit at tt, slow and fast and compares
 the model's undershoot with that of the transistors.
 
 The model keeps the nodes of the circuit in which the undershoot and the
-release are decided. They are VCTRL, VG, the copy gate GB, X, Y, Z, Q, PD and
-the FVF bias line IBN_FVF.
+release are decided. They are VCTRL, VG, the copy gate GB, X, Y, Z, the
+droop nodes ND, QH, QF, VBH, N1, PD and SD, and the FVF bias line IBN_FVF.
 Every transistor that carries signal current is one device law of the form::
 
     I = k (F(u_f)^2 - F(u_r)^2) (1 + lam |V_DS|) / (1 + theta 2 s F(u_f))
@@ -246,14 +246,19 @@ The parts of the regulator appear as follows.
   tanh to its largest output currents out and in, which set its slew on
   C_CTRL, and an output conductance. It compares VREF with the divider tap.
 * The droop pull-down: the droop copy of M1 with its gate on GB (the RC from
-  VG, with the copy's gate capacitances), the Q sink, the Q diode and its
-  mirror into PD, the PD diode and reset, and the pull-down of Y. Its
-  threshold and current limit follow from these laws and are given below.
-* The FVF bias line: the gate line of I_B, the Q sink and the PD reset, as its
-  deviation from rest with the conductance of its diode, its capacitance and
-  the capacitances from X, Q and PD. The three sinks follow it as
-  exp(tanh(ibn_gain V)), so a droop, which pulls X and Q down, lowers them
-  and the recovery raises them for some hundred nanoseconds.
+  VG, with the copy's gate capacitances) into the ND diode, mirrored 3x as
+  the sink at QH. At QH the diode MCD and MSH share the sink, and the gate of
+  MSH is QF, which follows QH through R_F and C_F, so MSH holds its resting
+  current through a droop. The common-gate MCG passes what MSH gives beyond
+  the sink into PD. Its gate is VBH, set by the replica pair MR1 and MR2 over
+  the VBH sink and held by C_BH. The PD diode MD, with R_D in its source,
+  mirrors into the pull-down of Y. The threshold and current limit of the
+  path follow from these laws and are given below.
+* The FVF bias line: the gate line of I_B and the VBH sink, as its deviation
+  from rest with the conductance of its diode, its capacitance and the
+  capacitance from X. Both sinks follow it as exp(tanh(ibn_gain V)), so a
+  droop, which pulls X down, lowers them and the recovery raises them for
+  some hundred nanoseconds.
 * The release clamp and pull-up: the X diode, the clamp from VOUT to VSS on
   the X gate, and a pull-up of Y at the netlist's width ratio of the diode.
 * The divider and trim: each TRIM pin is read as 0.5 (1 + tanh((V - VIN/2) /
@@ -270,18 +275,28 @@ FIT = """\
 The command testbench ``model`` (dinlo/model_bench.py) makes its block runs
 through the kit models and the netlist that signoff gives it, on the
 extracted dinlo_core and the schematic bias, EA and divider. The Y admittance
-is taken at rest and at five V_SG of the pass device, and the other nodes are
-driven with a test current while VOUT, VSENSE and Y are held, so that each
-node's response at its neighbours splits its capacitance into the couplings.
-The droop laws are integrated on the transistors' own VSENSE, GB and bias
-line waveforms to fit C_Q and C_PD. The fits are in dinlo/model_fit.py."""
+is taken at rest and at five V_SG of the pass device. Every other node that
+holds charge is driven in turn with a test current while VOUT, VSENSE and Y
+are held, and the inverse of the matrix of their responses splits each
+node's capacitance from its couplings and from its conductances, which at ND
+and QH are as large as the capacitive part. A coupling is read as the charge
+that the swinging node puts on the quiet one, because the kit's
+transcapacitances are not reciprocal.
+
+M2 is swept from the resting X. MCG, MR2 and MD have their bulk off their
+source and are swept where they sit, so that their laws take the bulk
+effect along their own path: MCG with its gate at the resting VBH, MR2
+under MR1, and MD over R_D in the core at rest (the branch run). The droop
+laws are integrated on the transistors' own VSENSE, GB and bias line
+waveforms to fit C_QH and C_PD. The fits are in dinlo/model_fit.py."""
 
 RUNS = [
     ("core_op", "bias and core, VCTRL at 1.2 V, 10 uA then 5 mA", "operating point, VB2"),
-    ("devices", "I(V_GS, V_DS) of each device group, own extracted lines", "every device law"),
-    ("sinks", "each mirror output against its compliance", "I_B, I_UP, I_LS, Q sink, reset"),
+    ("devices", "I(V_GS, V_DS) of each device group, own extracted lines", "every device law but MD"),
+    ("branch", "PD swept over MD and R_D in the core at rest, Y held", "MD law, R_D"),
+    ("sinks", "each mirror output against its compliance", "I_B, I_UP, I_LS, VBH sink"),
     ("core_ac", "admittances of the nodes, VOUT and Y held", "capacitances, R_Z, C_Y(V_SG), bias line"),
-    ("droop", "VSENSE falls 100 mV in 20 ns, Y held", "C_Q and C_PD"),
+    ("droop", "VSENSE falls 100 mV in 20 ns, Y held", "C_QH and C_PD"),
     ("ea", "EA from the bias, output held at 1.2 V", "gm, currents, offset, gout, C_CTRL"),
     ("divider", "tap at every code, VOUT held at 1.2 V", "div_g0 to div_g2, string"),
     ("netlist", "width ratios of the extracted core", "ls_ratio, pu_ratio"),
@@ -320,8 +335,10 @@ The model leaves the following out.
   cascode biases are held.
 * The gate capacitance of the pass device to VOUT, the divider tap pole and
   the wiring capacitance of VOUT.
-* The dependence of the capacitances of X, VG, GB, Q and PD on their bias
-  point. Only C_Y follows V_SG.
+* The dependence of the capacitances of X, VG, GB and the droop nodes on
+  their bias point. Only C_Y follows V_SG.
+* Bulk effect as such. M2 keeps its law from the resting X, and MCG, MR2
+  and MD keep theirs along the path on which they were swept.
 * The Y pull-up mirror is the X diode law times its width ratio, with no PU
   node of its own.
 * Supply rejection and the output range of the EA. VCTRL is not limited.

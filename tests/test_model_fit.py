@@ -102,6 +102,22 @@ def test_node_capacitance_outside_the_sweep_fails():
         fit.node_capacitance(np.logspace(3, 5, 10), np.ones(10), 20e6, 200e6)
 
 
+def test_capacitance_matrix_recovered():
+    freq = np.logspace(6, 9, 31)
+    s = 2j * math.pi * freq[:, None, None]
+    # two nodes with conductances, a coupling and a transconductance from the first into the second
+    conductance = np.array([[20e-6, 0.0], [40e-6, 10e-6]])
+    capacitance = np.array([[105e-15, -5e-15], [-5e-15, 55e-15]])
+    admittance = conductance + s * capacitance
+    found, _ = fit.capacitance_matrix(freq, np.linalg.inv(admittance), 20e6, 200e6)
+    assert found == pytest.approx(np.array([[105e-15, 5e-15], [5e-15, 55e-15]]), rel=1e-6)
+
+    # a held node with 7 fF to the first
+    response = np.linalg.solve(admittance, (s[:, :, 0] * np.array([7e-15, 0.0]))[..., None])[..., 0]
+    held = fit.held_coupling(freq, admittance, response, 20e6, 200e6)
+    assert held == pytest.approx([7e-15, 0.0], abs=1e-21)
+
+
 def test_y_network_recovered():
     freq = np.logspace(3, 9, 61)
     values = (0.70e-12, 0.25e-6, 30e-12, 55e-6, 0.07e-12)
@@ -180,14 +196,21 @@ def test_divider_with_a_repeated_code_fails():
 # -----------------------------------------------------------------------------
 
 def droop_params():
-    params = {"iq_i0": 7.9e-6, "iq_lam": 0.2, "iq_knee": 0.05, "ir_i0": 0.47e-6, "ir_lam": 0.4,
-              "ir_knee": 0.046, "c_q": 65e-15, "c_gdc": 5e-15, "c_pd": 42e-15, "c_gdp": 3e-15,
-              "c_qb": 8e-15, "c_pdb": 1e-15, "ibn_gain": 25.0}
-    laws = {"copy": dict(PMOS, k=7.5e-6), "mqd": dict(PMOS, k=3.0e-7, vt=0.6), "mq": dict(PMOS, k=1.2e-6),
-            "md": dict(NMOS, k=1.5e-6, vt=0.64), "mpd": dict(NMOS, k=9e-6)}
+    params = {"irs_i0": 0.9e-6, "irs_lam": 0.07, "irs_knee": 0.06, "r_f": 1.17e6, "r_d": 33e3,
+              "c_nd": 46e-15, "c_gdc": 3e-15, "c_gdi": 5e-15, "c_qh": 50e-15, "c_f": 2.2e-12, "c_gsg": 6e-15,
+              "c_bh": 0.55e-12, "c_n1": 36e-15, "c_pd": 50e-15, "c_gdp": 4e-15, "c_ndp": 4e-15, "c_qhp": 4e-15,
+              "c_sd": 12e-15, "ibn_gain": 18.6}
+    laws = {"copy": dict(PMOS, k=2.4e-6), "nd": dict(NMOS, k=4.4e-7, vt=0.6), "mni": dict(NMOS, k=1.3e-6, vt=0.6),
+            "msh": dict(PMOS, k=1.6e-6), "mcd": dict(PMOS, k=4e-7), "mcg": dict(PMOS, k=8e-7),
+            "mr1": dict(PMOS, k=4e-7), "mr2": dict(PMOS, k=1.6e-6), "md": dict(NMOS, k=1.5e-6, vt=0.64),
+            "mpd": dict(NMOS, k=9e-6)}
     for name, law in laws.items():
         params.update({f"{name}_{key}": value for key, value in law.items()})
     return params
+
+
+VIN = 3.3
+GUESS = [0.7, 2.5, 2.5, 1.7, 2.6, 0.5, 0.0]
 
 
 def droop_waveforms(params):
@@ -195,40 +218,58 @@ def droop_waveforms(params):
     vsense = np.interp(times, [0, 10e-9, 30e-9, 80e-9], [1.19, 1.19, 1.09, 1.09])
     gate = np.full_like(times, 0.556)
     line = np.interp(times, [0, 10e-9, 30e-9, 80e-9], [0.645, 0.645, 0.634, 0.640])
-    start = 1.19 - 0.05
-    q, pd = fit.droop_path(params, times, vsense, gate, line, start, 0.0)
-    return times, vsense, gate, line, q, pd
+    rest = fit.droop_rest(params, VIN, 1.19, 0.556, GUESS)
+    states = fit.droop_path(params, times, VIN, vsense, gate, line, rest)
+    return times, vsense, gate, line, dict(zip(fit.DROOP_NODES, states))
+
+
+def test_droop_rest_splits_the_sink():
+    params = droop_params()
+    laws = fit.droop_laws(params)
+    nd, qh, qf, vbh, n1, pd, sd = fit.droop_rest(params, VIN, 1.19, 0.556, GUESS)
+    assert qf == pytest.approx(qh, abs=1e-6)
+    diode = fit.mos(laws["mcd"], VIN - qh, VIN - qh)
+    held = fit.mos(laws["msh"], VIN - qf, VIN - qh)
+    assert held / diode == pytest.approx(4.0, rel=0.1)
+    assert fit.mos(laws["mcg"], qh - vbh, qh - pd) < diode / 10
 
 
 def test_droop_capacitances_recovered():
     params = droop_params()
-    times, vsense, gate, line, q, pd = droop_waveforms(params)
-    assert pd[-1] > 0.5 and q[-1] < 0.5
-    guess = dict(params, c_q=40e-15, c_pd=60e-15)
-    c_q, c_pd, rms = fit.fit_droop_capacitances(guess, times, vsense, gate, line, q, pd)
+    times, vsense, gate, line, observed = droop_waveforms(params)
+    assert observed["pd"][-1] > observed["pd"][0] + 0.3 and observed["qh"][-1] > observed["qh"][0]
+    guess = dict(params, c_qh=30e-15, c_pd=80e-15)
+    fitted, rms = fit.fit_droop_capacitances(guess, times, VIN, vsense, gate, line, observed)
     assert rms < 1e-3
-    assert (c_q, c_pd) == pytest.approx((65e-15, 42e-15), rel=0.02)
+    assert (fitted["c_qh"], fitted["c_pd"]) == pytest.approx((50e-15, 50e-15), rel=0.02)
 
 
-def test_bias_line_slows_the_recovery_of_q():
+def test_bias_line_moves_the_replica_gate():
     params = droop_params()
     times = np.arange(0, 120e-9, 0.5e-9)
-    vsense = np.interp(times, [0, 10e-9, 30e-9, 60e-9, 80e-9, 120e-9], [1.19, 1.19, 1.09, 1.09, 1.19, 1.19])
+    vsense = np.full_like(times, 1.19)
     gate = np.full_like(times, 0.556)
     still = np.full_like(times, 0.645)
-    raised = np.interp(times, [0, 60e-9, 80e-9, 120e-9], [0.645, 0.645, 0.655, 0.655])
-    q_still, _ = fit.droop_path(params, times, vsense, gate, still, 1.14, 0.0)
-    q_raised, _ = fit.droop_path(params, times, vsense, gate, raised, 1.14, 0.0)
-    assert q_raised[-1] < q_still[-1] - 0.05
+    raised = np.interp(times, [0, 20e-9, 40e-9, 120e-9], [0.645, 0.645, 0.655, 0.655])
+    rest = fit.droop_rest(params, VIN, 1.19, 0.556, GUESS)
+    vbh = fit.DROOP_NODES.index("vbh")
+    held = fit.droop_path(params, times, VIN, vsense, gate, still, rest)
+    pulled = fit.droop_path(params, times, VIN, vsense, gate, raised, rest)
+    assert held[vbh][-1] == pytest.approx(rest[vbh], abs=1e-4)
+    assert pulled[vbh][-1] < held[vbh][-1] - 5e-3
 
 
 def test_droop_threshold_and_limit():
     params = droop_params()
     rest = 1.19
-    threshold, limit = fit.droop_threshold(params, rest, 0.556, 2.7)
+    threshold, limit = fit.droop_threshold(params, VIN, rest, 0.556, 2.7, GUESS)
     assert 0 < threshold < 0.1
-    assert fit.droop_pulldown(params, rest - threshold + 1e-3, 0.556, 2.7) < 10e-6
-    assert limit > fit.droop_pulldown(params, rest - threshold, 0.556, 2.7)
+    state = fit.droop_rest(params, VIN, rest, 0.556, GUESS)
+    qf = state[fit.DROOP_NODES.index("qf")]
+    before = fit.droop_rest(params, VIN, rest - threshold + 1e-3, 0.556, state, held=qf)
+    at = fit.droop_rest(params, VIN, rest - threshold, 0.556, state, held=qf)
+    assert fit.droop_pulldown(params, 2.7, before) < 10e-6
+    assert limit > fit.droop_pulldown(params, 2.7, at)
 
 
 # -----------------------------------------------------------------------------
@@ -261,7 +302,7 @@ X2 VOUT y VIN VIN sg13_hv_pmos ad=1p w=10u l=0.4u
 X3 VSENSE vg x VSENSE sg13_hv_pmos w=8u l=0.45u
 X4 x vg VSENSE VSENSE sg13_hv_pmos w=8u l=0.45u
 X5 vg vg VCTRL VCTRL sg13_hv_pmos w=8u l=0.45u
-X6 xfvf_q xfvf_q VOUT VOUT sg13_hv_pmos w=2u l=0.45u
+X6 xfvf_qh xfvf_qh VIN VIN sg13_hv_pmos w=8u l=1u
 X7 VSS x x VSS sg13_hv_nmos w=2u l=0.45u
 X8 xfvf_pu x VSS VSS sg13_hv_nmos w=4u l=0.45u
 X9 xfvf_pu xfvf_pu VIN VIN sg13_hv_pmos w=5u l=0.45u
@@ -275,7 +316,7 @@ def test_device_lines_renamed_to_the_sweep_ports():
     devices = bench.core_devices(CORE)
     lines = bench.device_lines(devices, "pass")
     assert lines == ["X1 s g d s sg13_hv_pmos ad=1p w=10u l=0.4u", "X2 d g s s sg13_hv_pmos ad=1p w=10u l=0.4u"]
-    assert bench.device_lines(devices, "mqd") == ["X6 d d s s sg13_hv_pmos w=2u l=0.45u"]
+    assert bench.device_lines(devices, "mcd") == ["X6 d d s s sg13_hv_pmos w=8u l=1u"]
     assert bench.device_lines(devices, "mxd") == ["X7 s d d s sg13_hv_nmos w=2u l=0.45u"]
 
 
