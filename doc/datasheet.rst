@@ -185,6 +185,52 @@ band of mean +- 3 sigma (section 7).
 
 .. include:: datasheet_table.rst
 
+The droop path and the fast loop are also held in every mismatch sample.
+The following figures come from ``signoff run --release
+signoff/dinlo_mismatch.toml``: 24 fixed-seed samples a row on the
+extracted core, each at the corner and point where the row has the least
+room.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 8 8 8 8 6
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Max
+     - Sigma
+     - Limit
+     - Unit
+   * - Fast-loop phase margin
+     - fast, -40 C, 2.7 V, 10 uA
+     - 62.73
+     - 64.77
+     - 0.55
+     - 45 min
+     - deg
+   * - Fast-loop phase margin
+     - fast, -40 C, 2.7 V, 5 mA
+     - 56.68
+     - 58.98
+     - 0.49
+     - 45 min
+     - deg
+   * - Undershoot
+     - slow, 105 C, 2.7 V, 10 uA to 5 mA in 10 ns
+     - 78.33
+     - 91.73
+     - 3.34
+     - 100 max
+     - mV
+   * - Settle error
+     - slow, 105 C, 2.7 V, from 1 us after the step
+     - 4.51
+     - 6.30
+     - 0.39
+     - 10 max
+     - mV
+
 The loop gain of both loops, the load step and the supply rejection are
 drawn below. Each plot names its run.
 
@@ -209,13 +255,14 @@ holds less charge through the droop. The fast-loop margin holds 45 deg at
 10 uA and 5 mA from 0.5 nF to 2 nF, and falls to 42.8 deg at 4 nF. The
 undershoot stays within 100 mV from 1 nF to 4 nF and exceeds it at 0.5 nF
 (``make cload``, extracted core, each corner at its own supply and
-temperature, ``doc/cload.rst``). The sweep ran on the core before its
-level-shifter mirrors were enlarged, and the extracted wiring on X, Y, VG
-and VOUT differs by under 2 fF between the two layouts. The range of
-section 4.2 is therefore 1 nF to 2 nF.
+temperature, ``doc/cload.rst``). The sweep ran on the earlier core, whose
+droop pull-down compared a copy of M1 with a sink, and has not been re-run
+on the core with the self-referenced droop path. The range of section 4.2
+is therefore 1 nF to 2 nF until it is.
 
 The plot below gives the undershoot of the Verilog-A model over 0.25 nF to
-8 nF at each corner's own supply and temperature (``make model-records``).
+8 nF at each corner's own supply and temperature (``make model-records``,
+run on the model of the earlier core).
 From 0.5 nF to 4 nF the model lies within 1 mV to 4 mV of the transistors.
 At 0.25 nF the model settles into a limit cycle, so those three points
 describe the model and not the regulator (``doc/model.rst``).
@@ -244,8 +291,9 @@ code 16 (codes 0 to 31). A tester trims each part once, at 27 C, 3.3 V and
 ``dinlo/trim_bench.py`` runs this procedure on ten fixed-seed samples a
 corner and holds the chosen code at 2.7 V and 3.6 V, at -40 C, 27 C and
 105 C, and at 10 uA and 5 mA. The untrimmed band at 27 C, mean +- 3 sigma
-over ten samples, lies within -14.1 mV to +18.6 mV at the three corners
-(``trim``, extracted core), against the reach of -45 mV to +48 mV. The
+over ten samples, lies within -20.7 mV to +21.1 mV at the three corners
+(``trim``, extracted core), against the reach of -45 mV to +48 mV, and the
+error after trim is at most 2.7 mV. The
 spread is split into its contributors in ``doc/accuracy.rst``.
 
 .. image:: plot_trim.png
@@ -255,7 +303,7 @@ spread is split into its contributors in ``doc/accuracy.rst``.
 ======================
 
 While EN is low, the bias is off, Y is pulled to VIN so the pass device is
-off, and VCTRL rests at 0 V. The supply current is then 2.5 nA (``iq``, tt,
+off, and VCTRL rests at 0 V. The supply current is then 2.8 nA (``iq``, tt,
 extracted core). After EN rises, the bias starts within 1.4 us, the FVF
 lifts VOUT to about the V_SG of M1 at once, and VOUT then follows VCTRL as
 the EA slews C_CTRL to 1.2 V. VOUT is within 2 % of its final level within
@@ -282,7 +330,8 @@ ngspice deck loads before it instantiates the model in place of ``dinlo``.
 Its parameters come from block runs at each corner, and the ``model``
 testbench compares its undershoot with that of the transistors (row
 model_match, at most 20 %). The following table gives the agreement from
-the same sign-off run as section 5.
+``signoff sim signoff/dinlo.toml model`` at each corner on the extracted
+core with the self-referenced droop path.
 
 .. list-table::
    :header-rows: 1
@@ -293,19 +342,21 @@ the same sign-off run as section 5.
      - Transistors
      - Error
    * - tt, 3.3 V, 27 C
-     - 85.7 mV
-     - 85.7 mV
-     - 0.1 %
+     - 74.0 mV
+     - 74.1 mV
+     - 0.15 %
    * - slow, 2.7 V, -40 C
-     - 95.7 mV
-     - 96.0 mV
-     - 0.3 %
+     - 75.9 mV
+     - 74.6 mV
+     - 1.63 %
    * - fast, 3.6 V, 105 C
-     - 77.0 mV
-     - 72.8 mV
-     - 5.8 %
+     - 75.3 mV
+     - 76.3 mV
+     - 1.35 %
 
-The model rings for about 100 ns after the first droop where the
-transistors settle, so settle and release figures should be taken from the
-transistors. ``doc/model.rst`` gives its parameters, how they are fitted,
+The model is held to the transistors on the undershoot alone. Its own step
+deck at tt (``model`` run, 3.3 V, 27 C) brings VOUT back within 11.2 mV of
+its pre-step level 0.5 us after the edge with no sustained ringing, but its
+tail was not compared with the transistors', so settle and release figures
+should be taken from the transistors. ``doc/model.rst`` gives its parameters, how they are fitted,
 and the records that were run on it.

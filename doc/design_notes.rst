@@ -6,9 +6,10 @@
 Dinlo design notes
 ===================
 
-Each note records a failure met while the first cut was designed, the cause
-that was found and the fix that was made. Figures name the bench and corner
-that gave them. All were schematic runs.
+Each note records a failure met while the design was made, the cause that
+was found and the fix that was made. Figures name the bench and corner that
+gave them. The notes of sections 1 to 4 up to 2.13 were schematic runs
+unless they say otherwise; the later notes say which netlist they ran on.
 
 1. Level shifter
 ================
@@ -23,6 +24,24 @@ took 1.91 uA from VG. The difference had to come from the EA, whose gm of
 their diodes. Both references were made low-voltage cascode mirrors, so every
 copy sees the V_DS of its diode. The imbalance fell to 8 nA and the ``dc``
 error at tt to 1.0 mV.
+
+1.2 Level shifter without current after a slow supply ramp
+-----------------------------------------------------------
+
+The cascode gate VBNC is made by a PMOS copy of the PMOS reference VBP, and
+VBP is made through a cascode whose gate is VBNC, so the two hold each other
+and the branch has a second state with no current. A 20 us supply ramp with
+EN tied to VIN left it there (schematic, fast, -40 C, 2.7 V): IBN_SH sat at
+VIN and VCTRL at 0.70 V instead of 1.21 V. ``ramp`` on the landed schematic
+showed the same at tt and slow, -40 C, 2.7 V (VCTRL 0.65 V and 0.57 V).
+VOUT still read 1.200 V, because the outer loop moved VCTRL until the
+leakage of M_LS balanced VG, so the ramp row could not see it. A start-up
+device from VIN into VBNC with its gate on IBN_SH now lifts VBNC whenever
+IBN_SH rises towards VIN, and in operation IBN_SH sits about 0.25 V below
+VBNC, where it is off. All twelve ``ramp`` points then ended with VCTRL at
+1.205 V to 1.209 V (schematic). ``ramp`` now prints its error only when
+VCTRL lies in the regulating window of the AC benches, so a level shifter
+that has not started is a missing figure.
 
 2. FVF driver
 =============
@@ -68,7 +87,7 @@ cut the 5 mA margin from 57 deg to 41 deg and raised the release overshoot
 from 74 mV to 130 mV (core testbench, tt). It was taken out.
 
 2.6 Droop detector margin at rest
----------------------------
+---------------------------------
 
 With a copy of M1 of two fingers against a 3 uA sink, the copy carried only
 10 % more than its sink at rest, which leaves no room for mismatch. Six
@@ -184,6 +203,243 @@ and 97 mV at slow, 105 C, 2.7 V. The signed-off undershoot is therefore
 97.3 mV against the 100 mV limit, and the 88 mV target of the schematic is
 not met on the extracted core.
 
+2.14 Landed droop detector under mismatch
+-----------------------------------------
+
+The mismatch rows of ``signoff/dinlo_mismatch.toml`` were run once on the
+landed core before the detector was changed (24 fixed-seed samples, extracted
+core). ``mm_pm_fast`` failed in sample 17, with 15.0 deg at 10 uA and
+-9.2 deg at 5 mA (fast, -40 C, 2.7 V), while the other samples gave 50.9 to
+56.9 deg. ``mm_undershoot`` failed in six samples at slow, 105 C, 2.7 V:
+101.1 mV (sample 4), 104.2 mV (5), 102.9 mV (15), 100.5 mV (19), 100.2 mV
+(20) and 100.2 mV (23), with 91.7 mV to 104.2 mV and a sigma of 3.2 mV over
+all 24. ``mm_settle`` held (4.4 mV to 5.8 mV). The designed 25 % by which
+the copy of M1 exceeded its sink at rest had shrunk to about 13 % through
+I_B in its knee and the copy's lower V_DS, against about 4 % of mismatch
+sigma, so a part could idle with the 32x path partly on (note 2.12).
+
+2.15 Droop detector with a self-referenced threshold
+----------------------------------------------------
+
+The new detector compares the droop copy of M1 with its own recent past. The
+copy (two of M1's fingers, gate GB filtered from VG) feeds an NMOS diode,
+whose 3x mirror sinks its current from QH near VIN. At QH the sink is split
+between the PMOS diode MCD and MSH, four units of MCD whose gate QF follows
+QH through 1 MOhm and 2 pF. At rest both carry their share by width alone,
+MSH 4/5 and MCD 1/5, at the same V_SG and the same drain node, whatever the
+copy's current. In a droop the sink falls, MSH holds its current, and once
+the sink is below it MCD turns off and QH rises into the common-gate output
+MCG, which passes the whole shortfall into the PD mirror and Y.
+
+The following table gives the rest state of the split over every corner,
+supply, temperature and load of the rows (schematic operating points after a
+40 us power-up; the split needs no extracted capacitance).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Quantity
+     - tt
+     - slow
+     - fast
+     - least
+     - most
+   * - MCD share of the QH sink
+     - 0.200
+     - 0.200
+     - 0.200
+     - 0.1999
+     - 0.2000
+   * - MCD current (uA)
+     - 1.83 to 3.13
+     - 1.61 to 2.77
+     - 2.11 to 3.59
+     - 1.61
+     - 3.59
+   * - gm/I of MCD (1/V)
+     - 8.9 to 14.9
+     - 9.1 to 15.3
+     - 8.6 to 14.4
+     - 8.6
+     - 15.3
+   * - MCG idle over MCD
+     - 2.8 % to 3.6 %
+     - 3.0 % to 3.8 %
+     - 2.6 % to 3.5 %
+     - 2.6 %
+     - 3.8 %
+   * - idle pull-down of Y (uA)
+     - 0.11 to 0.49
+     - 0.18 to 0.66
+     - 0.07 to 0.38
+     - 0.07
+     - 0.66
+
+The share has no systematic term: MCD and MSH see the same V_SG and V_DS at
+DC, since no DC current flows in the 1 MOhm resistor. Its mismatch comes from
+the two PMOS alone. The kit gives 4.5 mV um of threshold spread and 0.4 % um
+of current factor spread over the square root of the gate area, so MCD
+(8 um^2) and MSH (32 um^2) differ by 1.78 mV and 0.16 % sigma. At the largest
+gm/I of 15.3 /V (slow, -40 C) that is 2.7 % of the ratio. MCD idles off only
+if MSH takes the whole sink, a 25 % error of the 4/5 ratio, which is 9.2
+sigma at that corner and 15 sigma at the smallest gm/I. The copy, the 3x
+mirror and the bias no longer enter the margin. The threshold is a 20 % fall
+of the copy's current, 10.6 mV to 11.0 mV of droop at -40 C and 16.8 mV to
+17.4 mV at 105 C (small-signal estimate from the copy's gm/I, schematic,
+10 uA, 2.7 V).
+
+The impedance of each detector node was read with an AC current injected
+into it on the extracted core at the regulating point (tt, 10 uA, -40 C,
+2.7 V and tt, 5 mA, 105 C, 3.6 V), above the 80 kHz corner of the QF filter.
+The next table gives the pole of each node idle, and the estimate with the
+path engaged, where MCD is off and the currents are those of a full droop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 24 26
+
+   * - Node
+     - Idle, extracted AC
+     - Engaged, estimated
+     - Path to Y
+   * - ND
+     - 27 kOhm, 97 MHz to 109 MHz
+     - about 50 MHz at half the copy current
+     - 3x mirror into QH
+   * - QH
+     - 26 kOhm to 29 kOhm, 73 MHz to 86 MHz
+     - about 300 MHz, 1/gm of MCG at 5 uA
+     - MCG, common gate
+   * - PD
+     - 450 kOhm, 9 MHz to 10 MHz
+     - about 120 MHz, MD at 5 uA with 28 kOhm
+     - MPD1, 4x at rest
+   * - Y
+     - R_Z, C_Y and C_Z of the fast loop
+     - the same, with MPD1 up to 250 uA
+     - pass device
+
+Idle, the path adds a parallel transconductance of about 3 % of the copy's
+times the 3x and 4x mirrors, under a tenth of gm1, and its slowest pole (PD)
+sits near the 5 mA crossover, so it costs the fast loop about 3 deg there and
+nothing at 10 uA (note 2.17). Engaged, the path's poles lie beyond 50 MHz and
+its gain from droop to Y is about 20 times gm1, so it acts as a large-signal
+slew path. Engaged, it also closes a loop of its own through Y, the pass
+device and VOUT, and that loop is poorly damped: VOUT rings at about 21 MHz
+after the first dip. The step plot's run (``make plots``, extracted core)
+gives these extremes from the pre-step level:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Run
+     - 1st dip
+     - peak
+     - 2nd dip
+     - 3rd dip
+     - 5th dip
+     - 8th dip
+   * - tt, 3.3 V, 27 C
+     - -74.1 mV
+     - +9.9 mV
+     - -59.0 mV
+     - -51.1 mV
+     - -38.1 mV
+     - -24.5 mV
+   * - slow, 2.7 V, 105 C
+     - -84.2 mV
+     - +10.1 mV
+     - -66.7 mV
+     - -57.9 mV
+     - -43.8 mV
+     - -29.8 mV
+
+In the same run at slow, 105 C, 2.7 V, repeated with the detector nodes
+saved, PD (0.52 V at rest) swings between 0.59 V and 0.98 V and QH - QF
+between -37 mV and +200 mV in the first two cycles: after the first dip
+the path turns almost off, and from the second on it stays engaged and its
+current swings with VOUT. The dips lie 45 ns to 50 ns apart and the ringing
+has died into the
+droop tail (VOUT about 25 mV to 30 mV low while Z recovers) after about
+400 ns. The landed path rang at about the same frequency, with its later
+dips much shallower than its first (step plot of the landed design, slow,
+105 C, 2.7 V, read from the picture), so the new path rings longer and
+deeper. No row judges it: the
+settle row, from 1 us on, holds with 6.8 mV at worst and 6.30 mV in every
+mismatch sample. The ringing is left open for the work on the droop's
+dynamics that follows this redesign (design review D3).
+
+During the tail after the droop QH stays above QF for some hundred
+nanoseconds, and QF follows it through the 2 us filter, so the held current
+of MSH falls by up to a third before the tail ends. The threshold then rises
+and the pull-down weakens, which is the safe direction, and the settle row
+holds with 5.5 mV (extracted, slow, 105 C, 2.7 V).
+
+The rows of ``signoff/dinlo_mismatch.toml`` hold in every one of the 24
+samples on the extracted core: pm_fast 62.73 deg to 64.77 deg at 10 uA and
+56.68 deg to 58.98 deg at 5 mA (fast, -40 C, 2.7 V), undershoot 78.33 mV
+to 91.73 mV (sigma 3.34 mV) and settle 4.51 mV to 6.30 mV (slow, 105 C,
+2.7 V), against -9.2 deg and 104.2 mV at worst for the landed detector
+(note 2.14).
+
+2.16 Slow rise of the detector's mirror node
+--------------------------------------------
+
+In the landed path Q rested within 0.11 V of VOUT, with the copy in triode,
+and had to fall about 0.5 V before the Q diode conducted. On the 5 mA step
+at slow, 105 C, 2.7 V that took 14 ns, and the pull-down started 20 ns after
+the load edge (waveforms of the extracted ``step`` deck). In the new path MCD
+keeps QH where a diode sits, and MCG's gate VBH is two replica drops below
+VIN (MR1 as MCD, MR2 as MCG), so MCD, MCG, MR1 and MR2 form a translinear
+loop and MCG idles at about 3 % of MCD. QH then rises only a few nVt to hand
+MCG the shortfall, and it starts to rise 4 ns after the load edge. A first
+cut with MCG at 1 nA idle gave 92.2 mV at slow, 105 C, 2.7 V, 42 nA gave
+81.8 mV and 170 nA 71.9 mV (schematic, before the sizes of note 2.17).
+
+2.17 Rest gain of the detector and the 5 mA margin
+--------------------------------------------------
+
+With MCG idling at 40 nA into an 8x PD mirror, the fast loop kept 54.7 deg at
+10 uA but fell to 43.8 deg at 5 mA (schematic, fast, -40 C, 2.7 V), against
+55.1 deg to 55.6 deg with the idle path cut off by a reset sink at PD. Idle, the PD node sits at 450 kOhm and puts a pole near the 5 mA
+crossover, and the idle gain of the PD mirror grew with VIN by DIBL in the
+0.45 um MPD1. A reset sink at PD that takes the idle current removed the
+loss, but it brought the undershoot back to 89 mV to 99 mV, because PD then
+starts from 0 V. Four changes were kept.
+
+* MD got 28 kOhm of rhigh in its source, so the mirror is about 4x at rest
+  and grows towards 20x as its current rises. 100 kOhm limit-cycled in the
+  tail (settle 140 mV) and 56 kOhm rang with a second dip as deep as the
+  first, so 28 kOhm (10 um) was kept.
+* MPD1 went to 0.6 um, which cut its DIBL at 3.6 V: 55.7 deg against 48.5 deg
+  at fast, 5 mA, -40 C, 3.6 V, for 5.6 mV more undershoot at slow, 105 C,
+  2.7 V (schematic).
+* The VBH sink went to 2 um length, so VIN moves the idle of MCG less, and its
+  width was set between undershoot and margin on the extracted core: 7 um
+  gave 79.4 mV and 47.7 deg, 4.5 um 87.9 mV and 55.7 deg, and 5.5 um was kept
+  (84.2 mV and 53.3 deg worst).
+* M_Z went from 2.5 um to 3 um. At 3.5 um and 5 um the margin rose further,
+  but the release overshoot at slow, -40 C, 2.7 V passed the landed 82.5 mV
+  (82.6 mV on the schematic at 5 um).
+
+2.18 Detector on the extracted core
+-----------------------------------
+
+The first drawing of the new path gave 103.3 mV of undershoot at slow, 105 C,
+2.7 V against 79 mV on the schematic, and a 45 mV settle error at slow,
+-40 C, 3.6 V. Removing the extracted capacitance net by net in a scratch
+copy gave 84.3 mV without that of QH, 94.5 mV without PD and 95.1 mV without
+ND. QH carried 77.6 fF of wiring: 27.5 fF to QF, 12.9 fF of its own n-well
+under MCG, 8.6 fF to VBH and 5.4 fF to ND. MCG and MR2 now share the VIN
+well (their bulks were their sources, and the body effects of the pair still
+match), MSH is drawn as two 2-finger devices beside MCD, the 3x mirror as one
+3-finger device beside its diode in the same row as MCD, QH leaves at the
+bottom of the channel, and VBH has 0.5 pF to VIN so that the QH swing cannot
+kick it. QH fell to 32.2 fF and the undershoot to 86.0 mV, before the sizes
+of note 2.17.
+
 3. Testbenches
 ==============
 
@@ -288,6 +544,151 @@ adds about 5 min, over the 30 min that CI aims at. The loop testbench took
 10 kHz and the outer-loop sweeps at 10 Hz, four decades and two decades
 below their crossovers, which gave the same margins to 0.01 deg at fast,
 10 uA, -40 C, 2.7 V. The two configurations also run side by side.
+
+3.11 Operating points of the AC testbenches
+-------------------------------------------
+
+``optran 0 0 0 10n 60u 20u`` made every operating point of ``loop`` and
+``psrr`` a 60 us transient, five a ``loop`` run and two a ``psrr`` run. In
+ngspice 45 the ramp of that transient scales only the DC current sources, by
+(1 - cos(pi t/ramp))/2 with no stop, and steps the voltage sources, so the
+load is whole only at an odd multiple of the ramp (small test circuits,
+schematic). 30 us with a 20 us ramp ended at half the load and moved
+pm_fast by up to 2.3 deg. The transient was cut to 25 us with a 25 us ramp,
+which moved no figure by more than 0.08 deg or 0.04 dB at the 24 ``loop``
+and 12 ``psrr`` points (schematic), and then Newton with gmin and source
+stepping was put ahead of it, which found the regulating point at all 36
+points and in all 48 mismatch runs of ``loop_fast`` on the extracted core.
+pm_fast moved by 0.02 deg (53.27 deg to 53.25 deg at slow, 5 mA, 105 C,
+3.6 V) and the mismatch rows by 0.01 deg. ``core_loop`` stopped with a time
+step too small at 4 of 24 points (slow, -40 C) after the detector was
+redrawn, and gmin and source stepping ahead of its power-up found all 24,
+which it had not done on the landed core (note 3.8).
+
+The regulation gate took VOUT within 20 mV of 1.200 V. Untrimmed parts
+under mismatch sit up to 21 mV off at code 16 (``loop_fast`` sample 18,
+schematic), so the window is now 45 mV, the untrimmed error that the trim
+reach covers. The other windows stay.
+
+3.12 Sign-off time with the mismatch rows
+-----------------------------------------
+
+The mismatch rows add 48 fast-loop and 24 step runs. The following table
+gives the CPU minutes of each testbench, as ``scripts/bench_cpu.py`` reads
+them from the run folders: each run is one ngspice thread, timed from its
+first deck to its last log. The landed column comes from a clean clone of
+the landed design, its two configurations run with ``-j 4`` each, and from
+the one run of the mismatch rows on the landed core (note 2.14). The new
+column comes from the clean-clone ``.ci/run`` of this design, with the
+configurations at 5, 2 and 1 eighths of the eight cores. A run that waits
+for a core is counted while it waits, so the count reads above the user
+time when the cores are full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 10 16 16 18
+
+   * - Configuration
+     - Testbench
+     - Runs
+     - Landed (CPU-min)
+     - New (CPU-min)
+     - Change
+   * - dinlo
+     - dc
+     - 13
+     - 15.8
+     - 13.2
+     - none
+   * - dinlo
+     - iq
+     - 1
+     - 0.4
+     - 0.5
+     - none
+   * - dinlo
+     - loop
+     - 24
+     - 60.7
+     - 23.9
+     - Newton first, 25 us power-up (note 3.11)
+   * - dinlo
+     - model
+     - 3
+     - 7.7
+     - 11.5
+     - seven droop nodes fitted (note 5.9)
+   * - dinlo
+     - psrr
+     - 12
+     - 11.8
+     - 4.5
+     - as loop
+   * - dinlo
+     - ramp
+     - 12
+     - 15.7
+     - 17.6
+     - none
+   * - dinlo
+     - startup
+     - 24
+     - 11.4
+     - 12.7
+     - none
+   * - dinlo
+     - step
+     - 12
+     - 12.9
+     - 11.5
+     - none
+   * - dinlo
+     - trim
+     - 30
+     - 89.2
+     - 70.0
+     - none
+   * - dinlo_core
+     - core_loop
+     - 24
+     - 18.0
+     - 14.5
+     - Newton first (note 3.11)
+   * - dinlo_mismatch
+     - loop_fast
+     - 48
+     - 27.0
+     - 26.3
+     - new row
+   * - dinlo_mismatch
+     - step
+     - 24
+     - 19.5
+     - 23.4
+     - new row
+   * - all
+     - 
+     - 227
+     - 290.2
+     - 229.4
+     - 
+
+Without the mismatch rows the landed testbenches took 243.7 CPU-min by this
+count, against 225 CPU-min of user time for the landed CI run of the
+review. The clean-clone ``.ci/run`` of this design took 36.6 min of wall time
+and 224.3 CPU-min (user time of the whole run, with the layout, DRC, LVS,
+extraction and pytest), all three configurations ending in SIGNOFF PASS
+with the release bars. The regulator's configuration is the longest at
+35.3 min of ``spec``; the mismatch configuration ended after 25.2 min and
+the core's after about 8 min, so the last ten minutes run on five cores.
+On the landed decks the 48 margin runs alone would have taken about
+121 CPU-min at 151.8 s a ``loop`` run.
+
+``loop_fast`` is the fast loop of ``loop`` alone, with three operating points
+a run, and it prints the same pm_fast_deg as ``loop`` at all 24 points
+(schematic). An earlier load step in ``step`` (32 us instead of 40 us) kept
+its figures within 0.04 mV but saved only about a tenth of its time, so it
+was not taken.
 
 4. Blocks from their own testbenches
 ====================================
@@ -437,3 +838,48 @@ kicked the new bias line so far that the exponential sink factor stopped the
 run with a time step too small. The factor is now exp(tanh(ibn_gain V)),
 which is within 1 % of the exponential over the 20 % swing of a droop and
 limited to a factor of e either way.
+
+5.9 Model of the self-referenced droop path
+-------------------------------------------
+
+The first whole sign-off run on the redrawn core gave no model_match value
+at tt, slow or fast: the ``model`` testbench stopped with "dinlo_core is not
+the extracted core (no net xfvf_q)", because Q is no longer a net of the
+core. The model now has the nodes ND, QH, QF, VBH, N1, PD and SD of the new
+path, each device as its own law. Two changes to the fit were needed.
+
+* ND and QH carry conductances as large as their capacitive admittance
+  above 20 MHz, so a node's capacitance could not be read from its own
+  admittance alone. Every node that holds charge is now driven in turn,
+  and the inverse of the matrix of transfer impedances splits each node's
+  capacitance from its couplings and conductances. Each coupling is read as
+  the charge that the swinging node puts on the quiet one, because the
+  kit's transcapacitances are not reciprocal.
+* MCG, MR2 and MD have their bulk off their source. They are swept where
+  they sit (MCG with its gate at the resting VBH, MR2 under MR1, MD over R_D
+  in the core at rest), so that each law carries the body effect along its
+  own path.
+
+The ``model`` testbench then gave these figures on the extracted core, each
+corner at its own supply and temperature:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Model (mV)
+     - Transistors (mV)
+     - Difference
+   * - tt, 3.3 V, 27 C
+     - 74.0
+     - 74.1
+     - 0.15 %
+   * - slow, 2.7 V, -40 C
+     - 75.9
+     - 74.6
+     - 1.63 %
+   * - fast, 3.6 V, 105 C
+     - 75.3
+     - 76.3
+     - 1.35 %

@@ -258,3 +258,152 @@ the reviewers. Each was run here at the corner named.
      - ``tests/test_trim.py``, parts 60 mV low and high and just beyond
        either end of the reach are rejected, and parts within 1.5 mV of
        either end are accepted
+
+5. Review of the signed-off regulator
+=====================================
+
+The signed-off regulator was reviewed from a clean clone's CI run, the
+droop path's netlist and notes, the README, the datasheet, the step and loop
+plots, two mismatch runs and a transient of the failing sample. Unless a row
+says otherwise, its figures come from the extracted core with the bias, EA
+and divider from their netlists: ``signoff run signoff/dinlo.toml`` at tt,
+slow and fast, each at 2.7 V and 3.6 V and at -40 C and 105 C, and
+``signoff run signoff/dinlo_mismatch.toml`` with 24 fixed-seed samples a
+point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A mismatch sample oscillates. At fast, -40 C, 2.7 V the landed core
+       gave pm_fast of -9.2 deg at 5 mA and 15.0 deg at 10 uA in sample 17
+       of 24, with a sustained 12 MHz oscillation of VOUT. The droop
+       pull-down idled as the difference of the copy of M1 and a sink, so
+       a part could idle with its 32x path partly on.
+     - serious
+     - A self-referenced detector (design notes 2.15): the copy's current
+       is split 1/5 and 4/5 by width between the diode MCD and MSH, whose
+       gate QF holds its recent past. The split has no systematic term,
+       and MCD idles off only at 9.2 sigma of the kit's mismatch at the
+       worst corner. Only the 3 % idle of the common gate reaches Y.
+     - ``mm_pm_fast`` of ``signoff/dinlo_mismatch.toml``, every sample:
+       62.73 deg to 64.77 deg (sigma 0.55 deg) at 10 uA and 56.68 deg to
+       58.98 deg (sigma 0.49 deg) at 5 mA. Run on the landed core, the row
+       failed in sample 17 (design notes 2.14). ``pm_fast`` at least
+       53.25 deg over the corners (slow, 5 mA, 105 C, 3.6 V)
+   * - R13
+     - Undershoot under mismatch at slow, 105 C, 2.7 V: 91.7 mV to
+       104.2 mV on the landed core, above 100 mV in six of 24 samples,
+       with the nominal 97.4 mV under one sigma from the limit.
+     - serious
+     - The new detector starts the pull-down 4 ns after the load edge,
+       against 20 ns for the landed one (design notes 2.16), and its
+       common gate passes the whole shortfall of the split into the PD
+       mirror, which grows from 4x towards 20x (2.17).
+     - ``step``: undershoot 66.8 mV to 84.2 mV (slow, 105 C, 2.7 V),
+       within the 88 mV target; ``mm_undershoot`` 78.33 mV to 91.73 mV
+       (sigma 3.34 mV), every sample within 100 mV; ``mm_settle`` 4.51 mV
+       to 6.30 mV
+   * - R14
+     - The pending row ``tool_netlist_label`` blamed signoff for labelling
+       the rows "on the schematic", while three of the four leaves are
+       simulated from their netlists and the run notes say so.
+     - moderate
+     - The row was removed from ``signoff/pending``. The README says that
+       the rows run on the extracted core with the bias, EA and divider
+       from their netlists, until those are drawn.
+     - README, section 2; ``signoff/pending``
+   * - R15
+     - CI took 30.4 min and 225 CPU-min with the two configurations each
+       on every core (load average 15.8), before any mismatch row.
+     - moderate
+     - Each configuration runs with signoff's ``-j`` at its share of the
+       cores (Makefile, ``SHARES``). The AC operating points start with
+       Newton and gmin and source stepping, and fall back to a 25 us
+       power-up instead of 60 us; no figure moved by more than 0.08 deg or
+       0.04 dB (design notes 3.11). The mismatch margin runs on
+       ``loop_fast``, the fast loop alone.
+     - The CPU table of design notes 3.12: ``loop`` 23.9 CPU-min against
+       60.7 on the landed decks, ``psrr`` 4.5 against 11.8. Clean-clone
+       ``.ci/run``: 36.6 min wall and 224.3 CPU-min with the mismatch rows,
+       all three configurations SIGNOFF PASS
+   * - R17
+     - A mirror-ratio threshold can rebuild R12: the landed 25 % margin
+       shrank to about 13 % through I_B in its knee and the copy's lower
+       V_DS.
+     - serious
+     - The ratio that sets the threshold (MCD against MSH) has both
+       currents from one node at one V_SG and one V_DS. Design notes 2.15
+       gives its idle margin at every corner, VIN, temperature and load
+       with the systematic terms (share 0.1999 to 0.2000) and the kit's
+       mismatch on top (9.2 sigma at the worst corner), and the poles of
+       the fast loop with the path idle and engaged.
+     - The mismatch rows of R12 and R13, every sample holding
+   * - R18
+     - The mismatch rows add 48 loop and 24 step runs to a CI that already
+       filled 7.4 of 8 cores.
+     - serious
+     - ``loop_fast`` (three operating points a run instead of five) for the
+       48 margin runs, the shorter AC power-up of R15, and shares of 5, 2
+       and 1 eighths of the cores for the regulator, the mismatch and the
+       core configurations.
+     - Design notes 3.12: CPU minutes of each testbench on the landed and
+       the new decks; 229.4 CPU-min in all with the 72 mismatch runs,
+       against 243.7 for the landed testbenches without them
+   * - R21
+     - ``make regulator`` on a fresh clone stopped at once, because only
+       ``.ci/run`` called ``make layout``.
+     - moderate
+     - The GDS and the compiled model are file targets of the Makefile, and
+       every target that simulates depends on the GDS (``model-records``
+       on the model as well), so it is drawn on first use.
+     - ``make -n regulator`` on a clean clone lists the layout script
+       before the first ``signoff sim``
+
+6. Found while redesigning the droop path
+=========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - After a slow supply ramp the level shifter's cascode references can
+       rest with no current, VBNC and VBP holding each other up, and VCTRL
+       then sat at 0.57 V to 0.70 V in ``ramp`` (design notes 1.2).
+     - serious
+     - A 2 um by 4 um NMOS from VIN to VBNC with its gate on IBN lifts
+       VBNC while IBN sits at VIN, and is off in operation.
+     - ``ramp``, every corner: error at most 0.001 mV, and the bench
+       prints its error only when VCTRL lies from 1.15 V to 1.27 V
+   * - D2
+     - The 60 us power-up of the AC testbenches ended at half the load at
+       some lengths, because ngspice's ``optran`` ramps only the DC current
+       sources (design notes 3.11).
+     - moderate
+     - Newton with gmin and source stepping first, a 25 us power-up with a
+       25 us ramp as the fallback, and a 45 mV VOUT window, the untrimmed
+       error that the trim covers.
+     - ``loop`` and ``psrr``: every one of the 36 corner points and the 48
+       mismatch runs regulates
+   * - D3
+     - 10 uA to 5 mA. After the first dip VOUT rings at about 21 MHz for
+       about 400 ns, its second dip 17 mV to 18 mV above the first: the
+       engaged droop path closes a poorly damped loop through Y, the pass
+       device and VOUT.
+     - moderate
+     - Open. No row judges it, and the settle row holds. It is carried to
+       the work on the droop's dynamics that follows this redesign.
+     - Step plot (``make plots``, extracted core): dips of -84.2, -66.7,
+       -57.9 mV at slow, 105 C, 2.7 V (design notes 2.15)

@@ -54,37 +54,45 @@ for the loop testbench.
 ## 2. Results
 
 The following figures come from `signoff run --release signoff/dinlo.toml`,
-as CI runs it on a clean clone, with `dinlo_core` extracted from its layout
-(capacitance only) and the bias, EA and divider simulated from their
-netlists with estimated wire loads. The corners are tt (3.3 V, 27 C), slow
-(ss, 2.7 V, -40 C, resistors and MIM wcs) and fast (ff, 3.6 V, 105 C,
-resistors and MIM bcs), each at VIN of 2.7 V and 3.6 V and at -40 C and
-105 C unless the row names fewer. The worst value and where it occurs are
-given. signoff's own table labels these rows "on the schematic", because
-three of the four blocks are schematic, while every run's netlist holds the
-extracted core. The datasheet is doc/datasheet.rst.
+as CI runs it on a clean clone. Every row runs on the extracted
+`dinlo_core` (capacitance only) with the bias, EA and divider simulated
+from their netlists with estimated wire loads, until those blocks are
+drawn. signoff labels such a partly extracted regulator "on the
+schematic", and its run notes name the three leaves that are simulated from
+their netlists. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C,
+resistors and MIM wcs) and fast (ff, 3.6 V, 105 C, resistors and MIM bcs),
+each at VIN of 2.7 V and 3.6 V and at -40 C and 105 C unless the row names
+fewer. The worst value and where it occurs are given. The datasheet is
+doc/datasheet.rst.
 
 | Row | Limit | Worst | Where | Testbench | Status |
 |-----|-------|-------|-------|-----------|--------|
 | VOUT error at tt, code 16 | at most 10 mV | 0.6 mV | tt | dc | met |
 | VOUT error untrimmed, code 16 | at most 45 mV | 2.2 mV | fast, 105 C, 3.6 V | dc | met |
-| VOUT error after trim, under mismatch | at most 10 mV | 3.2 mV | fast, sample 4 of 10 | trim | met |
-| Untrimmed spread, mean +- 3 sigma | -45 mV to 48 mV | -14.1 mV to 18.6 mV | fast, 10 samples | trim | met (stretch) |
+| VOUT error after trim, under mismatch | at most 10 mV | 2.7 mV | fast, sample 7 of 10 | trim | met |
+| Untrimmed spread, mean +- 3 sigma | -45 mV to 48 mV | -20.7 mV to 21.1 mV | slow, 10 samples | trim | met (stretch) |
 | Load regulation, 10 uA to 5 mA | at most 6 mV | 0.005 mV | fast, 105 C, 3.6 V | dc | met |
-| Quiescent current, no load | at most 120 uA | 77.3 uA | tt | iq | met |
-| Undershoot, 10 uA to 5 mA in 10 ns | at most 100 mV | 97.4 mV | slow, 105 C, 2.7 V | step | met |
-| Undershoot, stretch goal | at most 60 mV | 97.4 mV | slow, 105 C, 2.7 V | step | missed (stretch) |
-| Settle, error from 1 us after the step | at most 10 mV | 5.2 mV | slow, 105 C, 2.7 V | step | met |
-| Fast-loop phase margin, 10 uA and 5 mA | at least 45 deg | 51.6 deg | fast, 10 uA, -40 C, 2.7 V | loop | met |
-| Outer-loop phase margin, 10 uA and 5 mA | at least 45 deg | 84.7 deg | fast, 10 uA, 105 C, 2.7 V | loop | met |
+| Quiescent current, no load | at most 120 uA | 84.7 uA | tt | iq | met |
+| Undershoot, 10 uA to 5 mA in 10 ns | at most 100 mV | 84.2 mV | slow, 105 C, 2.7 V | step | met |
+| Undershoot, stretch goal | at most 60 mV | 84.2 mV | slow, 105 C, 2.7 V | step | missed (stretch) |
+| Settle, error from 1 us after the step | at most 10 mV | 6.8 mV | fast, 105 C, 2.7 V | step | met |
+| Fast-loop phase margin, 10 uA and 5 mA | at least 45 deg | 53.2 deg | slow, 5 mA, 105 C, 3.6 V | loop | met |
+| Outer-loop phase margin, 10 uA and 5 mA | at least 45 deg | 82.6 deg | slow, 10 uA, -40 C, 3.6 V | loop | met |
 | Supply rejection at 10 kHz, 5 mA | at least 40 dB | 46.5 dB | fast, 105 C, 3.6 V | psrr | met |
-| Supply rejection at 1 MHz, 5 mA | at least 20 dB | 32.5 dB | slow, -40 C, 2.7 V | psrr | met (stretch) |
-| Start-up to 2 %, no load and 240 Ohm | at most 20 us | 11.7 us | slow, no load, 105 C, 2.7 V | startup | met |
-| VOUT error 20 us after a 100 us VIN ramp | at most 24 mV | 0.04 mV | slow, -40 C, 2.7 V | ramp | met |
-| Model against transistors on undershoot | at most 20 % | 5.8 % | fast (model 77.0 mV, transistors 72.8 mV) | model | met |
+| Supply rejection at 1 MHz, 5 mA | at least 20 dB | 31.4 dB | slow, -40 C, 2.7 V | psrr | met (stretch) |
+| Start-up to 2 %, no load and 240 Ohm | at most 20 us | 11.6 us | slow, no load, 105 C, 2.7 V | startup | met |
+| VOUT error 20 us after a 100 us VIN ramp | at most 24 mV | 0.001 mV | slow, -40 C, 2.7 V | ramp | met |
+| Model against transistors on undershoot | at most 20 % | 1.6 % | slow (model 75.9 mV, transistors 74.6 mV) | model | met |
+
+The ten trim samples a corner are a new draw of the kit's mismatch. A
+sample is an ngspice seed, the mismatch is drawn device by device through
+the netlist, and the new droop path changed that list of devices. Every
+sample's untrimmed error moved, by up to 19 mV, while the nominal output
+moved by 0.001 mV (`dc`, code 16, 0.606 mV landed and 0.607 mV now at
+tt); the landed band was -14.1 mV to 18.6 mV.
 
 The three planted circuit faults are caught: the bias resistor at half
-length by iq (1083 uA), a node-name slip in the divider's upper leg by
+length by iq (1600 uA), a node-name slip in the divider's upper leg by
 vout_typ (35.3 mV, and the model's output moves with it, doc/model.rst,
 section 6), and the tap tree's last level inverted by vout_typ (47.4 mV).
 
@@ -96,14 +104,33 @@ signoff/dinlo_core.toml` on the extracted core.
 | Row or check | Limit | Worst | Where | Status |
 |--------------|-------|-------|-------|--------|
 | DRC, the kit's KLayout deck | no error | no violation | dinlo_core | met |
-| LVS, Magic and Netgen | a match | 56 devices and 9 ports match | dinlo_core | met |
+| LVS, Magic and Netgen | a match | 65 devices and 9 ports match | dinlo_core | met |
 | Layout fault (M_LS drawn at 0.5 um) | caught | caught by LVS | tests/faults/mls_length.patch | met |
-| Fast-loop margin of the core alone, 10 uA and 5 mA | at least 45 deg | 52.1 deg | fast, 10 uA, -40 C, 2.7 V | met |
+| Fast-loop margin of the core alone, 10 uA and 5 mA | at least 45 deg | 53.0 deg | slow, 5 mA, 105 C, 3.6 V | met |
 
-The core alone gives 52.1 deg at the point where the regulator gives
-51.6 deg (fast, 10 uA, -40 C, 2.7 V). The extracted wiring adds 1310 fF in
-all, of which 173 fF is on Y, 73 fF on X and 61 fF on VG. Both
-configurations end in SIGNOFF PASS with the release bars.
+The core alone gives 53.0 deg at the point where the regulator gives
+53.2 deg (slow, 5 mA, 105 C, 3.6 V). The extracted wiring adds 1603 fF in
+all, of which 198 fF is on Y, 70 fF on X and 63 fF on VG, and 32 fF on
+the detector node QH, of which 2.5 fF couples PD to Y.
+
+The droop path and the fast loop are also held under mismatch, in a
+configuration of the project's own, `signoff/dinlo_mismatch.toml` (kind
+models, with its limits in `signoff/dinlo_mismatch.limits.toml`). Each row
+runs 24 fixed-seed samples on the extracted core and holds only if every
+sample holds. The figures come from `signoff run --release
+signoff/dinlo_mismatch.toml`.
+
+| Row | Limit | Where | Least | Greatest | Sigma | Testbench | Status |
+|-----|-------|-------|-------|----------|-------|-----------|--------|
+| Fast-loop margin, 10 uA, every sample | at least 45 deg | fast, -40 C, 2.7 V | 62.73 deg | 64.77 deg | 0.55 deg | loop_fast | met |
+| Fast-loop margin, 5 mA, every sample | at least 45 deg | fast, -40 C, 2.7 V | 56.68 deg | 58.98 deg | 0.49 deg | loop_fast | met |
+| Undershoot, every sample | at most 100 mV | slow, 105 C, 2.7 V | 78.33 mV | 91.73 mV | 3.34 mV | step | met |
+| Settle, every sample | at most 10 mV | slow, 105 C, 2.7 V | 4.51 mV | 6.30 mV | 0.39 mV | step | met |
+
+Run once on the landed droop detector, the margin row failed in sample 17
+(15.0 deg at 10 uA, -9.2 deg at 5 mA) and the undershoot row in six samples
+(up to 104.2 mV), design notes 2.14. All three configurations end in
+SIGNOFF PASS with the release bars.
 
 The testbenches print more figures than the rows judge. The following table
 gives those that the design holds to a target of its own. All come from the
@@ -111,26 +138,28 @@ same runs, on the extracted core, except the capacitance range.
 
 | Figure | Target | Worst | Where | Testbench | Status |
 |--------|--------|-------|-------|-----------|--------|
-| Release overshoot, 5 mA to 10 uA | at most 60 mV | 82.5 mV (best 61.3 mV) | slow, -40 C, 2.7 V | step, `overshoot_mv` | missed, out of reach after three attempts |
-| Release settle, error 1 us to 10 us after the release | at most 10 mV | 9.9 mV | tt, -40 C, 3.6 V | step, `release_settle_mv` | met |
-| Shutdown current, EN low for 22 us | none | 2.5 nA | tt | iq, `ioff_na` | printed |
+| Undershoot at every corner | at most 88 mV | 84.2 mV (best 66.8 mV) | slow, 105 C, 2.7 V | step, `undershoot_mv` | met |
+| Release overshoot, 5 mA to 10 uA | at most 60 mV | 81.6 mV (best 62.4 mV) | slow, -40 C, 2.7 V | step, `overshoot_mv` | missed, out of reach after three attempts |
+| Release settle, error 1 us to 10 us after the release | at most 10 mV | 8.5 mV | fast, -40 C, 2.7 V | step, `release_settle_mv` | met |
+| Shutdown current, EN low for 22 us | none | 2.8 nA | tt | iq, `ioff_na` | printed |
 | Peak VOUT at start-up | none | 1.202 V | fast, no load, 105 C, 3.6 V | startup, `peak_v` | printed |
 | Array capacitance that keeps 45 deg | 1 nF at least | 0.5 nF to 2 nF | each corner at its own point | `make cload` | met |
 | Array capacitance that keeps 100 mV of undershoot | 1 nF at least | 1 nF to 4 nF | each corner at its own point | `make cload` | met |
 
-The fast loop crosses at 1.4 MHz to 2.1 MHz at 10 uA and at 4.9 MHz to
-8.7 MHz at 5 mA, and the outer loop at 58 kHz to 93 kHz (loop, all corners).
+The fast loop crosses at 1.6 MHz to 2.2 MHz at 10 uA and at 7.1 MHz to
+9.0 MHz at 5 mA, and the outer loop at 58 kHz to 94 kHz (loop, all corners).
 The capacitance sweep (doc/cload.rst, extracted core) gives 42.8 deg at
 4 nF (slow, 5 mA). It runs each corner at its own supply and temperature
-only, so its range is an upper bound for the crossings. It ran on the core
-before the level shifter's mirrors were enlarged; the extracted wiring on
-X, Y, VG and VOUT differs by under 2 fF between the two layouts.
+only, so its range is an upper bound for the crossings. It ran on the
+earlier core, with the droop pull-down that compared a copy of M1 with a
+sink, and is not yet re-run on this one; the two capacitance rows above
+are that core's.
 
-signoff/pending, which CI prints, holds two figures of the design's own
-that analysis and three recorded attempts show out of reach (the release
-overshoot, and the droop detector's hazard under mismatch, design notes
-2.11 and 2.12), and one row on signoff itself (its netlist label). No
-specification row is open.
+signoff/pending, which CI prints, holds the release overshoot, a figure of
+the design's own that analysis and three recorded attempts show out of
+reach (design notes 2.11), and the stretch undershoot of the
+specification, missed at 84.2 mV against 60 mV. No other specification row
+is open.
 
 ## 3. Tools and commands
 
@@ -155,7 +184,9 @@ The following commands do the set-up and the runs, each making the venv first:
     make model          # build/model/dinlo.osdi from model/dinlo.va
     make model-records  # the model's sweeps at tt, slow and fast, into doc/model.rst and build/model/*.csv
 
-`make check` needs the layout, so `make layout` comes first. `make sim
+Every target that simulates draws the layout first when
+build/gds/dinlo_core.gds is missing or older than its script, so `make
+regulator` and `make check` work on a fresh clone. `make sim
 BENCH=step CORNER=slow` runs one testbench at one corner while designing.
 `make blocks` runs the bias, EA and divider testbenches at every corner and
 crossing and writes doc/blocks.rst. `make cload` sweeps the array
@@ -169,8 +200,10 @@ last whole sign-off run. `make layout-png` redraws
 doc/dinlo_core_layout.png, and `make divider` regenerates
 spice/dinlo_divider.spice from scripts/dinlo_divider_gen.py. CI runs `.ci/run`,
 which installs what it uses, builds the layout and the model and calls `make
-check RELEASE=--release`. The two configurations run side by side, and each
-one's log is printed when it ends.
+check RELEASE=--release`. The three configurations run side by side, each
+with signoff's `-j` at its share of the cores (five, two and one eighths for
+the regulator, the mismatch rows and the core alone; `CORES` overrides the
+count), and each one's log is printed when it ends.
 
 Dinlo has no synthesised logic. The trim decode is a static binary tree of hv
 switches with hv inverters, so the logic checks of the sign-off (reset test,
@@ -189,10 +222,12 @@ picks the code nearest 1.200 V, rejects the part if that code reads more than
 at 10 uA and 5 mA.
 
 The loop and psrr testbenches share benches/ac_start.spice. It runs their AC
-analyses only when the operating point regulates: VOUT within 20 mV of
-1.200 V, VCTRL from 1.15 V to 1.27 V, X from 0.24 V to 0.48 V, VIN - Y from
+analyses only when the operating point regulates: VOUT within 45 mV of
+1.200 V (the untrimmed error that the trim reach covers), VCTRL from 1.15 V to 1.27 V, X from 0.24 V to 0.48 V, VIN - Y from
 0.35 V to 1.30 V and IBN_FVF from 0.45 V to 0.85 V. A dead point prints no
-figure, which fails the row. The core-alone testbench (core_loop) feeds the
+figure, which fails the row. benches/loop_fast.sp is the fast loop of
+the loop testbench alone, for the 48 mismatch runs of the margin row. The
+core-alone testbench (core_loop) feeds the
 bias pins from current sources at the bias block's values for each corner and
 temperature, and a servo of 10 uS into C_CTRL stands in for the EA. The
 servo stays on at AC, where it crosses two decades below the fast loop.
@@ -204,15 +239,19 @@ and is not part of the circuit.
 |---------|-------|--------|
 | `rshunt=1e12` | all runs | a 1 TOhm shunt on every node (1.2 pA at 1.2 V) lets ngspice through start-up transients that otherwise stop with a time step too small |
 | `itl1=1000 itl2=1000` | all runs | more Newton iterations for the operating points |
-| `.nodeset` near the regulating solution, and `optran` with a 20 us supply ramp | loop, psrr, core_loop | the bias start-up and the integrating EA also admit dead DC solutions; where Newton fails, the operating point is the regulator's own power-up |
+| `.nodeset` near the regulating solution, and `optran 0 1 1` (Newton with gmin and source stepping, then a power-up of 25 us with a 25 us supply ramp, 60 us with 20 us in core_loop) | loop, loop_fast, psrr, core_loop | the bias start-up and the integrating EA also admit dead DC solutions; where Newton fails, the operating point is the regulator's own power-up |
 | maximum time step 5 ns to 20 ns | transient testbenches | fast internal edges at start-up |
 | a trim hold run that stops with a time step too small is repeated once at 10 ns | trim | one slow sample stopped so in its cold power-up at 20 ns (doc/design_notes.rst, 3.9) |
 
 The core (`dinlo_shift` and `dinlo_fvf`) is drawn by layout/dinlo_core.py
-from the kit's PCells (doc/dinlo_core_layout.png, 171 um by 315 um). M1, M_LS
-and the droop copy share one row of 8 um fingers with dummies at both ends,
-M_LS between the two halves of M1, and every device sits in the well that its
-bulk names. Every regulator row takes its extracted netlist. The bias, EA and
+from the kit's PCells (doc/dinlo_core_layout.png, 180.9 um by 341.9 um,
+61867 um^2). M1, M_LS and the droop copy share one row of 8 um fingers with
+dummies at both ends, M_LS between the two halves of M1. The detector's
+split, MSH against its diode MCD, is drawn as MSH, MCD, MSH in one row
+with a dummy at each end, so the 4/5 share that sets the threshold has a
+common centroid. The detector's nodes QH, PD, ND and QF take the channel
+tracks farthest from Y, and its plates C_F and C_BH sit beside C_Z, not over
+the detector. Every device sits in the well that its bulk names. Every regulator row takes its extracted netlist. The bias, EA and
 divider are not drawn, so they are simulated from their netlists with the
 kit's `cparasitic` on the nets between blocks. What is not met or not built
 stands in signoff/pending, which CI prints.
@@ -226,9 +265,10 @@ transistors and prints both undershoots and their difference in percent. It
 writes its parameter card as dinlo_params.spice in its run folder. Its own
 runs share nothing with the other testbenches. The `model_fit` testbench runs
 the fit alone and has no row, and `make model-records` uses it for the
-temperatures of the trim transfer. The model rings after the first droop
-where the transistors settle, so figures of the tail are read from the
-transistors.
+temperatures of the trim transfer. The model is held to the transistors
+on the undershoot alone, so figures of the tail are read from the
+transistors. doc/model.rst and its records ran on the model of the earlier
+core, and `make model-records` has not yet been re-run on this one.
 
 ## 5. References
 
