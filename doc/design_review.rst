@@ -363,8 +363,9 @@ point.
      - The GDS and the compiled model are file targets of the Makefile, and
        every target that simulates depends on the GDS (``model-records``
        on the model as well), so it is drawn on first use.
-     - ``make -n regulator`` on a clean clone lists the layout script
-       before the first ``signoff sim``
+     - ``make regulator`` on a clean clone with an empty HOME draws the
+       core, then runs every testbench at tt and the two-sample trim, exit
+       0 in 4.4 min
 
 6. Found while redesigning the droop path
 =========================================
