@@ -60,14 +60,14 @@ xmen   Y     EN    VIN   VIN   sg13_hv_pmos w=2u   l=0.45u   ; pass off while EN
 xm1b   ND    GB    VSENSE VSENSE sg13_hv_pmos w=16u  l=0.45u ng=2  ; 2 of M1's 20 fingers, 3.4 uA
 xrgb   VG    GB    VSS         rhigh        w=0.5u l=360u    ; 1 MOhm
 xcgb   GB    VSS               cap_cmim     w=26u  l=26u     ; 1 pF holds GB through a droop
-xmnd2  ND    ND    VSS   VSS   sg13_hv_nmos w=2u   l=1u
+xmnd2  ND    ND    VSS   VSS   sg13_hv_nmos w=2u   l=1u          ; MNI at its length, so the 3x is a width ratio
 xmni   QH    ND    VSS   VSS   sg13_hv_nmos w=6u   l=1u    ng=3  ; 3x into QH
 
 * The sink at QH is split between the diode MCD and MSH, whose gate is QH
 * filtered over 2 us. At rest MSH carries 4/5 of it by the width ratio
 * alone, whatever the copy's current, so MCD can never idle off. A droop
 * that cuts the sink below the held 4/5 turns MCD off and lifts QH.
-xmcd   QH    QH    VIN   VIN   sg13_hv_pmos w=8u   l=1u
+xmcd   QH    QH    VIN   VIN   sg13_hv_pmos w=8u   l=1u          ; 1/5 share, 8 um^2 for 1.8 mV sigma against MSH
 xmsh   QH    QF    VIN   VIN   sg13_hv_pmos w=32u  l=1u    ng=4  ; 4 units of MCD
 xrf    QH    QF    VSS         rhigh        w=0.5u l=360u    ; 1 MOhm
 xcf    QF    VIN               cap_cmim     w=37u  l=37u     ; 2 pF
@@ -76,7 +76,7 @@ xcf    QF    VIN               cap_cmim     w=37u  l=37u     ; 2 pF
 * MCD, MCG, MR1 and MR2 form a translinear loop and MCG idles at 2.6 % to
 * 3.8 % of MCD (58 nA to 101 nA). QH then has to rise only a few nVt to hand
 * it the whole shortfall.
-xmcg   PD    VBH   QH    VIN   sg13_hv_pmos w=8u   l=0.45u
+xmcg   PD    VBH   QH    VIN   sg13_hv_pmos w=8u   l=0.45u       ; short, so QH stays a fast node when engaged
 xmr1   N1    N1    VIN   VIN   sg13_hv_pmos w=8u   l=1u          ; replica of MCD
 xmr2   VBH   VBH   N1    VIN   sg13_hv_pmos w=16u  l=0.45u ng=2  ; replica of MCG
 xmrs   VBH   IBN   VSS   VSS   sg13_hv_nmos w=5.5u l=2u          ; 0.7 uA, long so VIN moves it little
@@ -84,7 +84,7 @@ xcbh   VBH   VIN               cap_cmim     w=18u  l=18u     ; 0.5 pF, holds VBH
 
 * Degenerated mirror into Y, 4x at rest and about 20x at full current, so
 * the pull-down grows faster than the shortfall.
-xmd    PD    PD    SD    VSS   sg13_hv_nmos w=2u   l=0.45u
+xmd    PD    PD    SD    VSS   sg13_hv_nmos w=2u   l=0.45u       ; with R_D, 4x into MPD1 at rest
 xrd    SD    VSS   VSS         rhigh        w=0.5u l=10u     ; 28 kOhm
 xmpd1  Y     PD    VSS   VSS   sg13_hv_nmos w=10.6u l=0.6u ng=2 ; at 0.45 um DIBL raised its idle gain with VIN
 
