@@ -20,9 +20,9 @@
 .control
 set num_threads=1
 
-* Each operating point is found by gmin stepping from the node sets, which
-* converged at every point of the rows and in every mismatch sample run.
-* Only where it fails does a 25 us transient follow. That transient steps the
+* Each operating point is found by Newton with gmin and source stepping from
+* the node sets, which converged at every point of the rows and in every
+* mismatch sample run. Only where it fails does a 25 us transient follow. That transient steps the
 * voltage sources but scales the DC current sources by (1 - cos(pi t/ramp))/2
 * with no stop, so the load is whole only at an odd multiple of the ramp, and
 * the run ends as the ramp does.

@@ -30,26 +30,7 @@ ipf    0      VSENSE dc 0 ac 0
 
 .control
 save v(vout) v(vsense) i(vpf)
-
-if regulating
-  * voltage then current injection
-  * The continuous phase may start a turn away, so it is folded into
-  * (-360, 0] before the margin is taken.
-  alter vpf acmag=1
-  ac dec 40 10k 1g
-  let tv = -v(vout)/v(vsense)
-  alter vpf acmag=0
-  alter ipf acmag=1
-  ac dec 40 10k 1g
-  let ti = i(vpf)/(1 - i(vpf))
-  let tfast = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-  let gfast = db(tfast)
-  let pfast = 180/pi*cph(tfast)
-  meas ac fc_fast when gfast=0 fall=last
-  meas ac ph_fast find pfast at=fc_fast
-  let pm_fast_deg = 180 + ph_fast - 360*ceil(ph_fast/360)
-  let fc_fast_mhz = fc_fast/1e6
-  print pm_fast_deg fc_fast_mhz
-end
 .endc
+
+.include fast_margin.spice
 .end
