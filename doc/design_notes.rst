@@ -690,6 +690,28 @@ a run, and it prints the same pm_fast_deg as ``loop`` at all 24 points
 its figures within 0.04 mV but saved only about a tenth of its time, so it
 was not taken.
 
+3.13 Testbenches on a fresh clone
+---------------------------------
+
+``make regulator`` on a fresh clone stopped at once, because every run
+extracts the drawn core and only ``.ci/run`` drew it first. The GDS is now
+a file target of the Makefile that every simulating target depends on, and
+``.ci/run`` removes build/ and calls ``make check`` alone, so CI makes the
+venv and the layout as a fresh clone does. ``make regulator`` on a clean
+clone with an empty HOME then ran to the end in 4.4 min.
+
+3.14 Fast-loop margin in two testbenches
+----------------------------------------
+
+``loop_fast`` first carried its own copy of the fast-loop measurement of
+``loop``. Both now include benches/fast_margin.spice. A second ``.control``
+block left in the plot of the last AC analysis reads ``regulating`` as false
+without an error (small test deck), which would have skipped the outer loop
+in silence, so the shared block returns to the operating-point plot. After
+the change ``loop`` gave 57.925 deg and 84.247 deg and ``loop_fast``
+56.685 deg to 58.978 deg over its 24 samples (fast, 5 mA, -40 C, 2.7 V),
+the same as before it.
+
 4. Blocks from their own testbenches
 ====================================
 

@@ -481,8 +481,8 @@ def channel(index, bottom, row_lanes, extra_nets=()):
         if net not in nets:
             nets.append(net)
 
-    # PD and ND go to the bottom edge of the channel and Y to the top, with
-    # the other tracks between them. A droop detector's node beside Y
+    # QH, PD, ND and QF go to the bottom edge of the channel and Y to the
+    # top, with the other tracks between them. A droop detector's node beside Y
     # couples its swing back across the pull-down mirror, which earlier
     # turned the pull-down into a 17 MHz relaxation oscillation.
     nets.sort(key=lambda net: EDGE.get(net, 0))

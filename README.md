@@ -199,8 +199,9 @@ writes the characteristics table of doc/datasheet.rst from them and from the
 last whole sign-off run. `make layout-png` redraws
 doc/dinlo_core_layout.png, and `make divider` regenerates
 spice/dinlo_divider.spice from scripts/dinlo_divider_gen.py. CI runs `.ci/run`,
-which installs what it uses, builds the layout and the model and calls `make
-check RELEASE=--release`. The three configurations run side by side, each
+which installs what it uses, removes build/ and calls `make check
+RELEASE=--release`, so the venv and the layout are made as a fresh clone
+makes them. The three configurations run side by side, each
 with signoff's `-j` at its share of the cores (five, two and one eighths for
 the regulator, the mismatch rows and the core alone; `CORES` overrides the
 count), and each one's log is printed when it ends.
@@ -226,7 +227,8 @@ analyses only when the operating point regulates: VOUT within 45 mV of
 1.200 V (the untrimmed error that the trim reach covers), VCTRL from 1.15 V to 1.27 V, X from 0.24 V to 0.48 V, VIN - Y from
 0.35 V to 1.30 V and IBN_FVF from 0.45 V to 0.85 V. A dead point prints no
 figure, which fails the row. benches/loop_fast.sp is the fast loop of
-the loop testbench alone, for the 48 mismatch runs of the margin row. The
+the loop testbench alone, for the 48 mismatch runs of the margin row. Both
+take the fast-loop measurement from benches/fast_margin.spice. The
 core-alone testbench (core_loop) feeds the
 bias pins from current sources at the bias block's values for each corner and
 temperature, and a servo of 10 uS into C_CTRL stands in for the EA. The
