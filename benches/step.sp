@@ -5,7 +5,7 @@ dinlo load step testbench
 
 .include fixture.spice
 .include ../spice/dinlo.spice
-.param vdd=3.3 code=16
+.param vdd=3.3 code=16 istep=5m
 
 * supplies and pins
 vsup   SUP   0     {vdd}
@@ -20,12 +20,13 @@ xtrim  VIN 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_pins code={code}
 xdut   VIN 0 VOUT VOUT VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 dinlo
 xarr   VOUT ARR 0 array_grid
 
-* 10 uA to 5 mA at 40 us and back at 50 us, 10 ns edges
-iload  ARR   0     pwl(0 0 5u 0 5.1u 10u 40u 10u 40.01u 5m 50u 5m 50.01u 10u)
+* 10 uA to istep at 40 us and back at 50 us, 10 ns edges
+vload  ARR   LOAD  0
+iload  LOAD  0     pwl(0 0 5u 0 5.1u 10u 40u 10u 40.01u {istep} 50u {istep} 50.01u 10u)
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) i(vload)
 tran 5n 60u 0 5n
 meas tran vpre   avg v(vout) from=39u    to=40u
 meas tran vmin   min v(vout) from=40u    to=41u
@@ -42,5 +43,8 @@ let overshoot_mv = 1000*(vmax - vheavy)
 let release_error_mv = 1000*abs(vend - vpre)
 let release_settle_mv = 1000*max(abs(vrlo - vpre), abs(vrhi - vpre))
 print undershoot_mv settle_mv overshoot_mv release_settle_mv release_error_mv
+
+* record for the ring figures, read by dinlo.ring
+wrdata step_vout.txt v(vout) i(vload)
 .endc
 .end
