@@ -8,6 +8,7 @@ BENCH   ?= dc
 CORNER  ?= tt
 RELEASE ?=
 PLOTS   ?=
+IENGAGE ?= 0,1u,2u,3u,8u
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 GDS     := build/gds/dinlo_core.gds
@@ -15,7 +16,7 @@ OSDI    := build/model/dinlo.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc step loop psrr startup ramp iq
 
-.PHONY: all venv sim regulator blocks cload datasheet plots signoff test check divider layout layout-png model model-records
+.PHONY: all venv sim regulator blocks droop-loop cload datasheet plots signoff test check divider layout layout-png model model-records
 
 all: check
 
@@ -51,6 +52,15 @@ blocks: venv $(GDS)
 
 divider:
 	$(PYTHON) scripts/dinlo_divider_gen.py
+
+# fast loop with the droop path held engaged, at tt and at 2.7 V hot and cold
+droop-loop: venv $(GDS)
+	signoff sim -j $(CORES) --out build/signoff/droop_loop/tt $(CONFIG) droop_loop \
+	    --corner tt --at vdd=3.3 --at temp=27 --at iengage=$(IENGAGE)
+	signoff sim -j $(CORES) --out build/signoff/droop_loop/slow $(CONFIG) droop_loop \
+	    --corner slow --at vdd=2.7 --at temp=105 --at iengage=$(IENGAGE)
+	signoff sim -j $(CORES) --out build/signoff/droop_loop/fast $(CONFIG) droop_loop \
+	    --corner fast --at vdd=2.7 --at temp=-40 --at iengage=$(IENGAGE)
 
 # pm_fast and undershoot over 0.5 nF to 4 nF, written to doc/cload.rst
 cload: venv $(GDS)
