@@ -440,6 +440,207 @@ bottom of the channel, and VBH has 0.5 pF to VIN so that the QH swing cannot
 kick it. QH fell to 32.2 fF and the undershoot to 86.0 mV, before the sizes
 of note 2.17.
 
+2.19 Engaged loop of the droop path
+-----------------------------------
+
+The ring after the first dip (note 2.15) comes from the loop that the droop
+path closes while it is engaged, through MPD1, Y, the pass device, the array
+and the copy of M1 at VSENSE. The ``loop`` and ``loop_fast`` testbenches see
+the path idle. The ``droop_loop`` testbench holds it engaged at DC, with MCG
+at ``iengage`` and Y fed the pull-down current so that X stays within 2 mV
+of its idle level, and takes the fast-loop return ratio at VSENSE as
+``loop_fast`` does (note 3.15). At ``iengage`` = 0 it gives the pm_fast of
+``loop_fast`` at 5 mA to the last digit.
+
+The following table gives the crossing and the margin of the engaged loop
+against the MCG current (``make droop-loop``, extracted core, 5 mA). MCG
+falls short of ``iengage`` by the servo error of note 3.15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - MCG (uA)
+     - tt, 3.3 V, 27 C
+     - slow, 2.7 V, 105 C
+     - fast, 2.7 V, -40 C
+   * - idle
+     - 7.86 MHz, 56.0 deg
+     - 7.10 MHz, 55.5 deg
+     - 8.25 MHz, 57.9 deg
+   * - 0.91 to 0.92
+     - 18.1 MHz, 26.2 deg
+     - 16.4 MHz, 24.3 deg
+     - 15.8 MHz, 39.9 deg
+   * - 1.88 to 1.90
+     - 26.5 MHz, 7.5 deg
+     - 23.1 MHz, 8.3 deg
+     - 24.8 MHz, 19.8 deg
+   * - 2.86 to 2.88
+     - 32.5 MHz, -3.4 deg
+     - 27.8 MHz, -0.8 deg
+     - 31.8 MHz, 6.8 deg
+   * - 7.80 to 7.82
+     - 49.3 MHz, -24.5 deg
+     - 40.7 MHz, -18.7 deg
+     - 52.9 MHz, -20.3 deg
+
+The DC levels of the same runs show the path engaged. QH rises by 65 mV to
+218 mV above its idle level. QF follows it at DC, so MCD and MSH still carry
+part of the QH sink (4.4 uA at MCG 0.92 uA and 0.5 uA at 7.8 uA, tt), but at
+the sweep's frequencies C_F holds the gate of MSH as it is held in a droop.
+The table gives PD and the current of MPD1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - MCG (uA)
+     - tt, 3.3 V, 27 C
+     - slow, 2.7 V, 105 C
+     - fast, 2.7 V, -40 C
+   * - idle
+     - 0.526 V, 0.27 uA
+     - 0.517 V, 0.41 uA
+     - 0.504 V, 0.07 uA
+   * - 0.91 to 0.92
+     - 0.653 V, 5.9 uA
+     - 0.673 V, 7.1 uA
+     - 0.611 V, 2.7 uA
+   * - 1.88 to 1.90
+     - 0.727 V, 18.2 uA
+     - 0.759 V, 20.0 uA
+     - 0.672 V, 10.6 uA
+   * - 2.86 to 2.88
+     - 0.790 V, 36.5 uA
+     - 0.830 V, 37.8 uA
+     - 0.725 V, 23.9 uA
+   * - 7.80 to 7.82
+     - 1.057 V, 211 uA
+     - 1.126 V, 191 uA
+     - 0.951 V, 174 uA
+
+The ``step`` deck at the same points, run with a 1 ns step and VOUT and PD
+written out, rings as the next table gives. Frequency and decay come from a
+damped sine fitted to VOUT from 30 ns to 330 ns after the load edge, and the
+margin from the decay as PM = 100 zeta. PD is its mean over the same span.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 26
+
+   * - Point
+     - Ring
+     - Decay per half cycle
+     - Margin from decay
+     - PD
+     - Engaged loop at MCG 1.9 uA
+   * - tt, 3.3 V, 27 C
+     - 22.8 MHz
+     - 0.84
+     - 5.5 deg
+     - 0.71 V
+     - 26.5 MHz, 7.5 deg
+   * - slow, 2.7 V, 105 C
+     - 20.4 MHz
+     - 0.84
+     - 5.6 deg
+     - 0.74 V
+     - 23.1 MHz, 8.3 deg
+   * - fast, 2.7 V, -40 C
+     - 24.2 MHz
+     - 0.73
+     - 10.0 deg
+     - 0.67 V
+     - 24.8 MHz, 19.8 deg
+
+The two agree. The ring's mean PD is the DC level of MCG at 1.7 uA to
+1.9 uA, the AC crossing at 1.9 uA is 2 % to 16 % above the ring frequency,
+and its margin is 2 deg to 10 deg above that of the decay, with fast the
+best damped in both. During the ring PD swings between about 0.57 V and
+0.99 V, through currents where the margin is negative at tt and slow, and X
+sits 44 mV to 56 mV below its idle level on average. The AC figure at one
+current is therefore an estimate of the ring and not its measure.
+
+At slow, 105 C, 2.7 V and MCG 1.88 uA, holding X at AC ground (a 1 F
+capacitor in a scratch copy) leaves 8.8 deg at 20.5 MHz, and holding PD
+there gives the idle-like 60.9 deg at 6.6 MHz. The engaged loop is the
+droop path's own. Its gain is 13 dB above that of the FVF path from 5 MHz to
+20 MHz, so it crosses three times higher, among the poles of the path. The node
+transfers of that run give the lag of each stage at the crossing beyond its
+ideal sign:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Stage
+     - Lag at 20.5 MHz
+     - Cause
+   * - Y to VOUT (pass device into the array)
+     - 82 deg
+     - the array capacitance, an integrator
+   * - PD to Y (MPD1 into Y)
+     - 36 deg
+     - C_Y against R_Z with M_Z, which C_Z ties to Y
+   * - QH to PD (MCG into MD)
+     - 27 deg
+     - PD pole near 45 MHz, where R_D raises the impedance of MD
+   * - VSENSE to ND (copy into MND2)
+     - 15 deg
+     - ND pole
+   * - ND to QH (MNI into QH)
+     - 11 deg
+     - QH pole near 100 MHz
+
+Changes that keep the DC point, each in a scratch copy of the same run,
+moved the margin as follows (8.3 deg at 23.1 MHz as drawn).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Change
+     - Margin
+     - Crossing
+   * - R_D shorted at AC by 1 F
+     - 37.8 deg
+     - 16.8 MHz
+   * - copy of M1 at one finger
+     - 24.6 deg
+     - 17.0 MHz
+   * - no extracted wiring on ND
+     - 15.9 deg
+     - 24.6 MHz
+   * - no extracted wiring on PD
+     - 15.5 deg
+     - 25.8 MHz
+   * - no extracted wiring on QH
+     - 12.4 deg
+     - 23.6 MHz
+   * - no extracted wiring on Y
+     - 9.9 deg
+     - 24.6 MHz
+   * - C_Z at 60 pF
+     - 8.9 deg
+     - 23.2 MHz
+   * - R_Z at 40 kOhm
+     - 2.4 deg
+     - 24.0 MHz
+   * - M_Z removed
+     - -28.6 deg
+     - 27.5 MHz
+
+The copy at one finger lowers the DC current of the sink as well, and the
+servo holds MCG. The lag is therefore shared by the array, Y and the three
+detector nodes, of which PD is the slowest. The path's high-frequency gain,
+which the degeneration raises by 1/(1 - 0.44) at PD, sets how far into
+those poles the loop crosses. M_Z lowers the impedance of Y at the ring
+frequency and damps the loop, and R_Z raises it. A capacitor across R_D,
+which keeps the 4x to 20x mirror at DC and lowers its gain and the PD pole
+above a few megahertz, is the strongest lever found. Its cost on the first
+dip has not been run. The circuit is unchanged, and the ring stays open.
+
 3. Testbenches
 ==============
 
@@ -711,6 +912,37 @@ in silence, so the shared block returns to the operating-point plot. After
 the change ``loop`` gave 57.925 deg and 84.247 deg and ``loop_fast``
 56.685 deg to 58.978 deg over its 24 samples (fast, 5 mA, -40 C, 2.7 V),
 the same as before it.
+
+3.15 Operating point of the engaged-loop testbench
+--------------------------------------------------
+
+The first ``droop_loop`` deck ran an idle operating point, then fed QH its
+sink's idle current plus ``iengage`` and held X at its idle level with an
+integrator into Y on 1 F. At tt, 3 uA Newton either found a point with Y
+at -5.7 V and VOUT at 3.16 V or failed, and then the transient fallback of
+25 us left the integrator empty with M2 off (X at 0.585 V). The regulation
+gate refused both. The extra operating point also renamed the AC plots (ac2
+in place of ac1), so benches/fast_margin.spice found no ``ac1.tv``. Three
+causes were found.
+
+* With a fixed QH feed, a pull-down that starves M2 raises the current of
+  M1 and of its copy, which lowers MCG and the pull-down (the sink rose by
+  4 uA with the servo off). The X servo has to overcome that loop, and
+  Newton found no regulating point with it in either form tried.
+* The pull-down fed into Y through 1 Ohm put the low-pass node under 1 uV,
+  ngspice's voltage tolerance, and Newton failed. Through 1 MOhm, at 1 V a
+  microampere, the same feed converges.
+* QF follows QH at DC, so MCD and MSH stay partly on and a fixed feed does
+  not set MCG (they still carried 4.4 uA at MCG 0.92 uA, tt).
+
+The deck now runs one operating point. A servo on a replica of MD feeds QH
+until MCG carries ``iengage``, and Y is fed the current of a replica of
+MPD1, both through low-passes of 1 F. The servo gain is 100, because 300
+and 1000 failed Newton at tt, 1 uA, so MCG falls short by about 1 % of the
+QH feed (0.92 uA at 1 uA, 7.81 uA at 8 uA). The low-passes leave the AC
+figures unchanged to the last digit with 10 F (slow, 105 C, 2.7 V, 3 uA).
+A fallback point leaves MCG at its idle current, and the deck then prints
+no figure.
 
 4. Blocks from their own testbenches
 ====================================

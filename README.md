@@ -189,7 +189,10 @@ build/gds/dinlo_core.gds is missing or older than its script, so `make
 regulator` and `make check` work on a fresh clone. `make sim
 BENCH=step CORNER=slow` runs one testbench at one corner while designing.
 `make blocks` runs the bias, EA and divider testbenches at every corner and
-crossing and writes doc/blocks.rst. `make cload` sweeps the array
+crossing and writes doc/blocks.rst. `make droop-loop` runs the engaged droop loop at
+tt, 3.3 V, 27 C and at slow, 105 C and fast, -40 C, both at 2.7 V, for the
+MCG currents in `IENGAGE`, each point into its own folder under
+build/signoff/droop_loop. `make cload` sweeps the array
 capacitance and writes doc/cload.rst. `make plots` draws the datasheet's
 plots (doc/plot_*.png) from runs of the step, loop, psrr, startup and trim
 testbenches that it starts itself, and the capacitance plot from
@@ -227,8 +230,11 @@ analyses only when the operating point regulates: VOUT within 45 mV of
 1.200 V (the untrimmed error that the trim reach covers), VCTRL from 1.15 V to 1.27 V, X from 0.24 V to 0.48 V, VIN - Y from
 0.35 V to 1.30 V and IBN_FVF from 0.45 V to 0.85 V. A dead point prints no
 figure, which fails the row. benches/loop_fast.sp is the fast loop of
-the loop testbench alone, for the 48 mismatch runs of the margin row. Both
-take the fast-loop measurement from benches/fast_margin.spice. The
+the loop testbench alone, for the 48 mismatch runs of the margin row.
+benches/droop_loop.sp takes the same loop with the droop pull-down held
+engaged, MCG at `iengage`, by DC feeds that the AC analysis does not see
+(design notes 2.19 and 3.15). It has no row. All three take the fast-loop
+measurement from benches/fast_margin.spice. The
 core-alone testbench (core_loop) feeds the
 bias pins from current sources at the bias block's values for each corner and
 temperature, and a servo of 10 uS into C_CTRL stands in for the EA. The
