@@ -45,8 +45,8 @@ MOS = {
     "f_mnc":   ("nmosHV",  4.0,   1,  1.00),
     "f_mb":    ("nmosHV", 10.0,  20,  1.00),
     "f_m2":    ("nmosHV", 10.0,   2,  0.45),
-    "f_mnd2":  ("nmosHV",  2.0,   1,  1.00),
-    "f_mni":   ("nmosHV",  2.0,   3,  1.00),
+    "f_mnd2":  ("nmosHV",  2.0,   1,  0.50),
+    "f_mni":   ("nmosHV",  2.0,   3,  0.50),
     "f_mrs":   ("nmosHV",  5.5,   1,  2.00),
     "f_md":    ("nmosHV",  2.0,   1,  0.45),
     "f_mpd1":  ("nmosHV",  5.3,   2,  0.60),
@@ -83,7 +83,7 @@ RES = {
     "f_rpc":   ("rhigh",  0.5,   36.0,   2),
     "f_rgb":   ("rhigh",  0.5,  360.0,  12),
     "f_rf":    ("rhigh",  0.5,  360.0,  12),
-    "f_rd":    ("rhigh",  0.5,   10.0,   2),
+    "f_rd":    ("rppd",   0.5,   30.0,   2),
     "f_rz":    ("rppd",   2.0,  154.0,   7),
 }
 
@@ -97,6 +97,7 @@ MIM = {
     "f_cgb":   26.0,
     "f_cf":    37.0,
     "f_cbh":   18.0,
+    "f_cd":    16.0,
 }
 
 # -----------------------------------------------------------------------------
@@ -171,6 +172,7 @@ NETS = {
     "f_cgb":   ("f.GB",     "VSS"),
     "f_cf":    ("f.QF",     "VIN"),
     "f_cbh":   ("f.VBH",    "VIN"),
+    "f_cd":    ("f.ND",     "VSENSE"),
 }
 
 PORTS = ["VIN", "VSS", "VOUT", "VSENSE", "VCTRL", "EN", "IBN_SH", "IBN_FVF",
@@ -207,10 +209,10 @@ ROWS = [
              ("f_mpd1", 2), "f_rd"])],
 ]
 
-# C_Z as a 2 x 2 block, with C_VG and C_GB below it beside the C_Z tails
+# C_Z as a 2 x 2 block, with the small plates below it beside the C_Z tails
 MIM_PLACE = [("f_cz1", 0, 0), ("f_cz2", 1, 0), ("f_cz3", 0, 1), ("f_cz4", 1, 1)]
 # plate, the C_Z tail it follows (None: the left edge)
-MIM_BELOW = {"f_cbh": None, "s_cvg": 0, "f_cgb": 1, "f_cf": 1}
+MIM_BELOW = {"f_cbh": None, "s_cvg": 0, "f_cd": 0, "f_cgb": 1, "f_cf": 1}
 
 # -----------------------------------------------------------------------------
 # Drawing rules (um)
@@ -527,7 +529,7 @@ def mim_block(y0):
     tails.append((side / 2, "Y", "top", y_block))
     tails.append((side + gap + side / 2, "f.Z", "bottom", y_block))
 
-    # C_VBH, C_VG, C_GB and C_F below it, each right of a C_Z tail or of the
+    # C_VBH, C_VG, C_D, C_GB and C_F below it, each right of a C_Z tail or of the
     # plate before it
     right = 0.0
     for name, after in MIM_BELOW.items():
@@ -584,7 +586,7 @@ def build():
         top_ = row(groups, y, row_lanes)
         last = index == len(ROWS) - 1
         mim_nets = (["Y", "f.Z", "VG", "VCTRL", "f.GB", "VSS", "f.QF", "VIN",
-                     "f.VBH"] if last else [])
+                     "f.VBH", "f.ND", "VSENSE"] if last else [])
         y = channel(index, top_ + 0.3, row_lanes, mim_nets) + 1.0
 
     # MIM tails land on the top channel

@@ -60,8 +60,9 @@ xmen   Y     EN    VIN   VIN   sg13_hv_pmos w=2u   l=0.45u   ; pass off while EN
 xm1b   ND    GB    VSENSE VSENSE sg13_hv_pmos w=16u  l=0.45u ng=2  ; 2 of M1's 20 fingers, 3.4 uA
 xrgb   VG    GB    VSS         rhigh        w=0.5u l=360u    ; 1 MOhm
 xcgb   GB    VSS               cap_cmim     w=26u  l=26u     ; 1 pF holds GB through a droop
-xmnd2  ND    ND    VSS   VSS   sg13_hv_nmos w=2u   l=1u          ; MNI at its length, so the 3x is a width ratio
-xmni   QH    ND    VSS   VSS   sg13_hv_nmos w=6u   l=1u    ng=3  ; 3x into QH
+xmnd2  ND    ND    VSS   VSS   sg13_hv_nmos w=2u   l=0.5u        ; short, so ND's pole sits near 200 MHz
+xmni   QH    ND    VSS   VSS   sg13_hv_nmos w=6u   l=0.5u  ng=3  ; 3x into QH, MND2's length
+xcd    ND    VSENSE            cap_cmim     w=16u  l=16u     ; 0.4 pF, the droop slope into ND
 
 * The sink at QH is split between the diode MCD and MSH, whose gate is QH
 * filtered over 2 us. At rest MSH carries 4/5 of it by the width ratio
@@ -85,7 +86,7 @@ xcbh   VBH   VIN               cap_cmim     w=18u  l=18u     ; 0.5 pF, holds VBH
 * Degenerated mirror into Y, 4x at rest and about 20x at full current, so
 * the pull-down grows faster than the shortfall.
 xmd    PD    PD    SD    VSS   sg13_hv_nmos w=2u   l=0.45u       ; with R_D, 4x into MPD1 at rest
-xrd    SD    VSS   VSS         rhigh        w=0.5u l=10u     ; 28 kOhm
+xrd    SD    VSS   VSS         rppd         w=0.5u l=30u     ; 16 kOhm, flat over temperature
 xmpd1  Y     PD    VSS   VSS   sg13_hv_nmos w=10.6u l=0.6u ng=2 ; at 0.45 um DIBL raised its idle gain with VIN
 
 * -----------------------------------------------------------------------------
