@@ -86,7 +86,7 @@ xcbh   VBH   VIN               cap_cmim     w=18u  l=18u     ; 0.5 pF, holds VBH
 * Degenerated mirror into Y, 4x at rest and about 20x at full current, so
 * the pull-down grows faster than the shortfall.
 xmd    PD    PD    SD    VSS   sg13_hv_nmos w=2u   l=0.45u       ; with R_D, 4x into MPD1 at rest
-xrd    SD    VSS   VSS         rppd         w=0.5u l=30u     ; 16 kOhm, flat over temperature
+xrd    SD    VSS   VSS         rppd         w=0.5u l=26u     ; 14 kOhm, flat over temperature
 xmpd1  Y     PD    VSS   VSS   sg13_hv_nmos w=10.6u l=0.6u ng=2 ; at 0.45 um DIBL raised its idle gain with VIN
 
 * -----------------------------------------------------------------------------
