@@ -114,10 +114,12 @@ test: venv
 	$(PYTHON) -m pytest -q
 
 # The configurations run side by side, each on its share of the cores in
-# eighths, roughly as their CPU time divides (doc/design_notes.rst, 3.12).
+# eighths, roughly as their CPU time divides (doc/design_notes.rst, 3.16).
+# The shares add up to nine, because the core configuration ends in the
+# first third of the run and its core then goes back to the others.
 # Each log is printed when its run ends.
 CORES  ?= $(shell nproc)
-SHARES := dinlo:5 dinlo_mismatch:2 dinlo_core:1
+SHARES := dinlo:5 dinlo_mismatch:3 dinlo_core:1
 
 signoff: venv $(GDS)
 	@mkdir -p build/logs; pids=""; \
