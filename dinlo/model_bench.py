@@ -12,13 +12,16 @@ from pathlib import Path
 import numpy as np
 
 from dinlo import model_fit as fit
+from dinlo import ring
 from dinlo.model_fit import FitError
+from dinlo.ring import RecordError
 
 ROOT = Path.cwd()
 MODEL = ROOT / "model" / "dinlo.va"
 STEP = ROOT / "benches" / "step.sp"
 FIXTURE = ROOT / "benches" / "fixture.spice"
 TOP = ROOT / "spice" / "dinlo.spice"
+RECORD = "step_vout.txt"
 
 PORTS = "VIN VSS VOUT VSENSE VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0"
 
@@ -361,8 +364,11 @@ def sink_runs(runner, op, devices, vdd):
     its gate at 0 V, and the Y pull-down by holding PD at 0 V. The VBH sink is
     its own extracted lines beside the core, with its gate on the bias line.
     """
+    # ND is held at 0 V, because with the copy off it floats on leakage and
+    # the sweep's operating point near 0.1 V fell back to a transient op.
     extra = [
         "vsn   SRC  0    1.2",
+        f"vnd   {probe('nd')} 0 0",
         f"vvg   {probe('vg')} SRC 0",
         f"vb2   {probe('vb2')} 0 0",
         f"vpd   {probe('pd')} 0 0",
@@ -476,12 +482,13 @@ def core_ac(runner, op, laws, vdd):
         params[name] = float(capacitance[index[quiet], index[swinging]])
     from_sense = fit.held_coupling(freq, admittance, responses("ac_from_sn.txt")[1], *FAST)
     from_y = fit.held_coupling(freq, admittance, responses("ac_from_y.txt")[1], *FAST)
-    params.update(c_gs1=from_sense[index["vg"]], c_gsc=from_sense[index["gb"]], c_gdp=from_y[index["pd"]])
+    params.update(c_gs1=from_sense[index["vg"]], c_gsc=from_sense[index["gb"]], c_d=from_sense[index["nd"]],
+                  c_gdp=from_y[index["pd"]])
 
     params["c_x"] = total["x"] - params["c_gd1"] - params["c_xb"]
     params["c_vg"] = total["vg"] - params["c_gs1"] - params["c_gd1"]
     params["c_gb"] = total["gb"] - params["c_gsc"] - params["c_gdc"]
-    params["c_nd"] = total["nd"] - params["c_gdc"] - params["c_gdi"] - params["c_ndp"]
+    params["c_nd"] = total["nd"] - params["c_gdc"] - params["c_gdi"] - params["c_ndp"] - params["c_d"]
     params["c_qh"] = total["qh"] - params["c_gdi"] - params["c_gsg"] - params["c_qhp"]
     params["c_f"] = total["qf"]
     params["c_bh"] = total["vbh"] - params["c_gsg"]
@@ -490,7 +497,7 @@ def core_ac(runner, op, laws, vdd):
     params["c_sd"] = total["sd"]
     params["c_ibn"] = total["line"] - params["c_xb"]
     nodes = ("c_x", "c_vg", "c_gb", "c_nd", "c_qh", "c_f", "c_bh", "c_n1", "c_pd", "c_sd", "c_ibn")
-    if min(params[name] for name in nodes + tuple(COUPLINGS)) <= 0:
+    if min(params[name] for name in nodes + tuple(COUPLINGS) + ("c_d",)) <= 0:
         raise BenchError("a node capacitance or coupling came out negative")
 
     # R_GB and R_F are the only paths from GB and QF at DC, and the bias line
@@ -602,6 +609,8 @@ def step_deck(vdd, top, before_control=()):
     text = STEP.read_text()
     if ".include fixture.spice" not in text or ".include ../spice/dinlo.spice" not in text:
         raise BenchError("benches/step.sp no longer includes fixture.spice and ../spice/dinlo.spice")
+    if f"wrdata {RECORD} v(vout) i(vload)" not in text:
+        raise BenchError(f"benches/step.sp no longer writes v(vout) and i(vload) to {RECORD}")
     text = text.replace(".include fixture.spice", f'.include "{FIXTURE}"')
     text = text.replace(".include ../spice/dinlo.spice", "\n".join(top))
     text = re.sub(r"(?m)^(\.param vdd=\S+.*)$", rf"\1\n.param vdd={vdd}", text, count=1)
@@ -619,9 +628,17 @@ def simulator_options(header_text):
     return lines
 
 
-def undershoot(runner, name, text):
+def step_run(runner, name, text):
+    """Undershoot and ring figures of one load step, its record kept as NAME_vout.txt."""
     log = runner.run(name, text)
-    return runner.values(name, log, ["undershoot_mv"])["undershoot_mv"]
+    found = runner.values(name, log, ["undershoot_mv"])
+    record = runner.folder / RECORD
+    if not record.is_file():
+        raise BenchError(f"{name} wrote no {RECORD}")
+    kept = record.replace(runner.folder / f"{name}_vout.txt")
+    time, (vout, load) = ring.read_record(kept, 2)
+    found.update(ring.figures(time, vout, load))
+    return found
 
 
 def model_parameters():
@@ -751,19 +768,23 @@ def main(argv):
     # default tolerances its few nodes let the time step pass over the minimum.
     compile_model(folder)
     top = simulator_options(Path(header).read_text()) + wrapper(folder / "dinlo_params.spice")
-    model = undershoot(runner, "step_model", step_deck(vdd, top, [f"pre_osdi {folder / 'dinlo.osdi'}"]))
-    transistors = undershoot(runner, "step_transistors",
-                             step_deck(vdd, [f'.include "{header}"', f'.include "{netlist}"', f'.include "{TOP}"']))
+    model = step_run(runner, "step_model", step_deck(vdd, top, [f"pre_osdi {folder / 'dinlo.osdi'}"]))
+    transistors = step_run(runner, "step_transistors",
+                           step_deck(vdd, [f'.include "{header}"', f'.include "{netlist}"', f'.include "{TOP}"']))
 
-    print(f"model_undershoot_mv = {model:.4f}")
-    print(f"undershoot_mv = {transistors:.4f}")
-    print(f"model_error_pct = {fit.error_pct(model, transistors):.4f}")
+    print(f"model_undershoot_mv = {model['undershoot_mv']:.4f}")
+    print(f"undershoot_mv = {transistors['undershoot_mv']:.4f}")
+    print(f"model_error_pct = {fit.error_pct(model['undershoot_mv'], transistors['undershoot_mv']):.4f}")
+    print(f"model_ring_decay = {model['ring_decay']:.4f}")
+    print(f"ring_decay = {transistors['ring_decay']:.4f}")
+    print(f"model_ring_late_mv = {model['ring_late_mv']:.4f}")
+    print(f"ring_late_mv = {transistors['ring_late_mv']:.4f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (BenchError, FitError, OSError) as error:
+    except (BenchError, FitError, RecordError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

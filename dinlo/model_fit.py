@@ -296,8 +296,8 @@ def droop_currents(params, laws, state, vin, vsense, gate, bias=1.0):
 
 def droop_capacitances(params):
     """Capacitance matrix of the droop states, couplings off the diagonal."""
-    c = np.diag([params["c_nd"] + params["c_gdc"], params["c_qh"], params["c_f"], params["c_bh"], params["c_n1"],
-                 params["c_pd"] + params["c_gdp"], params["c_sd"]])
+    c = np.diag([params["c_nd"] + params["c_gdc"] + params["c_d"], params["c_qh"], params["c_f"], params["c_bh"],
+                 params["c_n1"], params["c_pd"] + params["c_gdp"], params["c_sd"]])
     for first, second, name in DROOP_COUPLINGS:
         i, j = DROOP_NODES.index(first), DROOP_NODES.index(second)
         c[i, i] += params[name]
@@ -317,15 +317,16 @@ def droop_path(params, times, vin, vsense, gate, line, start):
     line = line - line[0]
     laws = droop_laws(params)
     inverse = np.linalg.inv(droop_capacitances(params))
-    gate_slope = np.gradient(gate, times)
-    into_gate = np.zeros(len(DROOP_NODES))
+    gate_slope, sense_slope = np.gradient(gate, times), np.gradient(vsense, times)
+    into_nd = np.zeros(len(DROOP_NODES))
 
     def slope(time, state):
         bias = math.exp(math.tanh(params["ibn_gain"] * float(np.interp(time, times, line))))
         currents = droop_currents(params, laws, state, vin, float(np.interp(time, times, vsense)),
                                   float(np.interp(time, times, gate)), bias)
-        into_gate[0] = params["c_gdc"] * float(np.interp(time, times, gate_slope))
-        return inverse @ (currents + into_gate)
+        into_nd[0] = (params["c_gdc"] * float(np.interp(time, times, gate_slope))
+                      + params["c_d"] * float(np.interp(time, times, sense_slope)))
+        return inverse @ (currents + into_nd)
 
     step = max(float(np.min(np.diff(times))), 1e-12)
     solved = solve_ivp(slope, (times[0], times[-1]), np.asarray(start, float), t_eval=times,

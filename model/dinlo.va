@@ -217,6 +217,7 @@ parameter real c_gb        = 1.0501e-12;   // F     core run, GB to VSS
 parameter real c_gsc       = 2.0372e-14;   // F     core run, GB to VSENSE
 parameter real c_nd        = 4.61526e-14;  // F     core run, ND to VSS
 parameter real c_gdc       = 1.89137e-15;  // F     core run, ND to GB
+parameter real c_d         = 4.3e-13;      // F     core run, C_D from ND to VSENSE
 parameter real c_qh        = 6.85728e-14;  // F     droop run, QH to VIN
 parameter real c_gdi       = 2.90044e-15;  // F     core run, QH to ND
 parameter real r_f         = 1.16957e+06;  // Ohm   core run, QH to QF
@@ -358,13 +359,14 @@ analog begin
     // Droop pull-down of Y
     // -------------------------------------------------------------------------
 
-    // copy into the ND diode, mirrored 3x into QH
+    // copy into the ND diode, mirrored 3x into QH, and C_D from VSENSE
     I(VSENSE, nd) <+ mos(V(VSENSE, gb), V(VSENSE, nd),
                          copy_k, copy_vt, copy_s, copy_n, copy_lam, copy_theta, copy_sigma);
     I(nd, VSS)    <+ mos(V(nd, VSS), V(nd, VSS),
                          nd_k, nd_vt, nd_s, nd_n, nd_lam, nd_theta, nd_sigma);
     I(nd, VSS)    <+ c_nd*ddt(V(nd, VSS));
     I(nd, gb)     <+ c_gdc*ddt(V(nd, gb));
+    I(nd, VSENSE) <+ c_d*ddt(V(nd, VSENSE));
     I(qh, VSS)    <+ mos(V(nd, VSS), V(qh, VSS),
                          mni_k, mni_vt, mni_s, mni_n, mni_lam, mni_theta, mni_sigma);
     I(qh, nd)     <+ c_gdi*ddt(V(qh, nd));

@@ -247,13 +247,14 @@ The parts of the regulator appear as follows.
   C_CTRL, and an output conductance. It compares VREF with the divider tap.
 * The droop pull-down: the droop copy of M1 with its gate on GB (the RC from
   VG, with the copy's gate capacitances) into the ND diode, mirrored 3x as
-  the sink at QH. At QH the diode MCD and MSH share the sink, and the gate of
-  MSH is QF, which follows QH through R_F and C_F, so MSH holds its resting
-  current through a droop. The common-gate MCG passes what MSH gives beyond
-  the sink into PD. Its gate is VBH, set by the replica pair MR1 and MR2 over
-  the VBH sink and held by C_BH. The PD diode MD, with R_D in its source,
-  mirrors into the pull-down of Y. The threshold and current limit of the
-  path follow from these laws and are given below.
+  the sink at QH, and C_D from VSENSE, which feeds the droop slope into ND.
+  At QH the diode MCD and MSH share the sink, and the gate of MSH is QF,
+  which follows QH through R_F and C_F, so MSH holds its resting current
+  through a droop. The common-gate MCG passes what MSH gives beyond the sink
+  into PD. Its gate is VBH, set by the replica pair MR1 and MR2 over the VBH
+  sink and held by C_BH. The PD diode MD, with R_D in its source, mirrors
+  into the pull-down of Y. The threshold and current limit of the path
+  follow from these laws and are given below.
 * The FVF bias line: the gate line of I_B and the VBH sink, as its deviation
   from rest with the conductance of its diode, its capacitance and the
   capacitance from X. Both sinks follow it as exp(tanh(ibn_gain V)), so a
@@ -404,8 +405,10 @@ def write(results, commands, points):
     lines += ["The locked row ``model_match`` holds ``model_error_pct`` at most 20 % at tt,",
               "slow and fast. The following table gives the figures of the testbench",
               "``model`` at each corner's own supply and temperature. The transistor",
-              "figure is benches/step.sp on the extracted core, the model figure the same",
-              "deck on the model fitted at that corner.", ""]
+              "figures are benches/step.sp on the extracted core, the model figures the",
+              "same deck on the model fitted at that corner. The decay is ``ring_decay``",
+              "of dinlo/ring.py on each run's record of VOUT, and it reads 0 where the",
+              "ring after the first dip has no pair of swings to compare.", ""]
     rows = []
     for corner in CORNERS:
         run = results["bench"][corner]
@@ -413,8 +416,10 @@ def write(results, commands, points):
         vdd, temp = points[corner]
         rows.append([corner, f"{vdd:g} V, {temp:g} C", number(figures.get("model_undershoot_mv")),
                      number(figures.get("undershoot_mv")), number(figures.get("model_error_pct")),
+                     number(figures.get("model_ring_decay"), 2), number(figures.get("ring_decay"), 2),
                      "met" if figures.get("model_error_pct", math.inf) <= 20 else (run["error"] or "missed")])
-    lines += table(["Corner", "Point", "Model (mV)", "Transistors (mV)", "Error (%)", "Status"], rows)
+    lines += table(["Corner", "Point", "Model (mV)", "Transistors (mV)", "Error (%)", "Decay, model",
+                    "Decay, transistors", "Status"], rows)
 
     lines += heading("5. Records", "=")
     lines += ["The following sweeps run on the model alone, each corner on its own card",

@@ -60,9 +60,9 @@ xmen   Y     EN    VIN   VIN   sg13_hv_pmos w=2u   l=0.45u   ; pass off while EN
 xm1b   ND    GB    VSENSE VSENSE sg13_hv_pmos w=16u  l=0.45u ng=2  ; 2 of M1's 20 fingers, 3.4 uA
 xrgb   VG    GB    VSS         rhigh        w=0.5u l=360u    ; 1 MOhm
 xcgb   GB    VSS               cap_cmim     w=26u  l=26u     ; 1 pF holds GB through a droop
-xmnd2  ND    ND    VSS   VSS   sg13_hv_nmos w=2u   l=0.5u        ; short, so ND's pole sits near 200 MHz
+xmnd2  ND    ND    VSS   VSS   sg13_hv_nmos w=2u   l=0.5u        ; short: less gate load on ND, MNI's length
 xmni   QH    ND    VSS   VSS   sg13_hv_nmos w=6u   l=0.5u  ng=3  ; 3x into QH, MND2's length
-xcd    ND    VSENSE            cap_cmim     w=16u  l=16u     ; 0.4 pF, the droop slope into ND
+xcd    ND    VSENSE            cap_cmim     w=16u  l=16u     ; 0.4 pF: the droop's slope cuts QH's sink early
 
 * The sink at QH is split between the diode MCD and MSH, whose gate is QH
 * filtered over 2 us. At rest MSH carries 4/5 of it by the width ratio
@@ -83,10 +83,12 @@ xmr2   VBH   VBH   N1    VIN   sg13_hv_pmos w=16u  l=0.45u ng=2  ; replica of MC
 xmrs   VBH   IBN   VSS   VSS   sg13_hv_nmos w=5.5u l=2u          ; 0.7 uA, long so VIN moves it little
 xcbh   VBH   VIN               cap_cmim     w=18u  l=18u     ; 0.5 pF, holds VBH against the QH swing
 
-* Degenerated mirror into Y, 4x at rest and about 20x at full current, so
-* the pull-down grows faster than the shortfall.
-xmd    PD    PD    SD    VSS   sg13_hv_nmos w=2u   l=0.45u       ; with R_D, 4x into MPD1 at rest
-xrd    SD    VSS   VSS         rppd         w=0.5u l=26u     ; 14 kOhm, flat over temperature
+* Degenerated mirror into Y, 4x by size. Its gain is 1.1x to 2.7x at
+* 0.1 uA, about 9x at 10 uA and 15x at 20 uA (DC sweep of MD, R_D and
+* MPD1 alone, Y at 0.8 V, tt, -40 to 105 C), so the pull-down grows faster
+* than the shortfall.
+xmd    PD    PD    SD    VSS   sg13_hv_nmos w=2u   l=0.45u       ; diode of the 4x mirror
+xrd    SD    VSS   VSS         rppd         w=0.5u l=26u     ; 13.5 kOhm at tt, flat over temperature
 xmpd1  Y     PD    VSS   VSS   sg13_hv_nmos w=10.6u l=0.6u ng=2 ; at 0.45 um DIBL raised its idle gain with VIN
 
 * -----------------------------------------------------------------------------

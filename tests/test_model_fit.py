@@ -12,6 +12,8 @@ import pytest
 
 from dinlo import model_bench as bench
 from dinlo import model_fit as fit
+from dinlo import ring
+from signals import REST, pulses, ring as damped, write_record
 
 PMOS = {"k": 2.4e-5, "vt": 0.58, "s": 0.036, "n": 1.5, "lam": 0.09, "theta": 0.2, "sigma": 0.002}
 NMOS = {"k": 1.1e-5, "vt": 0.63, "s": 0.033, "n": 1.5, "lam": 0.10, "theta": 0.15, "sigma": 0.018}
@@ -196,8 +198,8 @@ def test_divider_with_a_repeated_code_fails():
 # -----------------------------------------------------------------------------
 
 def droop_params():
-    params = {"irs_i0": 0.9e-6, "irs_lam": 0.07, "irs_knee": 0.06, "r_f": 1.17e6, "r_d": 33e3,
-              "c_nd": 46e-15, "c_gdc": 3e-15, "c_gdi": 5e-15, "c_qh": 50e-15, "c_f": 2.2e-12, "c_gsg": 6e-15,
+    params = {"irs_i0": 0.9e-6, "irs_lam": 0.07, "irs_knee": 0.06, "r_f": 1.17e6, "r_d": 16e3,
+              "c_nd": 40e-15, "c_d": 430e-15, "c_gdc": 3e-15, "c_gdi": 5e-15, "c_qh": 50e-15, "c_f": 2.2e-12, "c_gsg": 6e-15,
               "c_bh": 0.55e-12, "c_n1": 36e-15, "c_pd": 50e-15, "c_gdp": 4e-15, "c_ndp": 4e-15, "c_qhp": 4e-15,
               "c_sd": 12e-15, "ibn_gain": 18.6}
     laws = {"copy": dict(PMOS, k=2.4e-6), "nd": dict(NMOS, k=4.4e-7, vt=0.6), "mni": dict(NMOS, k=1.3e-6, vt=0.6),
@@ -242,6 +244,17 @@ def test_droop_capacitances_recovered():
     fitted, rms = fit.fit_droop_capacitances(guess, times, VIN, vsense, gate, line, observed)
     assert rms < 1e-3
     assert (fitted["c_qh"], fitted["c_pd"]) == pytest.approx((50e-15, 50e-15), rel=0.02)
+
+
+def test_sense_slope_pulls_nd_through_c_d():
+    params = droop_params()
+    times, vsense, gate, line, observed = droop_waveforms(params)
+    rest = [observed[name][0] for name in fit.DROOP_NODES]
+    without = fit.droop_path(dict(params, c_d=1e-18), times, VIN, vsense, gate, line, rest)
+    nd, qh = fit.DROOP_NODES.index("nd"), fit.DROOP_NODES.index("qh")
+    early = (times > 10e-9) & (times <= 14e-9)
+    assert np.all(observed["nd"][early] < without[nd][early])
+    assert np.all(observed["qh"][early] > without[qh][early])
 
 
 def test_bias_line_moves_the_replica_gate():
@@ -362,6 +375,34 @@ def test_step_deck_keeps_the_bench_and_sets_the_corner():
     assert text.index(".param vdd=3.3") < text.index(".param vdd=2.7")
     assert text.index("pre_osdi /x/dinlo.osdi") < text.index("tran ")
     assert "iload" in text and "set num_threads=1" in text
+
+
+def test_step_deck_without_its_record_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "step.sp"
+    deck.write_text(bench.STEP.read_text().replace(f"wrdata {bench.RECORD}", "wrdata other.txt"))
+    monkeypatch.setattr(bench, "STEP", deck)
+    with pytest.raises(bench.BenchError, match=bench.RECORD):
+        bench.step_deck(3.3, ['.include "model.spice"'])
+
+
+def test_step_runs_keep_their_records_and_read_the_ring(tmp_path, monkeypatch):
+    time = np.arange(0, 60e-6, 5e-9)
+    load = pulses(time, [40e-6], [50e-6])
+    rings = {"step_model": 0.3, "step_transistors": 0.1}
+
+    def fake(name, text):
+        vout = REST + damped(time - 40e-6, rings[name], 0.08) - damped(time - 50e-6, rings[name], 0.05)
+        write_record(tmp_path / bench.RECORD, time, vout, load)
+        return "undershoot_mv = 80.0\n"
+
+    runner = bench.Runner(tmp_path, "h", "n", 3.3)
+    monkeypatch.setattr(runner, "run", fake)
+    found = {name: bench.step_run(runner, name, "") for name in rings}
+    for name, zeta in rings.items():
+        time_read, (vout, load_read) = ring.read_record(tmp_path / f"{name}_vout.txt", 2)
+        assert found[name] == dict(ring.figures(time_read, vout, load_read), undershoot_mv=80.0)
+    assert found["step_model"]["ring_decay"] < found["step_transistors"]["ring_decay"]
+    assert not (tmp_path / bench.RECORD).exists()
 
 
 def test_simulator_options_without_the_seed():
