@@ -5,7 +5,7 @@ dinlo droop-loop testbench
 
 .include fixture.spice
 .include ../spice/dinlo.spice
-.param vdd=3.3 code=16 iload=5m iengage=0 cservo=1
+.param vdd=3.3 code=16 iload=5m iengage=0 cservo=1p
 
 * supplies and pins
 vsup   SUP   0     {vdd}
@@ -29,8 +29,10 @@ ipf    0      VSENSE dc 0 ac 0
 * -----------------------------------------------------------------------------
 
 * The path is held on by DC currents set from replicas of MD and MPD1. Each
-* passes a low-pass of cservo with its pole far below the sweep, so the loop
-* at AC is the circuit's own.
+* passes a low-pass of cservo. On the damped core Newton finds no engaged
+* point, and 1 pF lets the servo settle within the 25 us transient fallback
+* (design notes 3.17). Its poles, 1.6 kHz behind 100 MOhm and 160 kHz behind
+* 1 MOhm, lie 40 times or more below the lowest crossing of the sweep.
 
 * MCG current from a replica of MD
 erpd   RPD   0     xdut.xcore.xfvf_pd 0 1
@@ -74,8 +76,8 @@ let imcg_ua   = 1e6*i(vmcg)
 let ipd_ua    = 1e6*i(vpd)
 print pd_v vsg_qh_v y_v iqh_ua imcg_ua ipd_ua
 
-* A transient fallback of the operating point leaves the low-passes empty
-* and the path idle.
+* A fallback point whose servo has not settled leaves MCG short of iengage,
+* and below half of it the deck prints no figure.
 let engaged = imcg_ua gt 0.5e6*@iset[dc]
 let regulating = regulating and (engaged or @iset[dc] eq 0)
 if not regulating

@@ -38,6 +38,9 @@ ROWS = [
     ("Shutdown current", "EN low for 22 us, tt only", "iq", "ioff_na", "", "nA", "{:.1f}"),
     ("Undershoot", "10 uA to 5 mA in 10 ns", "step", "undershoot_mv", "", "mV", "{:.1f}"),
     ("Settle error", "from 1 us after the step", "step", "settle_mv", "", "mV", "{:.1f}"),
+    ("Ring decay", "per half cycle after the first dip of the step", "step", "ring_decay", "", "-", "{:.2f}"),
+    ("Late ring", "largest fall of VOUT 0.5 us to 1 us after the step", "step", "ring_late_mv", "", "mV",
+     "{:.2f}"),
     ("Release overshoot", "5 mA to 10 uA in 10 ns", "step", "overshoot_mv", "", "mV", "{:.1f}"),
     ("Release settle error", "from 1 us after the release", "step", "release_settle_mv", "", "mV", "{:.1f}"),
     ("Fast-loop phase margin", "10 uA", "loop", "pm_fast_deg", "iload_10u", "deg", "{:.1f}"),
@@ -60,10 +63,17 @@ ROWS = [
 # Reading the runs
 # -----------------------------------------------------------------------------
 
+# Runs at a partial step or another array capacitance are the damping rows'
+# own points, so a row takes them only where its filter names them.
+SWEPT = ("istep_", "cload_")
+
+
 def run_logs(folder, bench, where):
     logs = []
     for run in sorted((folder / bench).glob("*/")):
         if where and where not in run.name:
+            continue
+        if any(swept in run.name and swept not in where for swept in SWEPT):
             continue
         for name in ("run.log", "command.log"):
             if (run / name).is_file():
