@@ -188,7 +188,9 @@ def load_edges(deck):
     match = re.search(r"^iload\s+\S+\s+\S+\s+pwl\(([^)]*)\)", deck, re.M | re.I)
     if not match:
         raise PlotError("the deck has no iload PWL")
-    words = [spice_number(word) for word in match[1].split()]
+    params = dict(re.findall(r"(\w+)=(\S+)", " ".join(re.findall(r"^\.param\s+(.*)$", deck, re.M | re.I))))
+    words = [spice_number(params.get(word[1:-1], word) if word.startswith("{") else word)
+             for word in match[1].split()]
     times, levels = words[0::2], words[1::2]
     rises = [times[index - 1] for index in range(1, len(levels)) if levels[index] > 2 * levels[index - 1] > 0]
     falls = [times[index - 1] for index in range(1, len(levels)) if 2 * levels[index] < levels[index - 1]]

@@ -123,10 +123,11 @@ def model_step(runner, osdi, card, vdd, name, cload=None, edge=None):
     if cload is not None:
         text = text.replace(f".param vdd={vdd}", f".param vdd={vdd}\n.param cload={cload:g}n", 1)
     if edge is not None:
-        pattern = r"40u 10u 40\.01u 5m 50u 5m 50\.01u 10u"
+        pattern = r"40u 10u 40\.01u \{istep\} 50u \{istep\} 50\.01u 10u"
         if not re.search(pattern, text):
             raise bench.BenchError("benches/step.sp no longer holds the 40 us and 50 us edges")
-        text = re.sub(pattern, f"40u 10u {40e-6 + edge * 1e-9:.6g} 5m 50u 5m {50e-6 + edge * 1e-9:.6g} 10u", text)
+        text = re.sub(pattern, f"40u 10u {40e-6 + edge * 1e-9:.6g} {{istep}} 50u {{istep}} {50e-6 + edge * 1e-9:.6g} 10u",
+                      text)
     try:
         log = runner.run(name, text)
         found = runner.values(name, log, ["undershoot_mv", "settle_mv"])

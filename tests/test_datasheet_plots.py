@@ -68,6 +68,14 @@ def test_load_edges_of_the_step_deck():
     assert release == pytest.approx(50e-6)
 
 
+def test_load_edges_read_the_step_size_from_its_parameter():
+    deck = (CASES / "plots_run.sp").read_text().replace("40.01u 5m 50u 5m", "40.01u {istep} 50u {istep}")
+    deck = ".param vdd=3.3 istep=2.5m\n" + deck
+    assert load_edges(deck) == (pytest.approx(40e-6), pytest.approx(50e-6))
+    with pytest.raises(PlotError):
+        load_edges(deck.replace("istep=2.5m", "other=2.5m"))
+
+
 def test_netlist_note():
     assert netlist_note("* The cells\n* dinlo_core, extracted by Magic\n.subckt dinlo_core").startswith("extracted")
     assert netlist_note(".subckt dinlo_core VIN VSS") == "dinlo_core schematic"

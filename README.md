@@ -191,8 +191,8 @@ BENCH=step CORNER=slow` runs one testbench at one corner while designing.
 `make blocks` runs the bias, EA and divider testbenches at every corner and
 crossing and writes doc/blocks.rst. `make droop-loop` runs the engaged droop loop at
 tt, 3.3 V, 27 C and at slow, 105 C and fast, -40 C, both at 2.7 V, for the
-MCG currents in `IENGAGE`, each point into its own folder under
-build/signoff/droop_loop. `make cload` sweeps the array
+MCG currents in `IENGAGE` (0, 3 uA and 8 uA unless set), each point into
+its own folder under build/signoff/droop_loop. `make cload` sweeps the array
 capacitance and writes doc/cload.rst. `make plots` draws the datasheet's
 plots (doc/plot_*.png) from runs of the step, loop, psrr, startup and trim
 testbenches that it starts itself, and the capacitance plot from
@@ -232,8 +232,9 @@ analyses only when the operating point regulates: VOUT within 45 mV of
 figure, which fails the row. benches/loop_fast.sp is the fast loop of
 the loop testbench alone, for the 48 mismatch runs of the margin row.
 benches/droop_loop.sp takes the same loop with the droop pull-down held
-engaged, MCG at `iengage`, by DC feeds that the AC analysis does not see
-(design notes 2.19 and 3.15). It has no row. All three take the fast-loop
+engaged, MCG at `iengage`, by DC feeds behind low-passes that lie 40 times
+or more below its crossings (design notes 2.19, 3.15 and 3.17). It has no
+row. All three take the fast-loop
 measurement from benches/fast_margin.spice. The
 core-alone testbench (core_loop) feeds the
 bias pins from current sources at the bias block's values for each corner and
