@@ -15,6 +15,9 @@ GDS     := build/gds/dinlo_core.gds
 OSDI    := build/model/dinlo.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc step loop psrr startup ramp iq
+# The step bench also carries the damping rows' partial steps and arrays;
+# these hold it at the 5 mA step into 1 nF.
+AT_step := --at istep=5m --at cload=1n
 
 .PHONY: all venv sim regulator blocks droop-loop cload datasheet plots signoff test check divider layout layout-png model model-records
 
@@ -43,7 +46,8 @@ sim: venv $(GDS)
 
 # the regulator's benches at the typical corner
 regulator: venv $(GDS)
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --at vdd=3.3 --at temp=27
+	signoff sim $(CONFIG) $(filter-out step,$(BENCHES)) --corner tt --at vdd=3.3 --at temp=27
+	signoff sim $(CONFIG) step --corner tt --at vdd=3.3 --at temp=27 $(AT_step)
 	signoff sim $(CONFIG) trim --corner tt --samples 2
 
 # block testbenches at every corner and crossing, written to doc/blocks.rst
@@ -69,7 +73,8 @@ cload: venv $(GDS)
 # electrical characteristics of doc/datasheet.rst, after a whole signoff run
 datasheet: venv $(GDS)
 	@for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt --at vdd=3.3 --at temp=27 || exit 1; \
+	    at=""; [ $$bench = step ] && at="$(AT_step)"; \
+	    signoff sim $(CONFIG) $$bench --corner tt --at vdd=3.3 --at temp=27 $$at || exit 1; \
 	done
 	$(PYTHON) scripts/datasheet_table.py
 

@@ -67,7 +67,7 @@ and FVF) is drawn, and the other blocks are given as netlists.
    * - ``dinlo_divider``
      - rhigh divider with a 32-tap switch tree, ratio 0.5 at code 16
 
-The core layout (``layout/dinlo_core.py``) is 171 um by 315 um.
+The core layout (``layout/dinlo_core.py``) is 180.9 um by 342.6 um.
 
 .. image:: dinlo_core_layout.png
    :width: 60 %
@@ -204,32 +204,46 @@ room.
      - Unit
    * - Fast-loop phase margin
      - fast, -40 C, 2.7 V, 10 uA
-     - 62.73
-     - 64.77
-     - 0.55
+     - 62.99
+     - 64.38
+     - 0.44
      - 45 min
      - deg
    * - Fast-loop phase margin
      - fast, -40 C, 2.7 V, 5 mA
-     - 56.68
-     - 58.98
-     - 0.49
+     - 57.88
+     - 59.42
+     - 0.37
      - 45 min
      - deg
    * - Undershoot
      - slow, 105 C, 2.7 V, 10 uA to 5 mA in 10 ns
-     - 78.33
-     - 91.73
-     - 3.34
+     - 84.65
+     - 91.08
+     - 1.90
      - 100 max
      - mV
    * - Settle error
      - slow, 105 C, 2.7 V, from 1 us after the step
-     - 4.51
-     - 6.30
-     - 0.39
+     - 6.15
+     - 7.71
+     - 0.34
      - 10 max
      - mV
+   * - Ring decay
+     - slow, 105 C, 3.6 V, per half cycle after the first dip
+     - 0.394
+     - 0.473
+     - 0.020
+     - 0.5 max
+     - -
+   * - Ring decay
+     - slow, 105 C, 2.7 V, per half cycle after the first dip
+     - 0
+     - 0.410
+     - 0.155
+     - 0.5 max
+     - -
 
 The loop gain of both loops, the load step and the supply rejection are
 drawn below. Each plot names its run.
@@ -260,12 +274,24 @@ droop pull-down compared a copy of M1 with a sink, and has not been re-run
 on the core with the self-referenced droop path. The range of section 4.2
 is therefore 1 nF to 2 nF until it is.
 
+The droop response after the first dip is damped from 1 nF to 4 nF: the
+per-half-cycle decay of the ring reads at most 0.423 at 1 nF over every
+corner, VIN and temperature and 0 at 4 nF (slow, 3.6 V, -40 C and 105 C),
+against 0.5 as the design's limit (``signoff run --release
+signoff/dinlo.toml``, extracted core). At 0.5 nF the response rings at
+0.670 to 0.687 per half cycle at the same points, with no sustained
+oscillation (``ring_late_mv`` 0 from 0.5 us to 1 us), and undershoots by
+93.9 mV to 113.9 mV. A damped response is
+therefore given for 1 nF to 4 nF.
+
 The plot below gives the undershoot of the Verilog-A model over 0.25 nF to
-8 nF at each corner's own supply and temperature (``make model-records``,
-run on the model of the earlier core).
-From 0.5 nF to 4 nF the model lies within 1 mV to 4 mV of the transistors.
-At 0.25 nF the model settles into a limit cycle, so those three points
-describe the model and not the regulator (``doc/model.rst``).
+8 nF at each corner's own supply and temperature (``make model-records``
+on the model of the damped core, ``doc/model.rst``, section 5.1). At 1 nF
+the model lies within 1.3 % of the transistors (section 10). The
+transistors' capacitance sweep ran on the earlier core, so the two are not
+compared at the other capacitances. At 8 nF the model's droop path stays
+in a limit cycle at tt and slow, so those points describe the model and
+not the regulator.
 
 .. image:: plot_cload.png
    :width: 80 %
@@ -330,8 +356,8 @@ ngspice deck loads before it instantiates the model in place of ``dinlo``.
 Its parameters come from block runs at each corner, and the ``model``
 testbench compares its undershoot with that of the transistors (row
 model_match, at most 20 %). The following table gives the agreement from
-``signoff sim signoff/dinlo.toml model`` at each corner on the extracted
-core with the self-referenced droop path.
+the ``model`` runs of ``signoff run --release signoff/dinlo.toml`` at
+each corner on the extracted core with the damped droop path.
 
 .. list-table::
    :header-rows: 1
@@ -342,21 +368,21 @@ core with the self-referenced droop path.
      - Transistors
      - Error
    * - tt, 3.3 V, 27 C
-     - 74.0 mV
-     - 74.1 mV
-     - 0.15 %
+     - 75.6 mV
+     - 76.1 mV
+     - 0.72 %
    * - slow, 2.7 V, -40 C
-     - 75.9 mV
-     - 74.6 mV
-     - 1.63 %
+     - 77.7 mV
+     - 77.1 mV
+     - 0.67 %
    * - fast, 3.6 V, 105 C
-     - 75.3 mV
-     - 76.3 mV
-     - 1.35 %
+     - 78.0 mV
+     - 79.0 mV
+     - 1.30 %
 
-The model is held to the transistors on the undershoot alone. Its own step
-deck at tt (``model`` run, 3.3 V, 27 C) brings VOUT back within 11.2 mV of
-its pre-step level 0.5 us after the edge with no sustained ringing, but its
-tail was not compared with the transistors', so settle and release figures
-should be taken from the transistors. ``doc/model.rst`` gives its parameters, how they are fitted,
+The model is held to the transistors on the undershoot alone. Its ring
+after the first dip decays at 0.40, 0 and 0.44 per half cycle at tt, slow
+and fast, against 0.37, 0 and 0.41 on the transistors (``model`` runs of
+the sign-off), but its tail was not compared with the transistors', so
+settle and release figures should be taken from the transistors. ``doc/model.rst`` gives its parameters, how they are fitted,
 and the records that were run on it.

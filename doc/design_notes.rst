@@ -641,6 +641,360 @@ which keeps the 4x to 20x mirror at DC and lowers its gain and the PD pole
 above a few megahertz, is the strongest lever found. Its cost on the first
 dip has not been run. The circuit is unchanged, and the ring stays open.
 
+2.20 Damping the engaged droop loop
+-----------------------------------
+
+The loop of note 2.19 rang after every droop. The damping rows of
+signoff/dinlo.toml and ``mm_ring_decay`` of signoff/dinlo_mismatch.toml
+were first run on the landed core (``signoff sim`` with the new rows,
+extracted core, 1 nF unless named). They failed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - Limit
+     - Landed, worst
+     - Where
+   * - ``ring_decay``
+     - at most 0.5
+     - 0.937 (0.62 at best)
+     - slow, -40 C, 3.6 V
+   * - ``partial_ring_decay_hot`` and ``_cold``, 2.5 mA
+     - at most 0.5
+     - 0.716 and 0.612
+     - slow, 105 C, 2.7 V and fast, -40 C, 2.7 V
+   * - ``release_ring_late``
+     - at most 2 mV
+     - 2.13 mV
+     - fast, -40 C, 2.7 V
+   * - ``cload_ring_decay_small``, 0.5 nF
+     - at most 0.5
+     - 1.10 and 1.09, a limit cycle with 176 mV of settle error
+     - slow, 3.6 V, 105 C and -40 C
+   * - ``pattern_ring_decay``
+     - at most 0.5
+     - 0.959
+     - slow, 2.7 V
+   * - ``pattern_pd_left``
+     - at most 20 mV
+     - 79.5 mV and 30.2 mV
+     - slow, 2.7 V, -40 C and 105 C
+   * - ``mm_ring_decay``
+     - at most 0.5 in every sample
+     - 0.819 to 0.887, all 24 samples failing
+     - slow, 105 C, 3.6 V
+
+At 4 nF the landed path did not ring (``cload_ring_decay_large`` 0), and the
+pattern's second overshoot (0.72 mV) held. The rows therefore catch R22 and
+R27 of the review.
+
+Each change below ran in a scratch copy of the extracted core on the step
+deck, 5 ns time step, at three points: slow, -40 C, 3.6 V, where the landed
+path rang most (A); slow, 105 C, 2.7 V, where the undershoot is largest
+(B); and point A with 0.5 nF (C). Each cell gives ``ring_decay`` and the
+undershoot in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Change
+     - A
+     - B
+     - C, 0.5 nF
+   * - landed
+     - 0.937, 69.1
+     - 0.848, 84.2
+     - 1.10, 138
+   * - M_Z at twice the width
+     - 0.846, 70.9
+     - 0.633, 87.3
+     - not run
+   * - M_Z at 1 um, or removed
+     - oscillates
+     - oscillates
+     - not run
+   * - R_D halved (rhigh)
+     - 0.690, 77.1
+     - not run
+     - not run
+   * - 3 pF across R_D
+     - 0.441, 104.2
+     - 0.397, 104.3
+     - 0.755, 164
+   * - 0.1 pF from Y to PD
+     - 0.874, 113.4
+     - 0.786, 125.3
+     - 0.974, 183
+   * - C_Z halved
+     - 0.919, 69.0
+     - 0.803, 84.0
+     - limit cycle
+   * - pass device at half width
+     - 0.838, 73.4
+     - 0.575, 89.4
+     - 0.998, 111
+   * - 1 pF from VSENSE to ND
+     - 0.721, 69.8
+     - not run
+     - not run
+   * - MND2 and MNI at 0.5 um
+     - 0.946, 65.8
+     - 0.823, 81.6
+     - limit cycle
+   * - the same, and 1 pF from VSENSE to ND
+     - 0.895, 56.6
+     - 0.642, 79.2
+     - limit cycle
+   * - the same, and R_D as 30 um of rppd
+     - 0.464, 64.3
+     - 0.398, 85.3
+     - 0.748, 88
+   * - the same, and M_Z at twice the width
+     - 0, 66.4
+     - 0, 89.1
+     - 0.515, 91
+
+Every change that lowers the engaged loop's gain at the ring frequency
+damps it and costs undershoot, because the same gain pulls Y down in the
+first dip: the capacitor across R_D damps best and adds 20 mV. A capacitor
+from Y to PD (Miller) adds more still. C_Z and the pass device move the
+output pole and do little. The chosen change buys undershoot first and
+then spends it on damping.
+
+* MND2 and MNI at 0.5 um instead of 1 um. Their gate capacitance sets the
+  ND pole, and the shorter pair brings the pull-down earlier (81.6 mV
+  against 84.2 mV at B).
+* C_D, a 0.4 pF MIM plate from VSENSE to ND. The droop's slope pulls ND
+  down through it and cuts the sink of QH before the copy's current falls,
+  a lead on the droop (79.2 mV at B with 1 pF). 0.38 pF and 1 pF gave the
+  same figures within 0.3 mV, so the smaller plate was kept.
+* R_D in rppd. In rhigh R_D was 38.0 kOhm at -40 C, 32.7 kOhm at 27 C and
+  27.3 kOhm at 105 C (10 um, DC run), so the mirror's gain at full current
+  was highest cold, where the landed path rang most. rppd is flat over
+  temperature, and its length sets the gain at full current. 30 um damped every corner but sample 18 of the
+  mismatch run read 0.508 at slow, 105 C, 3.6 V; 24 um gave 88.2 mV at B,
+  above the 88 mV target; 26 um (13.5 kOhm at tt) was kept. A DC sweep of
+  MD, R_D and MPD1 alone (Y at 0.8 V, tt) gives the mirror's gain as 1.1x to
+  2.7x at 0.1 uA, about 9x at 10 uA and 15x at 20 uA from -40 C to 105 C.
+* M_Z stays at 3 um. At twice the width the response is damped even at
+  0.5 nF (0.515), but the release overshoot rose to 82.3 mV (slow, 105 C,
+  2.7 V) against the landed 81.6 mV, and the release settle to 12.2 mV
+  against its 10 mV target. The order of the targets (R24 of the review)
+  holds the release overshoot to the landed 81.6 mV, so M_Z was kept.
+
+At 0.5 nF the limit cycle is gone, but the ring decays at 0.687 per half
+cycle at slow, 105 C, 3.6 V and 0.670 at -40 C, because half the array
+doubles the gain of the output integrator and the engaged loop crosses
+higher among the detector poles. Three attempts, each in a scratch copy of
+the extracted core at slow, -40 C, 3.6 V, 0.5 nF, were recorded: the path
+as built (0.670); M_Z at twice the width (0.515, which costs the release as
+above); and a lower gain of the path, the copy of M1 at one finger (0.555
+with 102.0 mV of undershoot at 0.5 nF), R_D at 22 um (0.624) and C_D at
+2 pF (0.781). A lower gain costs the 1 nF undershoot, which comes first in
+the order of the targets: R_D at 24 um already gives 88.2 mV at point B.
+``cload_ring_decay_small`` therefore stays open in signoff/pending with its
+figure, and the datasheet gives 1 nF to 4 nF as the range of a damped
+response.
+
+The core was redrawn with the three changes (layout/dinlo_core.py, DRC
+clean, LVS a match, 180.9 um by 342.6 um). The figures of the drawn design
+are the sign-off run's, section 2 of the README, and are summarised here
+(``step`` and ``pattern`` of signoff/dinlo.toml and ``step`` of
+signoff/dinlo_mismatch.toml, extracted core, 5 ns time step).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Landed, worst
+     - Damped, worst
+     - Where, damped
+   * - ``ring_decay``, 1 nF, 12 points
+     - 0.937
+     - 0.423
+     - slow, 105 C, 3.6 V
+   * - ``ring_late_mv``, 1 nF
+     - not kept
+     - 0.32 mV
+     - fast, -40 C, 2.7 V
+   * - ``ring_decay``, 1 mA and 2.5 mA steps
+     - 0.716
+     - 0
+     - every point
+   * - ``ring_decay``, 0.5 nF
+     - 1.10 (limit cycle)
+     - 0.687
+     - slow, 105 C, 3.6 V
+   * - ``ring_decay``, 4 nF
+     - 0
+     - 0
+     - every point
+   * - ``pattern_ring_decay``
+     - 0.959
+     - 0.381
+     - slow, 105 C, 2.7 V
+   * - ``mm_ring_decay``, 24 samples, 3.6 V
+     - 0.887
+     - 0.473 (sample 18)
+     - slow, 105 C
+   * - ``undershoot_mv``, 1 nF
+     - 84.2 mV
+     - 87.6 mV
+     - slow, 105 C, 2.7 V
+   * - ``mm_undershoot``, 24 samples
+     - 91.7 mV
+     - 91.1 mV (sample 14)
+     - slow, 105 C, 2.7 V
+   * - ``pm_fast``
+     - 53.25 deg
+     - 56.23 deg
+     - fast, 5 mA, 105 C, 3.6 V
+   * - ``mm_pm_fast``, 5 mA
+     - 56.68 deg
+     - 57.88 deg (sample 15)
+     - fast, -40 C, 2.7 V
+   * - release ``overshoot_mv``
+     - 81.6 mV
+     - 81.9 mV
+     - slow, -40 C, 2.7 V
+   * - ``release_settle_mv``
+     - 8.5 mV
+     - 10.08 mV
+     - tt, -40 C, 3.6 V
+   * - ``iq_ua`` at tt
+     - 84.7 uA
+     - 89.1 uA
+     - tt
+
+Two figures of the design's own moved the wrong way and are open in
+signoff/pending. The release overshoot is 0.3 mV above the landed 81.6 mV
+that the order of the targets holds it to, and the release settle error
+reads 10.08 mV against its 10 mV target at tt, -40 C, 3.6 V (9.64 mV at
+fast, -40 C, 3.6 V). Both come from the dip after the release that the
+shorter detector mirror deepens (note 2.21), and the release work of the
+next issue takes them up. The quiescent current at tt rose by 4.4 uA and
+holds the 90 uA target; the cause, most likely the QH sink of the shorter
+MNI at its higher drain voltage, was not run separately.
+
+The first dip and the first rebound keep their shape. After them VOUT makes
+at most two more dips before the droop tail (at most six counted extremes
+in the first microsecond of any 1 nF run), where the landed path rang for
+eight cycles.
+
+The ``droop_loop`` testbench, run on the damped core with the low-passes of
+note 3.17 (``make droop-loop``, extracted core, 5 mA), gives the engaged
+loop's crossing and margin as follows, against the landed core at the same
+MCG currents (note 2.19).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - MCG (uA)
+     - tt, 3.3 V, 27 C
+     - slow, 2.7 V, 105 C
+     - fast, 2.7 V, -40 C
+   * - idle
+     - 7.43 MHz, 59.0 deg
+     - 6.78 MHz, 58.2 deg
+     - 8.10 MHz, 58.8 deg
+   * - 2.61 to 2.84
+     - 22.4 MHz, 35.8 deg
+     - 19.9 MHz, 34.7 deg
+     - 21.0 MHz, 44.5 deg
+   * - landed, 2.86 to 2.88
+     - 32.5 MHz, -3.4 deg
+     - 27.8 MHz, -0.8 deg
+     - 31.8 MHz, 6.8 deg
+   * - 7.77 to 7.89
+     - 35.1 MHz, 25.9 deg
+     - 27.8 MHz, 28.6 deg
+     - 34.6 MHz, 33.3 deg
+   * - landed, 7.80 to 7.82
+     - 49.3 MHz, -24.5 deg
+     - 40.7 MHz, -18.7 deg
+     - 52.9 MHz, -20.3 deg
+
+The margin gained 35 deg to 50 deg wherever the path is engaged, and the
+crossing fell by a third. The transient agrees. At slow, 105 C, 2.7 V the
+sign-off run's ``step`` rings at about 18 MHz (dips 53 ns and 60 ns apart
+on the 5 ns grid) with ``ring_decay`` 0.366, a damping ratio of 0.30 and a
+margin from the decay of about 30 deg (PM = 100 zeta, note 2.19), between
+the AC figures at 2.8 uA and 7.8 uA. At fast, -40 C, 2.7 V, where the AC
+margin is 44.5 deg at 2.8 uA, the step shows one rebound and no pair of
+swings to compare (``ring_decay`` 0). At tt, 3.3 V, 27 C (the ``step`` run
+of ``make datasheet``) the ring runs at about 21 MHz with ``ring_decay``
+0.373, a damping ratio of 0.30, against 35.8 deg at 22.4 MHz at 2.6 uA. The
+AC crossing at 2.6 uA to 2.8 uA lies 3 % to 12 % above the ring frequency,
+as on the landed core.
+
+2.21 Dip after the release
+--------------------------
+
+Three damping rows fail on the damped path, and two of them failed on the
+landed path as well. All three come from the same event: after the 5 mA to
+10 uA release VOUT overshoots (note 2.11), the pass device is off for some
+hundreds of nanoseconds, the VOUT clamp and the outer loop take the
+overshoot back, and VOUT then dips 3 mV to 10 mV below its resting level
+before it recovers. No ring follows the release: ``release_ring_decay``
+reads 0 at every point.
+
+* ``release_ring_late``, the largest rise of VOUT from 0.5 us to 1 us after
+  the release, reads the recovery from that dip. It reads 3.10 mV at fast, -40 C,
+  3.6 V and 2.79 mV at 2.7 V (landed 2.13 mV), and 1.02 mV at worst at tt.
+* ``pattern_second_overshoot``: in the step pattern at slow, -40 C, 2.7 V
+  the droop path answers the dip after each release, and VOUT rises about
+  2 mV above rest before it settles. It reads 2.19 mV at -40 C and 0
+  at 105 C (landed 0.72 mV).
+* ``pattern_pd_left``: during the same dip PD rises over its resting level.
+  The node runs show QF back at rest when PD rises, so the held share of
+  MSH is not the cause. VOUT sits 3 mV to 4 mV below rest, and GB still
+  sits 2.5 mV above its final level behind its 1 us filter, so the copy of
+  M1 carries about 20 % less than at rest and the path engages in part.
+  It reads 81.0 mV at -40 C and 31.9 mV at 105 C (landed 79.5 mV and
+  30.2 mV).
+
+The attempts, each in a scratch copy of the extracted core at the row's
+own worst point, were:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Row
+     - Change
+     - Figure
+   * - ``release_ring_late``
+     - landed path; MND2 and MNI kept at 1 um with R_D as 30 um of rppd;
+       MND2 and MNI at 0.5 um with R_D kept in rhigh; C_D at 0, 0.38 pF and
+       1 pF with R_D at 26 um to 36 um of rppd
+     - 2.13 mV (fast, -40 C, 2.7 V); 2.40 mV and 2.80 mV; 2.87 mV in every
+       case (fast, -40 C, 3.6 V)
+   * - ``pattern_second_overshoot``
+     - C_F at four times (8 pF); an NMOS follower from VIN that holds QH
+       from falling far below rest; R_GB at 250 kOhm, so that GB follows VG
+       sooner
+     - 1.82 mV, but PD still rose 77.3 mV, and an 8 pF plate slows the
+       start of QF; 2.12 mV; 2.17 mV
+   * - ``pattern_pd_left``
+     - C_F at four times and the QH follower; R_GB at 250 kOhm and at
+       90 kOhm
+     - 77.3 mV and 79.6 mV; 66.2 mV and 66.5 mV
+
+The shorter detector mirror raises the dip after the release by about
+1.5 mV, and without it the 1 nF undershoot at slow, 105 C, 2.7 V is 97.5 mV
+against the 88 mV target, which comes before these rows in the order of
+the targets. The same dip sets ``release_settle_mv``, the error from 1 us
+to 10 us after the release, now 10.08 mV at tt, -40 C, 3.6 V against its
+10 mV target (note 2.20). The dip itself is set by the release clamp and
+the time that the pass device spends off, so the three rows and the
+release settle stay open in signoff/pending with their figures, for the
+work on the release that follows this issue.
+
 3. Testbenches
 ==============
 
@@ -943,6 +1297,135 @@ QH feed (0.92 uA at 1 uA, 7.81 uA at 8 uA). The low-passes leave the AC
 figures unchanged to the last digit with 10 F (slow, 105 C, 2.7 V, 3 uA).
 A fallback point leaves MCG at its idle current, and the deck then prints
 no figure.
+
+3.16 Sign-off time with the damping rows
+----------------------------------------
+
+The damping rows add eight ``step`` runs (four partial steps and four
+arrays), two ``pattern`` runs and 24 ``step`` runs of ``mm_ring_decay`` at
+3.6 V beside the 24 at 2.7 V. Before they landed their cost was estimated
+from scratch runs of the same decks on the extracted core, about 70 s a
+step run and 75 s a pattern run, against the CPU table of note 3.12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 14 14 16 16
+
+   * - Configuration
+     - Testbench
+     - Runs before
+     - Runs now
+     - Before (CPU-min)
+     - Estimate (CPU-min)
+   * - dinlo
+     - step
+     - 12
+     - 20
+     - 11.5
+     - 24.5
+   * - dinlo
+     - pattern
+     - 0
+     - 2
+     - 0
+     - 2.5
+   * - dinlo_mismatch
+     - step
+     - 24
+     - 48
+     - 23.4
+     - 56
+   * - all three configurations
+     -
+     - 227
+     - 261
+     - 229.4
+     - about 277
+
+The mismatch configuration grows from about 50 to about 82 CPU-min and the
+regulator's to about 180, so the shares of the cores (Makefile,
+``SHARES``) moved from 5, 2 and 1 eighths to 5, 3 and 1 for the regulator,
+the mismatch and the core configurations. They add up to nine because the
+core configuration ends in the first third of the run and its core then
+serves the others. With those shares the regulator's 180 CPU-min on five
+cores set the wall time at about 36 min plus the layout, extraction and
+tests. CI_MEASURED
+
+3.17 Engaged-loop testbench on the damped core
+----------------------------------------------
+
+On the damped core (note 2.20) Newton, gmin and source stepping found no
+operating point of ``droop_loop`` with the path engaged, at tt, 1 uA, with
+the servo gain at 100 and at 30, and with 200 gmin and source steps. The
+25 us transient fallback then left the 1 F low-passes empty and the deck
+printed no figure. The low-passes are now 1 pF, so the servo settles
+within the fallback: MCG reached 7.77 uA to 7.89 uA of 8 uA and 2.61 uA to
+2.84 uA of 3 uA at the three points, but only 0.37 uA of 1 uA at tt, where the QH feed barely moves
+MCG while QF follows QH. The 1 uA point therefore prints no figure, and
+``make droop-loop`` on this core runs 0, 3 uA and 8 uA. The poles of the
+low-passes, 1.6 kHz and 160 kHz, lie 40 times or more below the lowest
+crossing. At tt, 8 uA, low-passes of 0.3 pF gave 28.3 deg at 34.2 MHz
+(MCG 7.76 uA) against 25.9 deg at 35.1 MHz (7.89 uA) with 1 pF. The margin
+falls by about 2 deg a microampere there, so the current accounts for
+0.3 deg, and the rest, about 2 deg at 0.3 pF, scales with the low-passes'
+bandwidth to about 1 deg at 1 pF (estimate from the two runs). The table of
+note 2.20 may therefore read up to about 1 deg high.
+
+3.18 Ring figures against the time step
+---------------------------------------
+
+The ``step`` testbench runs with a 5 ns maximum step. Its deck at slow,
+105 C, 3.6 V, where ``ring_decay`` is largest, was run again from the
+sign-off run's folder with ``tran 1n 60u 0 1n`` (extracted core). The
+figures moved as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - 5 ns
+     - 1 ns
+   * - ``undershoot_mv``
+     - 83.52
+     - 84.01
+   * - ``ring_decay``
+     - 0.423
+     - 0.410
+   * - ``ring_late_mv``
+     - 0
+     - 0
+   * - ``settle_mv``
+     - 6.759
+     - 6.758
+   * - ``overshoot_mv``
+     - 73.11
+     - 73.45
+   * - ``release_ring_decay`` and ``release_ring_late_mv``
+     - 0 and 0
+     - 0 and 0
+
+The ring's dips lie 46 ns and 47 ns apart at 1 ns and 48 ns and 55 ns at
+5 ns, where the extremes fall on the coarser grid. The figures do not
+depend on the time step beyond 0.5 mV and 0.013 of decay, well inside the
+rows' room (0.077 of decay at this point).
+
+3.19 Transient fallback of the AC operating points on the damped core
+---------------------------------------------------------------------
+
+On the landed core Newton with gmin and source stepping found every AC
+operating point (note 3.11). On the damped core the sign-off run fell back
+to the 25 us transient at two of its 36 points (``loop`` at tt, 5 mA,
+-40 C, 2.7 V and ``psrr`` at tt, -40 C, 2.7 V) and in 5 of the 48
+``loop_fast`` mismatch runs (fast, -40 C, 2.7 V: samples 1, 3, 8 and 23 at
+10 uA and 13 at 5 mA), and signoff notes it. Each passed the regulation
+gate of benches/ac_start.spice, and its figures lie among those of its
+neighbours: 59.69 deg at tt, 5 mA, -40 C, 2.7 V against 59.95 deg at
+3.6 V, and 63.06 deg to 64.18 deg in the five samples against 62.99 deg to
+64.38 deg over all 24 at 10 uA. ``psrr_10k_db`` reads 74.9 dB at the
+fallback point against 68.6 dB at 105 C, the highest of the 12 points; the
+row's worst, 46.5 dB at fast, 105 C, 3.6 V, ran on Newton's point. Which
+new node stalls Newton was not run down.
 
 4. Blocks from their own testbenches
 ====================================

@@ -404,7 +404,101 @@ point.
        engaged droop path closes a poorly damped loop through Y, the pass
        device and VOUT.
      - moderate
-     - Open. No row judges it, and the settle row holds. It is carried to
-       the work on the droop's dynamics that follows this redesign.
-     - Step plot (``make plots``, extracted core): dips of -84.2, -66.7,
-       -57.9 mV at slow, 105 C, 2.7 V (design notes 2.15)
+     - Closed. It is R22 of the review of section 7, where the engaged loop
+       was damped (design notes 2.20) and rows of the project's own judge
+       the ring at every corner, at partial steps, in a step pattern, at
+       0.5 nF and 4 nF and in 24 mismatch samples.
+     - Landed: dips of -84.2, -66.7, -57.9 mV at slow, 105 C, 2.7 V
+       (design notes 2.15). Damped: the rows of R22 to R27 in section 7
+
+7. Review of the droop-path redesign
+====================================
+
+The redesigned droop path was reviewed from a clean clone's CI run, the
+mismatch logs, the netlist of the FVF driver, the diff of the core layout,
+design notes 2.14 to 2.18 and transients of the step deck on the extracted
+core at several corners, arrays and mismatch samples. One reviewer then read
+the plan for the damping work. Unless a row says otherwise, the figures
+below come from ``signoff run --release`` of signoff/dinlo.toml and
+signoff/dinlo_mismatch.toml on the damped core (extracted, the bias, EA and
+divider from their netlists). The landed figures come from the same rows run
+on the landed core (design notes 2.20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The droop response rings. At slow, 105 C, 2.7 V VOUT dips 84.2 mV,
+       then 66.7, 57.9, about 50 and 43.8 mV at about 21 MHz for eight
+       cycles: the engaged droop path closes a loop through Y, the pass
+       device, the array and the copy of M1 with a damping ratio near 0.07.
+     - serious
+     - Design notes 2.19 measured the engaged loop (``droop_loop``: 8.3 deg
+       at 23.1 MHz at slow, 105 C, 2.7 V, MCG 1.9 uA) and 2.20 damped it:
+       MND2 and MNI at 0.5 um, C_D of 0.4 pF from VSENSE to ND, R_D as
+       26 um of rppd, flat over temperature. The core was redrawn, DRC
+       clean and LVS a match.
+     - ``ring_decay`` at every corner, VIN and temperature: 0 to 0.423 (slow, 105 C, 3.6 V)
+       (landed 0.62 to 0.937); ``ring_late`` 0 to 0.32 mV (fast, -40 C, 2.7 V). Engaged loop at
+       tt, MCG 7.9 uA: 25.9 deg at 35.1 MHz (landed -24.5 deg)
+   * - R23
+     - A ratio of a later swing to the first dip does not measure damping.
+     - serious
+     - ``ring_decay`` and ``ring_late_mv`` as the review defines them, in
+       dinlo/ring.py, printed by the ``step`` and ``pattern`` testbenches.
+     - tests/test_ring.py and tests/test_pattern.py: damped sines of
+       damping ratio 0.05, 0.2 and 0.5 read back within 0.03, with and
+       without a tail; the large overshoot with a 0.06 ring, sustained and
+       growing sines fail; a single overshoot reads 0; a microvolt wiggle
+       does not move it; garbled input fails. A 1 ns time step against the
+       benches' 5 ns: ``ring_decay`` 0.410 against 0.423 and undershoot 84.01 mV against 83.52 mV at slow, 105 C, 3.6 V (design notes 3.18)
+   * - R24
+     - The targets pull against each other with no order.
+     - serious
+     - The order of the review was followed: locked rows and 45 deg in
+       every sample, then damping, then 100 mV in every sample, then 88 mV
+       nominal, 50 deg and the landed release. R_D at 26 um lies between
+       30 um, which failed one mismatch sample's ring, and 24 um, which
+       missed 88 mV. M_Z at twice the width, which damped 0.5 nF, was not
+       taken because it raised the release above the landed 81.6 mV.
+     - Design notes 2.20. ``undershoot_mv`` 87.6 mV at worst (slow, 105 C, 2.7 V);
+       ``pm_fast`` 56.2 deg at worst (fast, 5 mA, 105 C, 3.6 V; landed 53.25 deg); release overshoot 81.9 mV at slow, -40 C, 2.7 V, 0.3 mV above the landed figure, and the release settle 10.08 mV against its 10 mV target, both open in signoff/pending
+   * - R25
+     - One step judges a loop whose gain depends on its level, and the
+       threshold remembers the last microseconds.
+     - serious
+     - Partial steps of 1 mA and 2.5 mA and a step pattern with holds of 1
+       and 3 us and gaps of 1, 2, 4 and 8 us, as rows of
+       signoff/dinlo.toml (benches/pattern.sp, dinlo/pattern.py).
+     - Partial steps: ``ring_decay`` 0 and ``ring_late_mv`` at most 0.002 mV at 1 mA and 2.5 mA, undershoot at most 56.6 mV, settle at most 5.4 mV (landed decay 0.716 and 0.612 at 2.5 mA). Pattern: later undershoots at most 87.7 mV and at most 0.19 mV deeper than the first, ``pattern_ring_decay`` 0.381 (landed 0.959). Open:
+       ``pattern_second_overshoot`` and ``pattern_pd_left`` (design notes
+       2.21), in signoff/pending after three recorded attempts
+   * - R26
+     - The mismatch ring row sat where the ring is not worst, and its cost
+       was not counted.
+     - serious
+     - ``mm_ring_decay`` runs 24 samples at slow, 105 C, at 3.6 V, where
+       the nominal runs of the damped core ring most, and at 2.7 V, where
+       the undershoot is largest, named in its limits file. The CPU table
+       of design notes 3.16 counts the new rows, and the shares of cores
+       were rebalanced.
+     - ``mm_ring_decay`` 0.394 to 0.473 at 3.6 V and 0 to 0.410 at 2.7 V, every sample holding (landed 0.819 to 0.887 at 3.6 V, every
+       sample failing); ``mm_undershoot`` 84.65 mV to 91.08 mV; ``mm_pm_fast``
+       57.88 deg to 59.42 deg at 5 mA and 62.99 deg to 64.38 deg at 10 uA. CI: wall and CPU minutes in design notes 3.16
+   * - R27
+     - The ring is worst cold, and on a smaller array it became a limit
+       cycle.
+     - serious
+     - R_D in rppd removed the cold rise of the mirror's gain. The rows
+       judge 0.5 nF and 4 nF at slow, 3.6 V, -40 C and 105 C.
+     - ``cload_ring_decay_large`` (4 nF) 0 at both temperatures; at 0.5 nF the limit
+       cycle is gone but the ring decays at 0.687 (105 C) and 0.670 (-40 C) per half cycle, so
+       ``cload_ring_decay_small`` stays open in signoff/pending after three
+       recorded attempts and the datasheet gives 1 nF to 4 nF as the damped
+       range; undershoot at 0.5 nF 113.9 mV (105 C) and 93.9 mV (-40 C), recorded

@@ -44,6 +44,9 @@ def command(bench, corner, vdd, temp, capacitance):
              "--at", f"vdd={vdd}", "--at", f"temp={temp}"]
     if bench == "loop":
         words += ["--at", "iload=" + ",".join(LOADS)]
+    if bench == "step":
+        # the 5 mA step alone, not the partial steps of the damping rows
+        words += ["--at", "istep=5m"]
     words += ["--at", f"cload={capacitance}"]
     return words
 

@@ -92,11 +92,13 @@ def plan():
             "setplot ac4", "wrdata loop_outer.txt gouter pouter")
     psrr = ("wrdata psrr.txt rejection",)
     startup = ("wrdata startup.txt v(vout) v(en)",)
+    # The 5 mA step into 1 nF, not the damping rows' partial steps and arrays.
+    STEP = (("istep", "5m"), ("cload", "1n"))
     # The step runs slow at 105 C, where its undershoot is worst, rather than at
     # the corner's own -40 C.
     runs = [
-        Run("step_tt", "step", "tt", *tt, writes=step),
-        Run("step_slow", "step", "slow", 2.7, 105, writes=step),
+        Run("step_tt", "step", "tt", *tt, params=STEP, writes=step),
+        Run("step_slow", "step", "slow", 2.7, 105, params=STEP, writes=step),
         Run("loop_10u", "loop", "tt", *tt, params=(("iload", "10u"),), writes=loop),
         Run("loop_5m", "loop", "tt", *tt, params=(("iload", "5m"),), writes=loop),
         *(Run(f"psrr_{corner}", "psrr", corner, *points[corner], writes=psrr) for corner in ("tt", "slow", "fast")),

@@ -11,6 +11,7 @@ runs at tt, 3.3 V, 27 C that `make datasheet` makes with `signoff sim`
 script, so the table never holds a gap.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -65,7 +66,12 @@ ROWS = [
 
 # Runs at a partial step or another array capacitance are the damping rows'
 # own points, so a row takes them only where its filter names them.
-SWEPT = ("istep_", "cload_")
+NOMINAL = {"istep": "5m", "cload": "1n"}
+
+
+def swept(name):
+    """The parameters of a run folder's name that lie off the nominal step."""
+    return [f"{key}_{value}" for key, value in re.findall(r"(istep|cload)_([^_]+)", name) if NOMINAL[key] != value]
 
 
 def run_logs(folder, bench, where):
@@ -73,7 +79,7 @@ def run_logs(folder, bench, where):
     for run in sorted((folder / bench).glob("*/")):
         if where and where not in run.name:
             continue
-        if any(swept in run.name and swept not in where for swept in SWEPT):
+        if any(off not in where for off in swept(run.name)):
             continue
         for name in ("run.log", "command.log"):
             if (run / name).is_file():
@@ -89,7 +95,9 @@ def run_logs(folder, bench, where):
 def values(logs, figure):
     result = []
     for log in logs:
-        found = figures(log.read_text(errors="replace"))
+        # A bench's post command (the ring figures of step) prints into post.log.
+        texts = [path.read_text(errors="replace") for path in (log, log.parent / "post.log") if path.is_file()]
+        found = figures("\n".join(texts))
         if figure not in found:
             raise SystemExit(f"{log}: {figure} not printed")
         result.append(found[figure])

@@ -345,11 +345,9 @@ The model leaves the following out.
   node of its own.
 * Supply rejection and the output range of the EA. VCTRL is not limited.
 
-On the load step the model's first droop follows the transistors to within
-the percentages of section 4. After it, the transistors' pull-down stays
-partly on and VOUT holds about 15 mV low until about 1 us, while the model's
-droop path rings between on and off for about 100 ns more before it settles
-(VOUT down to 1.15 V at 100 ns at tt, against 1.18 V on the transistors).
+On the load step the model's first droop and the ring after it follow the
+transistors to within the figures of section 4 (undershoot and
+``ring_decay``); the tail after the first microsecond was not compared.
 Figures taken from the tail (settle, release overshoot) should therefore be
 read from the transistors."""
 
@@ -431,7 +429,9 @@ def write(results, commands, points):
     lines += ["The array capacitance behind the 1 Ohm grid resistance was swept with the",
               "10 ns edge of the load step. Undershoot is in mV. The rows marked",
               "transistors are the ``step`` figures of doc/cload.rst (extracted core,",
-              "each corner at its own point) where that sweep has the capacitance.", ""]
+              "each corner at its own point) where that sweep has the capacitance.",
+              "doc/cload.rst names the core that it ran on, which can be older than the",
+              "core of the model's fit.", ""]
     measured = transistor_cload()
     cload_rows = []
     for corner in CORNERS:

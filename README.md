@@ -69,30 +69,30 @@ doc/datasheet.rst.
 |-----|-------|-------|-------|-----------|--------|
 | VOUT error at tt, code 16 | at most 10 mV | 0.6 mV | tt | dc | met |
 | VOUT error untrimmed, code 16 | at most 45 mV | 2.2 mV | fast, 105 C, 3.6 V | dc | met |
-| VOUT error after trim, under mismatch | at most 10 mV | 2.7 mV | fast, sample 7 of 10 | trim | met |
-| Untrimmed spread, mean +- 3 sigma | -45 mV to 48 mV | -20.7 mV to 21.1 mV | slow, 10 samples | trim | met (stretch) |
+| VOUT error after trim, under mismatch | at most 10 mV | 3.1 mV | fast, sample 1 of 10 | trim | met |
+| Untrimmed spread, mean +- 3 sigma | -45 mV to 48 mV | -19.4 mV to 15.5 mV | slow, 10 samples | trim | met (stretch) |
 | Load regulation, 10 uA to 5 mA | at most 6 mV | 0.005 mV | fast, 105 C, 3.6 V | dc | met |
-| Quiescent current, no load | at most 120 uA | 84.7 uA | tt | iq | met |
-| Undershoot, 10 uA to 5 mA in 10 ns | at most 100 mV | 84.2 mV | slow, 105 C, 2.7 V | step | met |
-| Undershoot, stretch goal | at most 60 mV | 84.2 mV | slow, 105 C, 2.7 V | step | missed (stretch) |
-| Settle, error from 1 us after the step | at most 10 mV | 6.8 mV | fast, 105 C, 2.7 V | step | met |
-| Fast-loop phase margin, 10 uA and 5 mA | at least 45 deg | 53.2 deg | slow, 5 mA, 105 C, 3.6 V | loop | met |
-| Outer-loop phase margin, 10 uA and 5 mA | at least 45 deg | 82.6 deg | slow, 10 uA, -40 C, 3.6 V | loop | met |
+| Quiescent current, no load | at most 120 uA | 89.1 uA | tt | iq | met |
+| Undershoot, 10 uA to 5 mA in 10 ns | at most 100 mV | 87.6 mV | slow, 105 C, 2.7 V | step | met |
+| Undershoot, stretch goal | at most 60 mV | 87.6 mV | slow, 105 C, 2.7 V | step | missed (stretch) |
+| Settle, error from 1 us after the step | at most 10 mV | 7.6 mV | fast, 105 C, 2.7 V | step | met |
+| Fast-loop phase margin, 10 uA and 5 mA | at least 45 deg | 56.2 deg | fast, 5 mA, 105 C, 3.6 V | loop | met |
+| Outer-loop phase margin, 10 uA and 5 mA | at least 45 deg | 84.2 deg | fast, 10 uA, -40 C, 2.7 V | loop | met |
 | Supply rejection at 10 kHz, 5 mA | at least 40 dB | 46.5 dB | fast, 105 C, 3.6 V | psrr | met |
-| Supply rejection at 1 MHz, 5 mA | at least 20 dB | 31.4 dB | slow, -40 C, 2.7 V | psrr | met (stretch) |
+| Supply rejection at 1 MHz, 5 mA | at least 20 dB | 31.1 dB | slow, -40 C, 2.7 V | psrr | met (stretch) |
 | Start-up to 2 %, no load and 240 Ohm | at most 20 us | 11.6 us | slow, no load, 105 C, 2.7 V | startup | met |
-| VOUT error 20 us after a 100 us VIN ramp | at most 24 mV | 0.001 mV | slow, -40 C, 2.7 V | ramp | met |
-| Model against transistors on undershoot | at most 20 % | 1.6 % | slow (model 75.9 mV, transistors 74.6 mV) | model | met |
+| VOUT error 20 us after a 100 us VIN ramp | at most 24 mV | 0 mV | every point | ramp | met |
+| Model against transistors on undershoot | at most 20 % | 1.3 % | fast (model 78.0 mV, transistors 79.0 mV) | model | met |
 
-The ten trim samples a corner are a new draw of the kit's mismatch. A
-sample is an ngspice seed, the mismatch is drawn device by device through
-the netlist, and the new droop path changed that list of devices. Every
-sample's untrimmed error moved, by up to 19 mV, while the nominal output
-moved by 0.001 mV (`dc`, code 16, 0.606 mV landed and 0.607 mV now at
-tt); the landed band was -14.1 mV to 18.6 mV.
+The ten trim samples a corner are a draw of the kit's mismatch. A sample
+is an ngspice seed, and the mismatch is drawn device by device through the
+netlist, so a change of the core's devices draws every sample anew. The
+damped droop path (design notes 2.20) moved the band from -20.7 mV to
+21.1 mV to -19.4 mV to 15.5 mV, while the nominal output stayed at
+0.607 mV (`dc`, code 16, tt).
 
 The three planted circuit faults are caught: the bias resistor at half
-length by iq (1600 uA), a node-name slip in the divider's upper leg by
+length by iq (1277 uA), a node-name slip in the divider's upper leg by
 vout_typ (35.3 mV, and the model's output moves with it, doc/model.rst,
 section 6), and the tap tree's last level inverted by vout_typ (47.4 mV).
 
@@ -104,14 +104,15 @@ signoff/dinlo_core.toml` on the extracted core.
 | Row or check | Limit | Worst | Where | Status |
 |--------------|-------|-------|-------|--------|
 | DRC, the kit's KLayout deck | no error | no violation | dinlo_core | met |
-| LVS, Magic and Netgen | a match | 65 devices and 9 ports match | dinlo_core | met |
+| LVS, Magic and Netgen | a match | 66 devices and 9 ports match | dinlo_core | met |
 | Layout fault (M_LS drawn at 0.5 um) | caught | caught by LVS | tests/faults/mls_length.patch | met |
-| Fast-loop margin of the core alone, 10 uA and 5 mA | at least 45 deg | 53.0 deg | slow, 5 mA, 105 C, 3.6 V | met |
+| Fast-loop margin of the core alone, 10 uA and 5 mA | at least 45 deg | 55.9 deg | fast, 5 mA, 105 C, 3.6 V | met |
 
-The core alone gives 53.0 deg at the point where the regulator gives
-53.2 deg (slow, 5 mA, 105 C, 3.6 V). The extracted wiring adds 1603 fF in
-all, of which 198 fF is on Y, 70 fF on X and 63 fF on VG, and 32 fF on
-the detector node QH, of which 2.5 fF couples PD to Y.
+The core alone gives 55.9 deg at the point where the regulator gives
+56.2 deg (fast, 5 mA, 105 C, 3.6 V). The extraction of the damped core
+holds 1627 fF of wiring capacitance in all (the sum of its capacitors);
+design notes 2.18 gives the share of each node on the core before the
+damping change. The core measures 180.9 um by 342.6 um.
 
 The droop path and the fast loop are also held under mismatch, in a
 configuration of the project's own, `signoff/dinlo_mismatch.toml` (kind
@@ -122,15 +123,57 @@ signoff/dinlo_mismatch.toml`.
 
 | Row | Limit | Where | Least | Greatest | Sigma | Testbench | Status |
 |-----|-------|-------|-------|----------|-------|-----------|--------|
-| Fast-loop margin, 10 uA, every sample | at least 45 deg | fast, -40 C, 2.7 V | 62.73 deg | 64.77 deg | 0.55 deg | loop_fast | met |
-| Fast-loop margin, 5 mA, every sample | at least 45 deg | fast, -40 C, 2.7 V | 56.68 deg | 58.98 deg | 0.49 deg | loop_fast | met |
-| Undershoot, every sample | at most 100 mV | slow, 105 C, 2.7 V | 78.33 mV | 91.73 mV | 3.34 mV | step | met |
-| Settle, every sample | at most 10 mV | slow, 105 C, 2.7 V | 4.51 mV | 6.30 mV | 0.39 mV | step | met |
+| Fast-loop margin, 10 uA, every sample | at least 45 deg | fast, -40 C, 2.7 V | 62.99 deg | 64.38 deg | 0.44 deg | loop_fast | met |
+| Fast-loop margin, 5 mA, every sample | at least 45 deg | fast, -40 C, 2.7 V | 57.88 deg | 59.42 deg | 0.37 deg | loop_fast | met |
+| Undershoot, every sample | at most 100 mV | slow, 105 C, 2.7 V | 84.65 mV | 91.08 mV | 1.90 mV | step | met |
+| Settle, every sample | at most 10 mV | slow, 105 C, 2.7 V | 6.15 mV | 7.71 mV | 0.34 mV | step | met |
+| Ring decay, every sample (own row) | at most 0.5 | slow, 105 C, 3.6 V | 0.394 | 0.473 | 0.020 | step | met |
+| Ring decay, every sample (own row) | at most 0.5 | slow, 105 C, 2.7 V | 0 | 0.410 | 0.155 | step | met |
 
-Run once on the landed droop detector, the margin row failed in sample 17
+Run once on the earlier detector, the margin row failed in sample 17
 (15.0 deg at 10 uA, -9.2 deg at 5 mA) and the undershoot row in six samples
-(up to 104.2 mV), design notes 2.14. All three configurations end in
-SIGNOFF PASS with the release bars.
+(up to 104.2 mV), design notes 2.14; run on the undamped droop path, the
+ring row failed in all 24 samples (0.819 to 0.887 at 3.6 V), design notes
+2.20. The mismatch and core configurations end in SIGNOFF PASS with the
+release bars; the regulator's ends in SIGNOFF OPEN, because four damping
+rows of its own are open (below).
+
+The engaged droop path closes a loop of its own, which the small-signal
+loop rows see only idle. Rows of the project's own in
+`signoff/dinlo.toml` judge its ring on every load step: `ring_decay`, the
+per-half-cycle decay of VOUT after the first dip (0.5 for a damping ratio
+near 0.22), and `ring_late_mv`, the largest move against the recovery from
+0.5 us to 1 us after the edge (dinlo/ring.py, design notes 2.20). They run
+at every corner, VIN and temperature, at partial steps, in a step pattern
+(benches/pattern.sp, dinlo/pattern.py) and at 0.5 nF and 4 nF. The figures
+come from the same `signoff run --release signoff/dinlo.toml`, extracted
+core, 5 ns time step (a 1 ns step moves them by at most 0.013 of decay and
+0.5 mV, design notes 3.18).
+
+| Row | Limit | Worst | Where | Testbench | Status |
+|-----|-------|-------|-------|-----------|--------|
+| Ring decay, 10 uA to 5 mA | at most 0.5 | 0.423 | slow, 105 C, 3.6 V | step | met |
+| Late ring, 10 uA to 5 mA | at most 2 mV | 0.32 mV | fast, -40 C, 2.7 V | step | met |
+| Ring decay after the release | at most 0.5 | 0 | every point | step | met |
+| Late rise after the release | at most 2 mV | 3.10 mV | fast, -40 C, 3.6 V | step | open, out of reach after three attempts |
+| Ring decay and late ring, 1 mA and 2.5 mA steps | 0.5 and 2 mV | 0 and 0.002 mV | slow, 105 C and fast, -40 C, 2.7 V | step | met |
+| Undershoot and settle, 1 mA and 2.5 mA steps | 100 mV and 10 mV | 56.6 mV and 5.4 mV | slow, 105 C and fast, -40 C, 2.7 V | step | met |
+| Ring decay, 4 nF array | at most 0.5 | 0 | slow, 3.6 V, -40 C and 105 C | step | met |
+| Ring decay, 0.5 nF array | at most 0.5 | 0.687 | slow, 105 C, 3.6 V | step | open, out of reach after three attempts |
+| Late ring, 0.5 nF and 4 nF | at most 2 mV | 0 mV | slow, 3.6 V, -40 C and 105 C | step | met |
+| Later undershoot of the step pattern | at most 100 mV | 87.7 mV | slow, 105 C, 2.7 V | pattern | met |
+| Later undershoot beyond the first | at most 5 mV | 0.19 mV | slow, -40 C, 2.7 V | pattern | met |
+| Ring decay over the pattern | at most 0.5 | 0.381 | slow, 105 C, 2.7 V | pattern | met |
+| Second overshoot after a release of the pattern | at most 2 mV | 2.19 mV | slow, -40 C, 2.7 V | pattern | open, out of reach after three attempts |
+| PD left raised once VOUT is back | at most 20 mV | 81.0 mV | slow, -40 C, 2.7 V | pattern | open, out of reach after three attempts |
+
+The undershoot at 0.5 nF is recorded, not limited: 113.9 mV at 105 C and
+93.9 mV at -40 C. The four open rows are in signoff/pending with their
+figures and three recorded attempts each (design notes 2.20 and 2.21): the
+late rise and the pattern's two rows come from the dip that follows the
+release overshoot, and the 0.5 nF ring from the higher crossing of the
+engaged loop on half the array. On the undamped path the ring decay read
+up to 0.937 and 0.5 nF limit-cycled.
 
 The testbenches print more figures than the rows judge. The following table
 gives those that the design holds to a target of its own. All come from the
@@ -138,16 +181,18 @@ same runs, on the extracted core, except the capacitance range.
 
 | Figure | Target | Worst | Where | Testbench | Status |
 |--------|--------|-------|-------|-----------|--------|
-| Undershoot at every corner | at most 88 mV | 84.2 mV (best 66.8 mV) | slow, 105 C, 2.7 V | step, `undershoot_mv` | met |
-| Release overshoot, 5 mA to 10 uA | at most 60 mV | 81.6 mV (best 62.4 mV) | slow, -40 C, 2.7 V | step, `overshoot_mv` | missed, out of reach after three attempts |
-| Release settle, error 1 us to 10 us after the release | at most 10 mV | 8.5 mV | fast, -40 C, 2.7 V | step, `release_settle_mv` | met |
+| Undershoot at every corner | at most 88 mV | 87.6 mV (best 67.2 mV) | slow, 105 C, 2.7 V | step, `undershoot_mv` | met |
+| Release overshoot, 5 mA to 10 uA | at most 60 mV | 81.9 mV (best 62.7 mV) | slow, -40 C, 2.7 V | step, `overshoot_mv` | missed, out of reach after three attempts; 0.3 mV above the undamped path |
+| Release settle, error 1 us to 10 us after the release | at most 10 mV | 10.08 mV | tt, -40 C, 3.6 V | step, `release_settle_mv` | missed (design notes 2.20) |
+| Quiescent current at tt | at most 90 uA | 89.1 uA | tt | iq, `iq_ua` | met |
 | Shutdown current, EN low for 22 us | none | 2.8 nA | tt | iq, `ioff_na` | printed |
 | Peak VOUT at start-up | none | 1.202 V | fast, no load, 105 C, 3.6 V | startup, `peak_v` | printed |
+| Engaged-loop margin, MCG near 3 uA and 8 uA | none | 25.9 deg at 35.1 MHz | tt, 8 uA | `make droop-loop` | recorded (design notes 2.20) |
 | Array capacitance that keeps 45 deg | 1 nF at least | 0.5 nF to 2 nF | each corner at its own point | `make cload` | met |
 | Array capacitance that keeps 100 mV of undershoot | 1 nF at least | 1 nF to 4 nF | each corner at its own point | `make cload` | met |
 
-The fast loop crosses at 1.6 MHz to 2.2 MHz at 10 uA and at 7.1 MHz to
-9.0 MHz at 5 mA, and the outer loop at 58 kHz to 94 kHz (loop, all corners).
+The fast loop crosses at 1.5 MHz to 2.0 MHz at 10 uA and at 6.8 MHz to
+8.7 MHz at 5 mA, and the outer loop at 58 kHz to 94 kHz (loop, all corners).
 The capacitance sweep (doc/cload.rst, extracted core) gives 42.8 deg at
 4 nF (slow, 5 mA). It runs each corner at its own supply and temperature
 only, so its range is an upper bound for the crossings. It ran on the
@@ -157,9 +202,11 @@ are that core's.
 
 signoff/pending, which CI prints, holds the release overshoot, a figure of
 the design's own that analysis and three recorded attempts show out of
-reach (design notes 2.11), and the stretch undershoot of the
-specification, missed at 84.2 mV against 60 mV. No other specification row
-is open.
+reach (design notes 2.11), now 0.3 mV above the undamped path's; the
+release settle, 0.08 mV over its target; the four damping rows above that
+three recorded attempts each leave open; the stretch undershoot of the
+specification, missed at 87.6 mV against 60 mV; and the blocks not yet
+drawn. No other specification row is open.
 
 ## 3. Tools and commands
 
