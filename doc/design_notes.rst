@@ -800,7 +800,12 @@ figure, and the datasheet gives 1 nF to 4 nF as the range of a damped
 response.
 
 The core was redrawn with the three changes (layout/dinlo_core.py, DRC
-clean, LVS a match, 180.9 um by 342.6 um). The figures of the drawn design
+clean, LVS a match, 180.9 um by 342.6 um). C_D is one more plate in the row
+of small MIM plates above the top routing channel, beside C_VG, with its
+tails down to the ND and VSENSE tracks; the detector's devices stay in
+their rows below the channels, away from the plates of Y and Z. MND2 and
+MNI keep their places side by side at the new length, and R_D is two rppd
+segments at the end of the same row. The figures of the drawn design
 are the sign-off run's, section 2 of the README, and are summarised here
 (``step`` and ``pattern`` of signoff/dinlo.toml and ``step`` of
 signoff/dinlo_mismatch.toml, extracted core, 5 ns time step).
@@ -1349,7 +1354,19 @@ the mismatch and the core configurations. They add up to nine because the
 core configuration ends in the first third of the run and its core then
 serves the others. With those shares the regulator's 180 CPU-min on five
 cores set the wall time at about 36 min plus the layout, extraction and
-tests. CI_MEASURED
+tests.
+
+The clean-clone ``.ci/run`` of this design, alone on the eight cores with
+an empty HOME, took 40.5 min of wall time and 297 CPU-min of user and
+system time for the whole run. The regulator's ``spec`` took 38.9 min, the
+mismatch configuration's 34.6 min and the core's 7.1 min.
+``scripts/bench_cpu.py`` on its run folders, which counts a run's wait for
+a core,
+gave 19.9 CPU-min for the 20 ``step`` runs, 2.1 for the two ``pattern``
+runs and 47.6 for the 48 mismatch ``step`` runs, within the estimate, and
+308.4 CPU-min for all 261 runs. An earlier run of the same checkout beside
+other jobs took 56 min, so the 45 min bound holds only with the machine to
+itself.
 
 3.17 Engaged-loop testbench on the damped core
 ----------------------------------------------

@@ -317,14 +317,17 @@ of `dinlo` and keeps the devices and nodes of both loops, the droop path and
 the release clamp, each device as a fitted law. The `model` testbench
 (dinlo/model_bench.py) fits it at its corner from block runs of the bias, EA,
 extracted core and divider, then runs benches/step.sp on the model and on the
-transistors and prints both undershoots and their difference in percent. It
+transistors and prints both undershoots and their difference in percent,
+and the `ring_decay` and `ring_late_mv` of both runs beside them. It
 writes its parameter card as dinlo_params.spice in its run folder. Its own
 runs share nothing with the other testbenches. The `model_fit` testbench runs
 the fit alone and has no row, and `make model-records` uses it for the
 temperatures of the trim transfer. The model is held to the transistors
 on the undershoot alone, so figures of the tail are read from the
-transistors. doc/model.rst and its records ran on the model of the earlier
-core, and `make model-records` has not yet been re-run on this one.
+transistors. doc/model.rst and its records ran on the model of the damped
+core (the commit that they name); the transistors' capacitance sweep that
+they quote, doc/cload.rst, ran on the earlier core and is re-run by the
+work that follows.
 
 ## 5. References
 
