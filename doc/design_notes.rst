@@ -116,7 +116,7 @@ and -40 C fell to 46 deg. The copy's gate is now taken from VG through 1 MOhm
 rhigh with 1 pF MIM to VSS. The margin returned to 50 deg and more.
 
 2.9 Margins too thin for layout
-------------------------------
+-------------------------------
 
 Before the core was drawn, the schematic gave 46.9 deg of fast-loop margin
 (``loop``, fast, 5 mA, -40 C, 2.7 V), 96.9 mV of undershoot and 9.6 mV of
@@ -1364,9 +1364,11 @@ mismatch configuration's 34.6 min and the core's 7.1 min.
 a core,
 gave 19.9 CPU-min for the 20 ``step`` runs, 2.1 for the two ``pattern``
 runs and 47.6 for the 48 mismatch ``step`` runs, within the estimate, and
-308.4 CPU-min for all 261 runs. An earlier run of the same checkout beside
-other jobs took 56 min, so the 45 min bound holds only with the machine to
-itself.
+308.4 CPU-min for all 261 runs. A second clean-clone run, with only the
+documentation changed, gave the same figures in 43.8 min of wall time and
+320 CPU-min, so the run lies 1 to 4 min inside the 45 min
+bound. An earlier run of the same design beside other jobs took 56 min, so
+the bound holds only with the machine to itself.
 
 3.17 Engaged-loop testbench on the damped core
 ----------------------------------------------
