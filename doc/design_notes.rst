@@ -1364,11 +1364,13 @@ mismatch configuration's 34.6 min and the core's 7.1 min.
 a core,
 gave 19.9 CPU-min for the 20 ``step`` runs, 2.1 for the two ``pattern``
 runs and 47.6 for the 48 mismatch ``step`` runs, within the estimate, and
-308.4 CPU-min for all 261 runs. A second clean-clone run, with only the
-documentation changed, gave the same figures in 43.8 min of wall time and
-320 CPU-min, so the run lies 1 to 4 min inside the 45 min
-bound. An earlier run of the same design beside other jobs took 56 min, so
-the bound holds only with the machine to itself.
+308.4 CPU-min for all 261 runs. Two more clean-clone runs, with only the
+documentation changed, gave the same figures in 43.8 min and 48.5 min of
+wall time and 320 and 354 CPU-min. The CPU time of the same work grew by a
+fifth over the three runs, so the machine itself ran slower, and the run
+meets the 45 min bound only on the faster two; the regulator's ``spec``
+(38.9 min to 46.3 min) sets it. An earlier run of the same design beside
+other jobs took 56 min.
 
 3.17 Engaged-loop testbench on the damped core
 ----------------------------------------------
