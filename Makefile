@@ -16,10 +16,10 @@ OSDI    := build/model/dinlo.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc step loop psrr startup ramp iq
 # The step bench also carries the damping rows' partial steps and arrays;
-# these hold it at the 5 mA step into 1 nF.
-AT_step := --at istep=5m --at cload=1n
+# these hold it at the nominal step that the deck's parameters give.
+AT_step = $(or $(shell python3 -m dinlo.step_deck),$(error the step deck gives no nominal step))
 
-.PHONY: all venv sim regulator blocks droop-loop cload datasheet plots signoff test check divider layout layout-png model model-records
+.PHONY: all venv sim regulator blocks droop-loop cload step-records datasheet plots signoff test check divider layout layout-png model model-records
 
 all: check
 
@@ -77,6 +77,11 @@ datasheet: venv $(GDS)
 	    signoff sim $(CONFIG) $$bench --corner tt --at vdd=3.3 --at temp=27 $$at || exit 1; \
 	done
 	$(PYTHON) scripts/datasheet_table.py
+
+# undershoot, settle and ring against edge time and step size, written to
+# doc/step_records.rst
+step-records: venv $(GDS)
+	$(PYTHON) scripts/step_records.py
 
 # datasheet plots, doc/plot_*.png, each from its own runs in build/plots
 plots: venv $(GDS)

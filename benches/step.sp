@@ -5,7 +5,7 @@ dinlo load step testbench
 
 .include fixture.spice
 .include ../spice/dinlo.spice
-.param vdd=3.3 code=16 istep=5m
+.param vdd=3.3 code=16 istep=5m tedge=10n
 
 * supplies and pins
 vsup   SUP   0     {vdd}
@@ -20,9 +20,9 @@ xtrim  VIN 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_pins code={code}
 xdut   VIN 0 VOUT VOUT VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 dinlo
 xarr   VOUT ARR 0 array_grid
 
-* 10 uA to istep at 40 us and back at 50 us, 10 ns edges
+* 10 uA to istep at 40 us and back at 50 us, edges of tedge (10 ns)
 vload  ARR   LOAD  0
-iload  LOAD  0     pwl(0 0 5u 0 5.1u 10u 40u 10u 40.01u {istep} 50u {istep} 50.01u 10u)
+iload  LOAD  0     pwl(0 0 5u 0 5.1u 10u 40u 10u {40u+tedge} {istep} 50u {istep} {50u+tedge} 10u)
 
 .control
 set num_threads=1

@@ -2,13 +2,16 @@
 # cload_sweep.py            Array capacitance sweep of margin and undershoot
 # =============================================================================
 
-import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dinlo import sim_lines, step_deck           # noqa: E402
+
 CONFIG = "signoff/dinlo.toml"
 LIMITS = ROOT / "signoff" / "dinlo.limits.toml"
 OUTPUT = ROOT / "doc" / "cload.rst"
@@ -20,9 +23,6 @@ EXPECTED = {"loop": ("pm_fast_deg", "pm_outer_deg"), "step": ("undershoot_mv",)}
 
 PM_MIN = 45.0           # deg, the specification's fast and outer margins
 UNDERSHOOT_MAX = 100.0  # mV, the specification's undershoot
-
-LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+) (?P<point>[^:]*): (?P<body>.*)$")
-PAIR = re.compile(r"^(\w+)=(\S+)$")
 
 
 # -----------------------------------------------------------------------------
@@ -45,40 +45,16 @@ def command(bench, corner, vdd, temp, capacitance):
     if bench == "loop":
         words += ["--at", "iload=" + ",".join(LOADS)]
     if bench == "step":
-        # the 5 mA step alone, not the partial steps of the damping rows
-        words += ["--at", "istep=5m"]
+        # the deck's nominal step alone, not the partial steps of the damping rows
+        nominal = step_deck.nominal()
+        words += ["--at", f"istep={nominal['istep']}", "--at", f"tedge={nominal['tedge']}"]
     words += ["--at", f"cload={capacitance}"]
     return words
 
 
 def parse(text, bench):
-    """Figures of each run of one bench, keyed by its load (or None).
-
-    A run whose line carries no figures (an ngspice error, a missing file)
-    is kept with its message, so the table shows it as a failure.
-    """
-    runs = {}
-    for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if not match or match["bench"] != bench:
-            continue
-        load = None
-        for word in match["point"].split():
-            if word.startswith("iload="):
-                load = word.split("=", 1)[1]
-        figures = {}
-        for item in match["body"].split(", "):
-            pair = PAIR.match(item.strip())
-            if pair is None:
-                figures = {}
-                break
-            try:
-                figures[pair[1]] = float(pair[2])
-            except ValueError:
-                figures = {}
-                break
-        runs[load] = figures if figures else {"error": match["body"].strip()}
-    return runs
+    """Figures of each run of one bench, keyed by its load (or None)."""
+    return {point.get("iload"): figures for point, figures in sim_lines.runs(text, bench)}
 
 
 def sweep():
@@ -94,13 +70,7 @@ def sweep():
                 runs = parse(done.stdout, bench)
                 expected = LOADS if bench == "loop" else (None,)
                 for load in expected:
-                    figures = runs.get(load)
-                    if figures is None:
-                        tail = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
-                        figures = {"error": f"no run line (exit {done.returncode}): {tail[0]}"}
-                    absent = [name for name in EXPECTED[bench] if name not in figures]
-                    if absent and "error" not in figures:
-                        figures["error"] = "not printed: " + ", ".join(absent)
+                    figures = sim_lines.checked(runs.get(load), EXPECTED[bench], done)
                     results.append({
                         "bench": bench, "corner": corner, "vdd": vdd, "temp": temp,
                         "cload": capacitance, "load": load, "figures": figures,
@@ -129,16 +99,6 @@ def load_text(load):
 def figure(entry, name, digits=1):
     value = entry["figures"].get(name)
     return "no figure" if value is None else f"{value:.{digits}f}"
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    for row in rows:
-        lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
-    lines.append(rule)
-    return lines
 
 
 def holding_range(results):
@@ -294,33 +254,22 @@ def write(results):
                 text += " *"
             cells.append(text)
             rows.append(cells)
-    lines += table(header, rows)
+    lines += sim_lines.table(header, rows)
     lines += [
         "",
         "4. Failed runs",
         "==============",
         "",
     ]
-    if failures:
-        lines += ["The following runs printed no figure."]
-        lines += [""]
-        rows = [[entry["bench"], entry["corner"], f"{nanofarads(entry['cload']):g}",
-                 entry["load"] or "", entry["figures"]["error"][:100]] for entry in failures]
-        lines += table(["Testbench", "Corner", "C_array (nF)", "Load", "Message"], rows)
-    else:
-        lines += ["Every run printed its figures."]
+    lines += sim_lines.failed_runs(failures, ["Testbench", "Corner", "C_array (nF)", "Load", "Message"], lambda entry: [
+        entry["bench"], entry["corner"], f"{nanofarads(entry['cload']):g}", entry["load"] or "",
+        entry["figures"]["error"][:100]])
     OUTPUT.write_text("\n".join(lines) + "\n")
     return failures
 
 
 def main():
-    results = sweep()
-    failures = write(results)
-    print(f"wrote {OUTPUT.relative_to(ROOT)}")
-    if failures:
-        print(f"{len(failures)} runs gave no figure", file=sys.stderr)
-        return 1
-    return 0
+    return sim_lines.reported(write(sweep()), OUTPUT, ROOT)
 
 
 if __name__ == "__main__":

@@ -26,6 +26,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from dinlo import step_deck  # noqa: E402
 from dinlo.spice_log import figures  # noqa: E402
 from dinlo.trim import TrimError  # noqa: E402
 from dinlo.trim_bench import TRIM_LOAD, TRIM_TEMP, TRIM_VIN, readings  # noqa: E402
@@ -92,13 +93,13 @@ def plan():
             "setplot ac4", "wrdata loop_outer.txt gouter pouter")
     psrr = ("wrdata psrr.txt rejection",)
     startup = ("wrdata startup.txt v(vout) v(en)",)
-    # The 5 mA step into 1 nF, not the damping rows' partial steps and arrays.
-    STEP = (("istep", "5m"), ("cload", "1n"))
+    # The deck's nominal step, not the damping rows' partial steps and arrays.
+    nominal = tuple(step_deck.nominal().items())
     # The step runs slow at 105 C, where its undershoot is worst, rather than at
     # the corner's own -40 C.
     runs = [
-        Run("step_tt", "step", "tt", *tt, params=STEP, writes=step),
-        Run("step_slow", "step", "slow", 2.7, 105, params=STEP, writes=step),
+        Run("step_tt", "step", "tt", *tt, params=nominal, writes=step),
+        Run("step_slow", "step", "slow", 2.7, 105, params=nominal, writes=step),
         Run("loop_10u", "loop", "tt", *tt, params=(("iload", "10u"),), writes=loop),
         Run("loop_5m", "loop", "tt", *tt, params=(("iload", "5m"),), writes=loop),
         *(Run(f"psrr_{corner}", "psrr", corner, *points[corner], writes=psrr) for corner in ("tt", "slow", "fast")),
@@ -185,14 +186,20 @@ def spice_number(text):
     return float(match[1]) * scale.get(match[2], 1.0)
 
 
+def spice_value(word, params):
+    """A PWL word: a number, or a braced sum of numbers and parameters."""
+    if not (word.startswith("{") and word.endswith("}")):
+        return spice_number(word)
+    return sum(spice_number(params.get(term.strip(), term)) for term in word[1:-1].split("+"))
+
+
 def load_edges(deck):
     """Times at which the iload PWL starts rising and starts falling."""
     match = re.search(r"^iload\s+\S+\s+\S+\s+pwl\(([^)]*)\)", deck, re.M | re.I)
     if not match:
         raise PlotError("the deck has no iload PWL")
     params = dict(re.findall(r"(\w+)=(\S+)", " ".join(re.findall(r"^\.param\s+(.*)$", deck, re.M | re.I))))
-    words = [spice_number(params.get(word[1:-1], word) if word.startswith("{") else word)
-             for word in match[1].split()]
+    words = [spice_value(word, params) for word in match[1].split()]
     times, levels = words[0::2], words[1::2]
     rises = [times[index - 1] for index in range(1, len(levels)) if levels[index] > 2 * levels[index - 1] > 0]
     falls = [times[index - 1] for index in range(1, len(levels)) if 2 * levels[index] < levels[index - 1]]

@@ -17,6 +17,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from dinlo import step_deck  # noqa: E402
 from dinlo.spice_log import figures  # noqa: E402
 
 FULL = Path("build/signoff/dinlo/spec")
@@ -66,12 +67,13 @@ ROWS = [
 
 # Runs at a partial step or another array capacitance are the damping rows'
 # own points, so a row takes them only where its filter names them.
-NOMINAL = {"istep": "5m", "cload": "1n"}
+NOMINAL = step_deck.nominal()
 
 
 def swept(name):
     """The parameters of a run folder's name that lie off the nominal step."""
-    return [f"{key}_{value}" for key, value in re.findall(r"(istep|cload)_([^_]+)", name) if NOMINAL[key] != value]
+    names = "|".join(NOMINAL)
+    return [f"{key}_{value}" for key, value in re.findall(rf"({names})_([^_]+)", name) if NOMINAL[key] != value]
 
 
 def run_logs(folder, bench, where):

@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT))
 
 from dinlo import model_bench as bench            # noqa: E402
 from dinlo import model_fit as fit                # noqa: E402
+from dinlo import step_deck                       # noqa: E402
 
 CONFIG = "signoff/dinlo.toml"
 LIMITS = ROOT / "signoff" / "dinlo.limits.toml"
@@ -120,14 +121,12 @@ def options():
 
 def model_step(runner, osdi, card, vdd, name, cload=None, edge=None):
     text = bench.step_deck(vdd, options() + bench.wrapper(card), [f"pre_osdi {osdi}"])
-    if cload is not None:
-        text = text.replace(f".param vdd={vdd}", f".param vdd={vdd}\n.param cload={cload:g}n", 1)
-    if edge is not None:
-        pattern = r"40u 10u 40\.01u \{istep\} 50u \{istep\} 50\.01u 10u"
-        if not re.search(pattern, text):
-            raise bench.BenchError("benches/step.sp no longer holds the 40 us and 50 us edges")
-        text = re.sub(pattern, f"40u 10u {40e-6 + edge * 1e-9:.6g} {{istep}} 50u {{istep}} {50e-6 + edge * 1e-9:.6g} 10u",
-                      text)
+    step_deck.nominal()    # fails unless the deck still takes cload and tedge
+    # The deck's own array and edge time are parameters (cload, tedge); a later
+    # .param line, ahead of the control block, sets them for this run.
+    extra = ([f".param cload={cload:g}n"] if cload is not None else []) + \
+            ([f".param tedge={edge:g}n"] if edge is not None else [])
+    text = text.replace(".control\n", "".join(f"{line}\n" for line in extra) + ".control\n", 1)
     try:
         log = runner.run(name, text)
         found = runner.values(name, log, ["undershoot_mv", "settle_mv"])

@@ -76,6 +76,16 @@ def test_load_edges_read_the_step_size_from_its_parameter():
         load_edges(deck.replace("istep=2.5m", "other=2.5m"))
 
 
+def test_load_edges_read_an_edge_time_parameter():
+    deck = (CASES / "plots_run.sp").read_text().replace(
+        "40u 10u 40.01u 5m 50u 5m 50.01u 10u", "40u 10u {40u+tedge} {istep} 50u {istep} {50u+tedge} 10u")
+    assert "{40u+tedge}" in deck
+    deck = ".param vdd=3.3 istep=5m tedge=30n\n" + deck
+    assert load_edges(deck) == (pytest.approx(40e-6), pytest.approx(50e-6))
+    with pytest.raises(PlotError):
+        load_edges(deck.replace("tedge=30n", "other=30n"))
+
+
 def test_netlist_note():
     assert netlist_note("* The cells\n* dinlo_core, extracted by Magic\n.subckt dinlo_core").startswith("extracted")
     assert netlist_note(".subckt dinlo_core VIN VSS") == "dinlo_core schematic"
