@@ -3,6 +3,7 @@
 # =============================================================================
 
 import re
+import subprocess
 import sys
 
 # BENCH CORNER NAME=VALUE ...: FIGURE=VALUE, FIGURE=VALUE, ...
@@ -74,3 +75,12 @@ def reported(failures, output, root):
         print(f"{len(failures)} runs gave no figure", file=sys.stderr)
         return 1
     return 0
+
+
+def revision(root, paths):
+    """The last commit that touched the paths, and whether they have changed since."""
+    commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", *paths], cwd=root,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=root,
+                           capture_output=True, text=True).stdout.strip()
+    return commit + (" with uncommitted changes" if dirty else "")

@@ -15,6 +15,7 @@ from dinlo import sim_lines, step_deck           # noqa: E402
 CONFIG = "signoff/dinlo.toml"
 LIMITS = ROOT / "signoff" / "dinlo.limits.toml"
 OUTPUT = ROOT / "doc" / "cload.rst"
+SOURCES = ["layout", "spice", "benches", "dinlo", "signoff/dinlo.toml", "scripts/cload_sweep.py"]
 
 CORNERS = ("tt", "slow", "fast")
 CAPACITANCES = ("0.5n", "1n", "2n", "4n")
@@ -209,9 +210,10 @@ def write(results):
         "",
         "Every figure comes from ``dinlo_core`` extracted from its layout and the",
         "other blocks as netlists with estimated wire loads, through `signoff sim`",
-        "on the ``loop`` and ``step`` testbenches. Each corner is run",
-        "at its own supply and temperature only, and the capacitance is set with",
-        "``--at cload=...``. The commands were the following.",
+        "on the ``loop`` and ``step`` testbenches, from the core layout, netlists,",
+        f"testbenches and configuration of commit {sim_lines.revision(ROOT, SOURCES)}.",
+        "Each corner is run at its own supply and temperature only, and the",
+        "capacitance is set with ``--at cload=...``. The commands were the following.",
         "",
         ".. code-block:: text",
         "",

@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 
 from dinlo import model_bench as bench            # noqa: E402
 from dinlo import model_fit as fit                # noqa: E402
-from dinlo import step_deck                       # noqa: E402
+from dinlo import sim_lines, step_deck            # noqa: E402
 
 CONFIG = "signoff/dinlo.toml"
 LIMITS = ROOT / "signoff" / "dinlo.limits.toml"
@@ -203,11 +203,7 @@ def declared():
 
 def revision():
     paths = ["model", "dinlo", "spice", "benches", "signoff/dinlo.toml", "scripts/model_records.py"]
-    commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", *paths], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return commit + (" with uncommitted changes" if dirty else "")
+    return sim_lines.revision(ROOT, paths)
 
 
 STRUCTURE = """\

@@ -13,6 +13,7 @@ from dinlo import sim_lines, step_deck           # noqa: E402
 
 CONFIG = "signoff/dinlo.toml"
 OUTPUT = ROOT / "doc" / "step_records.rst"
+SOURCES = ["layout", "spice", "benches", "dinlo", "signoff/dinlo.toml", "scripts/step_records.py"]
 CORES = "4"
 
 # tt at its own point; slow at 2.7 V and 105 C, where the undershoot of the
@@ -93,7 +94,9 @@ def write(results):
         "10 ns step at every corner and the partial steps at their own points.",
         "",
         "Every figure comes from ``dinlo_core`` extracted from its layout and the",
-        "other blocks as netlists with estimated wire loads. The commands were:",
+        "other blocks as netlists with estimated wire loads, from the core layout,",
+        f"netlists, testbenches and configuration of commit {sim_lines.revision(ROOT, SOURCES)}.",
+        "The commands were:",
         "",
         ".. code-block:: text",
         "",

@@ -2,7 +2,7 @@
 # test_sim_lines.py         Run lines of signoff sim and rst tables
 # =============================================================================
 
-from dinlo.sim_lines import checked, failed_runs, reported, runs, table
+from dinlo.sim_lines import checked, failed_runs, reported, revision, runs, table
 
 TEXT = """\
 signoff sim signoff/dinlo.toml step --corner tt
@@ -75,3 +75,17 @@ def test_failed_runs_lists_each_failure_or_says_there_was_none():
     lines = failed_runs(["tt 1n"], ["Point"], lambda entry: [entry])
     assert lines[0] == "The following runs printed no figure."
     assert "tt 1n" in lines
+
+
+def test_revision_names_the_last_commit_of_the_paths(tmp_path):
+    import subprocess
+    git = lambda *words: subprocess.run(["git", *words], cwd=tmp_path, check=True, capture_output=True)
+    git("init", "-q")
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    git("add", "deck.sp")
+    git("-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "deck")
+    commit = subprocess.run(["git", "log", "-1", "--format=%h"], cwd=tmp_path, capture_output=True,
+                            text=True).stdout.strip()
+    assert revision(tmp_path, ["deck.sp"]) == commit
+    (tmp_path / "deck.sp").write_text("* changed\n")
+    assert revision(tmp_path, ["deck.sp"]) == commit + " with uncommitted changes"
