@@ -26,7 +26,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dinlo import step_deck  # noqa: E402
+from dinlo import sim_lines, step_deck  # noqa: E402
 from dinlo.spice_log import figures  # noqa: E402
 from dinlo.trim import TrimError  # noqa: E402
 from dinlo.trim_bench import TRIM_LOAD, TRIM_TEMP, TRIM_VIN, readings  # noqa: E402
@@ -127,6 +127,9 @@ ORDER = ("trim_tt", "loop_10u", "loop_5m", "step_slow", "step_tt",
 # -----------------------------------------------------------------------------
 # Deck and log helpers
 # -----------------------------------------------------------------------------
+
+# The core that the plots ran on is named by the last commit of these.
+CORE_SOURCES = ["layout", "spice"]
 
 RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?: (?P<point>[^:]*))?: (?P<body>.*)$")
 FAILURE = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|^\s*error\b|^\s*error:|"
@@ -470,8 +473,9 @@ def array_note(names):
 
 
 def cells_note(names):
+    """The netlists of the runs, and the commit of the core's layout and netlists."""
     notes = {netlist_note((run_folder(name) / "cells.spice").read_text()) for name in names}
-    return " and ".join(sorted(notes))
+    return " and ".join(sorted(notes)) + f" of commit {sim_lines.revision(ROOT, CORE_SOURCES)}"
 
 
 def plot_step(runs):
