@@ -157,7 +157,7 @@ Every figure of section 5 holds under the following conditions.
    * - Array capacitance behind 1 Ohm
      - 1
      - 1
-     - 2
+     - 4
      - nF
    * - Reference VREF, through 10 kOhm
      -
@@ -221,7 +221,7 @@ room.
      - 84.65
      - 91.08
      - 1.90
-     - 100 max
+     - 96 max
      - mV
    * - Settle error
      - slow, 105 C, 2.7 V, from 1 us after the step
@@ -245,6 +245,45 @@ room.
      - 0.5 max
      - -
 
+The undershoot row under mismatch holds the design's own 96 mV, tighter
+than the 100 mV of the table above: the worst nominal figure plus the
+samples' range and 2 mV (design notes 2.22).
+
+The load step's edge time and size move the undershoot as follows
+(``make step-records``, ``step`` testbench, extracted core,
+doc/step_records.rst). The undershoot depends little on the edge, because
+the droop path answers the droop's depth; a partial step does not ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Undershoot (mV)
+     - 1 ns
+     - 3 ns
+     - 10 ns
+     - 30 ns
+     - 1 mA
+     - 2.5 mA
+   * - tt, 3.3 V, 27 C
+     - 77.1
+     - 77.0
+     - 76.1
+     - 69.5
+     - 29.4
+     - 50.1
+   * - slow, 2.7 V, 105 C
+     - 88.6
+     - 88.4
+     - 87.6
+     - 81.6
+     - 32.2
+     - 56.6
+
+The edge columns are 5 mA steps; the step columns have 10 ns edges. The
+settle error stays within 3.12 mV to 7.05 mV and ``ring_decay`` within 0 to
+0.380 in every one of these runs.
+
 The loop gain of both loops, the load step and the supply rejection are
 drawn below. Each plot names its run.
 
@@ -266,13 +305,13 @@ node between them with 10 ns edges. VSENSE is tied to VOUT at the pin. The
 fast loop takes its light-load margin from the R_Z C_Z zero, so a larger
 array lowers the crossover and the margin at 10 uA, while a smaller array
 holds less charge through the droop. The fast-loop margin holds 45 deg at
-10 uA and 5 mA from 0.5 nF to 2 nF, and falls to 42.8 deg at 4 nF. The
-undershoot stays within 100 mV from 1 nF to 4 nF and exceeds it at 0.5 nF
+10 uA and 5 mA from 0.5 nF to 4 nF, at least 48.8 deg (fast, 5 mA,
+0.5 nF) and 52.2 deg at 4 nF (tt, 10 uA). The undershoot stays within
+100 mV from 1 nF to 4 nF and exceeds it at 0.5 nF, 104.1 mV to 107.2 mV
 (``make cload``, extracted core, each corner at its own supply and
-temperature, ``doc/cload.rst``). The sweep ran on the earlier core, whose
-droop pull-down compared a copy of M1 with a sink, and has not been re-run
-on the core with the self-referenced droop path. The range of section 4.2
-is therefore 1 nF to 2 nF until it is.
+temperature, ``doc/cload.rst``). The sweep does not cover the crossings of
+2.7 V and 3.6 V with -40 C and 105 C, so the range of section 4.2, 1 nF
+to 4 nF, rests on it and on the ring rows at 4 nF below.
 
 The droop response after the first dip is damped from 1 nF to 4 nF: the
 per-half-cycle decay of the ring reads at most 0.423 at 1 nF over every
@@ -287,11 +326,10 @@ therefore given for 1 nF to 4 nF.
 The plot below gives the undershoot of the Verilog-A model over 0.25 nF to
 8 nF at each corner's own supply and temperature (``make model-records``
 on the model of the damped core, ``doc/model.rst``, section 5.1). At 1 nF
-the model lies within 1.3 % of the transistors (section 10). The
-transistors' capacitance sweep ran on the earlier core, so the two are not
-compared at the other capacitances. At 8 nF the model's droop path stays
-in a limit cycle at tt and slow, so those points describe the model and
-not the regulator.
+the model lies within 1.3 % of the transistors (section 10); doc/model.rst
+compares the two at 0.5 nF, 2 nF and 4 nF as well. At 8 nF the model's
+droop path stays in a limit cycle at tt and slow, so those points describe
+the model and not the regulator.
 
 .. image:: plot_cload.png
    :width: 80 %

@@ -1000,6 +1000,208 @@ the time that the pass device spends off, so the three rows and the
 release settle stay open in signoff/pending with their figures, for the
 work on the release that follows this issue.
 
+2.22 Undershoot budget against the 60 mV stretch
+------------------------------------------------
+
+The specification's stretch row asks for at most 60 mV of undershoot on the
+10 uA to 5 mA step in 10 ns into 1 nF; the damped path gives 87.6 mV at
+slow, 105 C, 2.7 V (note 2.20). The budget below was read from one run of
+the step deck at that point in a scratch copy of the extracted core, with
+VOUT, Y, Z, X, PD, QH, ND, SD and the supply current saved (5 ns time step,
+87.57 mV, the sign-off run's figure). Times count from the start of the
+load edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 58
+
+   * - Term
+     - VOUT falls by
+     - What sets it
+   * - Edge, 0 to 10 ns
+     - 24.9 mV
+     - The load's own charge while it ramps, 5 mA x 10 ns / 2 into 1 nF
+       (25 mV). The pass device has added 36 uA by 10 ns.
+   * - Detector delay, 10 ns to 15 ns
+     - 25.4 mV
+     - QH starts to rise at 2 ns and leads by 74 mV at 10 ns, but PD,
+       resting at 0.49 V, must rise before MD conducts: MD carries about
+       0.8 uA (some 10 uA into Y, the size of I_UP) at 15 ns with PD 0.14 V
+       up, and 2.9 uA at 19 ns with PD about 0.26 V up (MD's current read
+       as SD over R_D). The full 5 mA flows out of the array meanwhile.
+   * - Slew of Y, 15 ns to the minimum at 26.6 ns
+     - 37.3 mV
+     - Y must fall 550 mV (2.167 V to 1.614 V) before the pass device, in
+       weak inversion at 10 uA, carries 5 mA. The pull-down slews Y at up to
+       40 mV/ns (MD at 4 uA to 6 uA, which the mirror's gain of 10x to 15x
+       makes 40 uA to 90 uA into Y, against 1 pF to 2 pF on Y with the
+       Miller charge of the pass device, an estimate); Z follows Y
+       within 12 mV, so C_Z does not load it here. The pass device reaches
+       5 mA at about 28 ns.
+   * - Tail of Z, 50 ns to 1 us
+     - 37 mV to 51 mV floor, 17.0 mV mean from 0.2 us to 1 us
+     - Z has followed Y down by 550 mV and recovers through R_Z over R_Z C_Z
+       = 0.6 us. C_Z then pushes about 0.55 V / R_Z, some 27 uA, into Y, which
+       the FVF can sink only with M1 carrying less, a VOUT error of that
+       current over gm1 (about 0.64 mS, gm/Id of 16 at 40 uA): 43 mV.
+       VOUT sits 37 mV to 51 mV low from 50 ns to 300 ns, the second dip
+       at 80 ns reading 50.8 mV. This term
+       does not add to the first dip, but it is a floor under any faster
+       first dip.
+   * - Fast loop
+     - none of the first dip
+     - Once the pass device has caught up, the FVF takes VOUT from 87.6 mV
+       to 37 mV below rest within 20 ns. It sets the rebound and the ring
+       (note 2.20), not the depth.
+
+The first two terms are one in effect: the path answers the droop's depth,
+not the time. The edge-time records (doc/step_records.rst, ``step`` at
+slow, 105 C, 2.7 V, extracted core) give 88.6 mV for a 1 ns edge, 87.6 mV
+for 10 ns and 81.6 mV for 30 ns: a sharper edge reaches the same depth of
+about 50 mV sooner, and the pull-down then takes over. The budget is
+therefore about 50 mV of droop before the pull-down of Y delivers, and
+37 mV while Y slews. For 60 mV the path would have to deliver at about
+25 mV of droop and slew Y at least as fast as now, or deliver at 50 mV and
+slew Y within about 2 ns; and the tail's floor of about 50 mV leaves 10 mV
+for the ring that follows the first dip. The quiescent current at tt is
+89.1 uA against the 90 uA target, so no idle current can buy a pass device
+nearer strong inversion at 10 uA (a bleed of 50 uA would save about 60 mV
+of the 550 mV swing of Y).
+
+Each attempt below ran in a scratch copy of the extracted core on the step
+deck, at slow, 105 C, 2.7 V (B, the largest undershoot) and at slow,
+-40 C, 3.6 V (A, where the 1 nF runs rang most on the landed path). Each
+cell gives the undershoot in mV and ``ring_decay``. The engaged loop's
+margin is estimated from the decay of B as 100 zeta, with zeta from the
+per-half-cycle decay d as ln(1/d) / sqrt(pi^2 + ln(1/d)^2) (note 2.19).
+These margins are estimates: one ``droop_loop`` run of attempt 2 with 1
+(3 uA, slow, 105 C, 2.7 V, scratch copy) printed no figure, because its
+operating point did not regulate (X at 0.62 V) with the bench's servo as
+tuned for the design, and no other AC run was made for the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 18 24
+
+   * - Attempt, the term it attacks
+     - B
+     - A
+     - Engaged margin from B
+   * - Design as built
+     - 87.6, 0.366
+     - 68.5, 0.412
+     - about 30 deg
+   * - 1, detector delay: MCG idling at twice its current (one of MR2's two
+       fingers left out), so PD rests nearer conduction
+     - 84.3, 0.374
+     - 66.2, 0.411
+     - about 30 deg
+   * - 2, slew of Y: MPD1 at twice the width
+     - 80.0, 0.628
+     - 61.7, 0.638
+     - about 15 deg
+   * - 2 with 1
+     - 75.3, 0.628
+     - 59.1, 0.631
+     - about 15 deg
+   * - 2 with 1, R_D at 0.67, 1.5 and 2 times its length
+     - 77.2, 0.536; 73.3, 0.750; 72.0, 0.827
+     - 61.0, 0.513; 56.8, 0.769; 55.4, 0.851
+     - 19 deg; 9 deg; 6 deg
+   * - 3, tail: R_Z at twice, C_Z at half (the same zero)
+     - 84.1, 0.470
+     - 66.3, 0.473
+     - about 23 deg
+   * - 3 with 2, 1 and R_D at 0.67 times
+     - 74.6, 0.679
+     - 59.6, 0.587
+     - about 12 deg
+
+Every attempt that shortens the detector delay or the slew of Y raises the
+engaged loop's gain, and the ring grows with it: the least undershoot at B,
+72.0 mV, rings at 0.827 per half cycle, and no attempt holding
+``ring_decay`` at 0.5 comes below 84 mV at B. The order of the targets puts
+the damping rows before the stretch, so none was kept. Attempt 3 halves the
+tail (settle 3.75 mV against 7.03 mV, mean error 0.2 us to 1 us 4.8 mV
+against 17.0 mV) but barely moves the first dip (84.1 mV), raises the ring
+to 0.470 and the late rise after the release to 2.48 mV at B against
+the 2 mV row. Attempt 1 alone gains 3.3 mV with the damping held, but it doubles
+the idle pull-down of Y, whose rest gain cost the 5 mA margin (note 2.17)
+and whose share against the copy's current is the mismatch hazard of note
+2.12, neither run for this attempt; for 3.3 mV, which leaves the row's
+verdict unchanged, it was not kept.
+
+The budget bounds the stretch on this path. Reaching 60 mV at B needs the
+pass device at full current about 10 ns sooner, which is a Y slew about
+twice as fast from a detector that answers within the edge; this path gives
+both only through the engaged loop's gain, which the ring limits. A path
+that delivers a charge to Y sized by the needed swing rather than a current
+that follows VOUT, or a pass device held nearer strong inversion at light
+load at an idle cost above the quiescent target, is what would be left; the
+first is a new detector, the second breaks the 90 uA target.
+``undershoot_stretch`` stays open in signoff/pending at 87.6 mV (best
+figure 67.2 mV at fast, -40 C, 3.6 V), after these three attempts.
+
+The mismatch row ``mm_undershoot`` was tightened from 100 mV to 96 mV: the
+worst nominal figure 87.6 mV (slow, 105 C, 2.7 V, where the row sits),
+plus the range of its 24 samples in the last clean sign-off run (84.65 mV
+to 91.08 mV, 6.4 mV, sigma 1.90 mV), plus 2 mV for the time step (0.5 mV,
+note 3.18) and another draw of the samples.
+
+2.23 Release with X nearer the clamp
+------------------------------------
+
+The release overshoot stays at 62.7 mV to 81.9 mV over the corners against
+the design's 60 mV target. Note 2.11 found it set by the delay of X: M1's
+excess current must lift X from its rest (0.38 V to 0.41 V at slow) to the
+threshold of MXD before the clamp and the Y pull-up act. One new attempt on
+the damped path, in a scratch copy of the extracted core on the step deck,
+raised X's rest by lengthening R_X, so that the clamp and pull-up act
+sooner. Points: slow, -40 C, 2.7 V (R, the worst release), tt, 3.3 V, 27 C
+(N) and fast, 105 C, 3.6 V (H). The quiescent current is the supply
+current before the step less the 10 uA load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Change
+     - Release overshoot R, N, H (mV)
+     - Release settle R (mV)
+     - Quiescent current at N (uA)
+   * - Design as built, R_X 300 kOhm
+     - 81.9, 72.1, 62.7
+     - 8.2
+     - 89.1
+   * - R_X 400 kOhm (X rests at 0.50 V at R)
+     - 68.9, 58.7, 56.4
+     - 4.5
+     - 91.7; 13 uA more at H
+   * - R_X 500 kOhm (X at 0.62 V at R)
+     - 54.5, 53.3, 58.7
+     - 2.0
+     - 106.3; 54 uA more at H
+   * - R_X 500 kOhm, clamp at 2 of its 8 fingers
+     - 54.2, 53.7, not run
+     - 15.7
+     - 94.8
+   * - R_X 500 kOhm, no clamp
+     - 54.3, 54.0, not run
+     - 24.9
+     - 90.9
+
+A higher X meets 60 mV at every point run, but X then rests where the 40x
+clamp, its diode and the pull-up mirror conduct: the quiescent current at
+tt rises by 2.6 uA to 17 uA, over the 90 uA target, which comes before the
+release in the order of the targets, and by up to 54 uA at the fast, hot
+corner. A smaller clamp brings the quiescent current back only as far as
+the release settle error leaves the 10 mV target (note 2.11: the clamp
+returns VOUT after the pass device has cut off). The design is kept as
+built, and ``release_overshoot`` stays open in signoff/pending with its
+figure. A clamp that idles off however near X rests to its threshold, for
+example one whose gate is lifted only by the slope of VOUT, is left to a
+later release detector.
+
 3. Testbenches
 ==============
 

@@ -79,9 +79,10 @@ design and the bench or run that covers it. The benches are those of
        grows, because the crossover falls towards the R_Z C_Z zero.
      - moderate
      - The README states the capacitance range that keeps 45 deg.
-     - ``make cload`` (``doc/cload.rst``, extracted core): 45 deg holds on
-       both loads from 0.5 nF to 2 nF, and 42.8 deg at 4 nF (slow, 5 mA),
-       each corner at its own supply and temperature.
+     - ``make cload`` (``doc/cload.rst``, extracted damped core): 45 deg
+       holds on both loads from 0.5 nF to 4 nF, at least 48.8 deg (fast,
+       5 mA, 0.5 nF), each corner at its own supply and temperature; the
+       earlier core gave 42.8 deg at 4 nF (slow, 5 mA).
    * - 7
      - Fast corner, 10 uA. The light-load margin scales with R_Z squared,
        and rhigh moves by -2300 ppm/K and 25 % over its corners.

@@ -74,7 +74,7 @@ doc/datasheet.rst.
 | Load regulation, 10 uA to 5 mA | at most 6 mV | 0.005 mV | fast, 105 C, 3.6 V | dc | met |
 | Quiescent current, no load | at most 120 uA | 89.1 uA | tt | iq | met |
 | Undershoot, 10 uA to 5 mA in 10 ns | at most 100 mV | 87.6 mV | slow, 105 C, 2.7 V | step | met |
-| Undershoot, stretch goal | at most 60 mV | 87.6 mV | slow, 105 C, 2.7 V | step | missed (stretch) |
+| Undershoot, stretch goal | at most 60 mV | 87.6 mV | slow, 105 C, 2.7 V | step | missed (stretch), out of reach after three attempts (design notes 2.22) |
 | Settle, error from 1 us after the step | at most 10 mV | 7.6 mV | fast, 105 C, 2.7 V | step | met |
 | Fast-loop phase margin, 10 uA and 5 mA | at least 45 deg | 56.2 deg | fast, 5 mA, 105 C, 3.6 V | loop | met |
 | Outer-loop phase margin, 10 uA and 5 mA | at least 45 deg | 84.2 deg | fast, 10 uA, -40 C, 2.7 V | loop | met |
@@ -125,7 +125,7 @@ signoff/dinlo_mismatch.toml`.
 |-----|-------|-------|-------|----------|-------|-----------|--------|
 | Fast-loop margin, 10 uA, every sample | at least 45 deg | fast, -40 C, 2.7 V | 62.99 deg | 64.38 deg | 0.44 deg | loop_fast | met |
 | Fast-loop margin, 5 mA, every sample | at least 45 deg | fast, -40 C, 2.7 V | 57.88 deg | 59.42 deg | 0.37 deg | loop_fast | met |
-| Undershoot, every sample | at most 100 mV | slow, 105 C, 2.7 V | 84.65 mV | 91.08 mV | 1.90 mV | step | met |
+| Undershoot, every sample (own row, tightened) | at most 96 mV | slow, 105 C, 2.7 V | 84.65 mV | 91.08 mV | 1.90 mV | step | met |
 | Settle, every sample | at most 10 mV | slow, 105 C, 2.7 V | 6.15 mV | 7.71 mV | 0.34 mV | step | met |
 | Ring decay, every sample (own row) | at most 0.5 | slow, 105 C, 3.6 V | 0.394 | 0.473 | 0.020 | step | met |
 | Ring decay, every sample (own row) | at most 0.5 | slow, 105 C, 2.7 V | 0 | 0.410 | 0.155 | step | met |
@@ -182,31 +182,41 @@ same runs, on the extracted core, except the capacitance range.
 | Figure | Target | Worst | Where | Testbench | Status |
 |--------|--------|-------|-------|-----------|--------|
 | Undershoot at every corner | at most 88 mV | 87.6 mV (best 67.2 mV) | slow, 105 C, 2.7 V | step, `undershoot_mv` | met |
-| Release overshoot, 5 mA to 10 uA | at most 60 mV | 81.9 mV (best 62.7 mV) | slow, -40 C, 2.7 V | step, `overshoot_mv` | missed, out of reach after three attempts; 0.3 mV above the undamped path |
+| Release overshoot, 5 mA to 10 uA | at most 60 mV | 81.9 mV (best 62.7 mV) | slow, -40 C, 2.7 V | step, `overshoot_mv` | missed, out of reach after three attempts and one on the damped path (design notes 2.11, 2.23); 0.3 mV above the undamped path |
 | Release settle, error 1 us to 10 us after the release | at most 10 mV | 10.08 mV | tt, -40 C, 3.6 V | step, `release_settle_mv` | missed (design notes 2.20) |
 | Quiescent current at tt | at most 90 uA | 89.1 uA | tt | iq, `iq_ua` | met |
 | Shutdown current, EN low for 22 us | none | 2.8 nA | tt | iq, `ioff_na` | printed |
 | Peak VOUT at start-up | none | 1.202 V | fast, no load, 105 C, 3.6 V | startup, `peak_v` | printed |
 | Engaged-loop margin, MCG near 3 uA and 8 uA | none | 25.9 deg at 35.1 MHz | tt, 8 uA | `make droop-loop` | recorded (design notes 2.20) |
-| Array capacitance that keeps 45 deg | 1 nF at least | 0.5 nF to 2 nF | each corner at its own point | `make cload` | met |
+| Undershoot for 5 mA in 1 ns to 30 ns | none | 88.6 mV at 1 ns (81.6 mV at 30 ns) | slow, 105 C, 2.7 V | `make step-records` | recorded (doc/step_records.rst) |
+| Undershoot for 1 mA and 2.5 mA in 10 ns | none | 32.2 mV and 56.6 mV, no ring | slow, 105 C, 2.7 V | `make step-records` | recorded (doc/step_records.rst) |
+| Array capacitance that keeps 45 deg | 1 nF at least | 0.5 nF to 4 nF | each corner at its own point | `make cload` | met |
 | Array capacitance that keeps 100 mV of undershoot | 1 nF at least | 1 nF to 4 nF | each corner at its own point | `make cload` | met |
 
 The fast loop crosses at 1.5 MHz to 2.0 MHz at 10 uA and at 6.8 MHz to
 8.7 MHz at 5 mA, and the outer loop at 58 kHz to 94 kHz (loop, all corners).
-The capacitance sweep (doc/cload.rst, extracted core) gives 42.8 deg at
-4 nF (slow, 5 mA). It runs each corner at its own supply and temperature
-only, so its range is an upper bound for the crossings. It ran on the
-earlier core, with the droop pull-down that compared a copy of M1 with a
-sink, and is not yet re-run on this one; the two capacitance rows above
-are that core's.
+The capacitance sweep (doc/cload.rst, extracted damped core) gives at
+least 48.8 deg over 0.5 nF to 4 nF (fast, 5 mA, 0.5 nF) and 52.2 deg at
+4 nF (tt, 10 uA), against 42.8 deg at 4 nF on the earlier core; the
+undershoot exceeds 100 mV at 0.5 nF only (104.1 mV to 107.2 mV). It runs
+each corner at its own supply and temperature only, so its range is an
+upper bound for the crossings.
 
 signoff/pending, which CI prints, holds the release overshoot, a figure of
 the design's own that analysis and three recorded attempts show out of
-reach (design notes 2.11), now 0.3 mV above the undamped path's; the
-release settle, 0.08 mV over its target; the four damping rows above that
-three recorded attempts each leave open; the stretch undershoot of the
-specification, missed at 87.6 mV against 60 mV; and the blocks not yet
-drawn. No other specification row is open.
+reach (design notes 2.11), now 0.3 mV above the undamped path's, with one
+more attempt on the damped path that met 60 mV only at 106 uA of quiescent
+current (design notes 2.23); the release settle, 0.08 mV over its target;
+the four damping rows above that three recorded attempts each leave open;
+the stretch undershoot of the specification, 87.6 mV against 60 mV, which
+a budget and three recorded attempts show out of reach on this droop path
+(design notes 2.22: VOUT droops about 50 mV before the pull-down of Y
+delivers, 24.9 mV of it by the end of the 10 ns edge, and 37.3 mV more
+while Y slews, and every attempt that cut these by more than 3.3 mV rang at
+0.54 to 0.83 per half cycle); and the
+blocks not yet drawn. No other specification row is open. The mismatch
+undershoot row was tightened from 100 mV to 96 mV, the worst nominal figure
+plus its samples' range and 2 mV.
 
 ## 3. Tools and commands
 
@@ -230,6 +240,7 @@ The following commands do the set-up and the runs, each making the venv first:
     make check RELEASE=--release   # the same with the release bars, as CI runs it
     make model          # build/model/dinlo.osdi from model/dinlo.va
     make model-records  # the model's sweeps at tt, slow and fast, into doc/model.rst and build/model/*.csv
+    make step-records   # undershoot, settle and ring against edge time and step size, into doc/step_records.rst
 
 Every target that simulates draws the layout first when
 build/gds/dinlo_core.gds is missing or older than its script, so `make
@@ -325,9 +336,9 @@ the fit alone and has no row, and `make model-records` uses it for the
 temperatures of the trim transfer. The model is held to the transistors
 on the undershoot alone, so figures of the tail are read from the
 transistors. doc/model.rst and its records ran on the model of the damped
-core (the commit that they name); the transistors' capacitance sweep that
-they quote, doc/cload.rst, ran on the earlier core and is re-run by the
-work that follows.
+core, and the transistors' capacitance sweep that they quote,
+doc/cload.rst, on the damped core; each names the commit that it ran
+from.
 
 ## 5. References
 
