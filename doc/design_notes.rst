@@ -1124,12 +1124,12 @@ engaged loop's gain, and the ring grows with it: the least undershoot at B,
 the damping rows before the stretch, so none was kept. Attempt 3 halves the
 tail (settle 3.75 mV against 7.03 mV, mean error 0.2 us to 1 us 4.8 mV
 against 17.0 mV) but barely moves the first dip (84.1 mV), raises the ring
-to 0.470 and the late rise after the release to 2.48 mV at B against
-the 2 mV row. Attempt 1 alone gains 3.3 mV with the damping held, but it doubles
-the idle pull-down of Y, whose rest gain cost the 5 mA margin (note 2.17)
-and whose share against the copy's current is the mismatch hazard of note
-2.12, neither run for this attempt; for 3.3 mV, which leaves the row's
-verdict unchanged, it was not kept.
+to 0.470 and the late rise after the release to 2.48 mV at B against the
+2 mV row. Attempt 1 alone gains 3.3 mV with the damping held, but it
+doubles the idle pull-down of Y, whose rest gain cost the 5 mA margin
+(note 2.17) and whose share against the copy's current is the mismatch
+hazard of note 2.12, neither run for this attempt; for 3.3 mV, which
+leaves the row's verdict unchanged, it was not kept.
 
 The budget bounds the stretch on this path. Reaching 60 mV at B needs the
 pass device at full current about 10 ns sooner, which is a Y slew about
@@ -1190,8 +1190,13 @@ current before the step less the 10 uA load.
      - 24.9
      - 90.9
 
-A higher X meets 60 mV at every point run, but X then rests where the 40x
-clamp, its diode and the pull-up mirror conduct: the quiescent current at
+With R_X at 500 kOhm the release meets 60 mV at every point run, and the
+pull-up does that work: without the clamp the overshoot is the same. At
+the points where the release rows fail it gives a release settle of
+4.56 mV at tt, -40 C, 3.6 V (10.08 mV as built) and a late rise of 2.93 mV
+at fast, -40 C, 3.6 V (3.10 mV), so it would close the release settle but
+not ``release_ring_late``. But X then rests where the 40x clamp, its diode
+and the pull-up mirror conduct: the quiescent current at
 tt rises by 2.6 uA to 17 uA, over the 90 uA target, which comes before the
 release in the order of the targets, and by up to 54 uA at the fast, hot
 corner. A smaller clamp brings the quiescent current back only as far as

@@ -12,6 +12,8 @@ def test_partial_steps_and_other_arrays_are_kept_out():
     assert table.swept("tt_temp_-40_vdd_2.7") == []
     assert table.swept("slow_cload_0.5n_temp_105_vdd_3.6") == ["cload_0.5n"]
     assert table.swept("fast_istep_2.5m_temp_-40_vdd_2.7") == ["istep_2.5m"]
+    assert table.swept("tt_cload_1n_istep_5m_tedge_10n_temp_27.0_vdd_3.3") == []
+    assert table.swept("tt_cload_1n_istep_5m_tedge_3n_temp_27.0_vdd_3.3") == ["tedge_3n"]
 
 
 def make_run(root, name, run_log, post_log=None):

@@ -183,7 +183,7 @@ same runs, on the extracted core, except the capacitance range.
 |--------|--------|-------|-------|-----------|--------|
 | Undershoot at every corner | at most 88 mV | 87.6 mV (best 67.2 mV) | slow, 105 C, 2.7 V | step, `undershoot_mv` | met |
 | Release overshoot, 5 mA to 10 uA | at most 60 mV | 81.9 mV (best 62.7 mV) | slow, -40 C, 2.7 V | step, `overshoot_mv` | missed, out of reach after three attempts and one on the damped path (design notes 2.11, 2.23); 0.3 mV above the undamped path |
-| Release settle, error 1 us to 10 us after the release | at most 10 mV | 10.08 mV | tt, -40 C, 3.6 V | step, `release_settle_mv` | missed (design notes 2.20) |
+| Release settle, error 1 us to 10 us after the release | at most 10 mV | 10.08 mV | tt, -40 C, 3.6 V | step, `release_settle_mv` | missed (design notes 2.20, 2.23) |
 | Quiescent current at tt | at most 90 uA | 89.1 uA | tt | iq, `iq_ua` | met |
 | Shutdown current, EN low for 22 us | none | 2.8 nA | tt | iq, `ioff_na` | printed |
 | Peak VOUT at start-up | none | 1.202 V | fast, no load, 105 C, 3.6 V | startup, `peak_v` | printed |
