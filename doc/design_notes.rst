@@ -1577,7 +1577,12 @@ wall time and 320 and 354 CPU-min. The CPU time of the same work grew by a
 fifth over the three runs, so the machine itself ran slower, and the run
 meets the 45 min bound only on the faster two; the regulator's ``spec``
 (38.9 min to 46.3 min) sets it. An earlier run of the same design beside
-other jobs took 56 min.
+other jobs took 56 min. A fourth clean-clone run, documentation changed
+only, took 51.6 min and 382 CPU-min. After the stretch and release work of
+notes 2.22 and 2.23, which changed no circuit and added no row, a clean
+clone with an empty HOME ran green in 42.0 min and 306 CPU-min, the
+regulator's ``spec`` taking 40.2 min and the mismatch configuration's
+35.3 min, with the same verdicts and figures.
 
 3.17 Engaged-loop testbench on the damped core
 ----------------------------------------------
