@@ -1052,7 +1052,12 @@ load edge.
      - none of the first dip
      - Once the pass device has caught up, the FVF takes VOUT from 87.6 mV
        to 37 mV below rest within 20 ns. It sets the rebound and the ring
-       (note 2.20), not the depth.
+       (note 2.20), not the depth. In the same run Y overshoots its final
+       1.61 V by 150 mV and the pass device peaks at 8.6 mA at about 38 ns,
+       one more damped dip follows at 80 ns, PD stays raised for about
+       0.6 us while QH decays with the tail, and VOUT rises about 7 mV above
+       rest near 1.2 us before it settles (``settle_mv`` 7.0 mV); nothing
+       stays latched.
 
 The first two terms are one in effect: the path answers the droop's depth,
 not the time. The edge-time records (doc/step_records.rst, ``step`` at
