@@ -11,7 +11,8 @@ PLOTS   ?=
 IENGAGE ?= 0,3u,8u
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-GDS     := build/gds/dinlo_core.gds
+LEAVES  := dinlo_bias dinlo_ea dinlo_core dinlo_divider
+GDS     := $(LEAVES:%=build/gds/%.gds)
 OSDI    := build/model/dinlo.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc step loop psrr startup ramp iq
@@ -102,19 +103,21 @@ model-records: venv $(GDS) $(OSDI)
 	$(PYTHON) scripts/model_records.py
 
 # -----------------------------------------------------------------------------
-# Core layout
+# Layout of the four leaves
 # -----------------------------------------------------------------------------
 
-# A planted layout fault patches the script and runs make layout, so the
-# phony target always draws afresh.
+# A planted layout fault patches a script and runs make layout, so the
+# phony target always draws every leaf afresh.
 layout:
-	$(PYTHON_EXE) layout/dinlo_core.py
+	@for cell in $(LEAVES); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 
-$(GDS): layout/dinlo_core.py
-	$(PYTHON_EXE) layout/dinlo_core.py
+build/gds/%.gds: layout/%.py layout/sg13.py
+	$(PYTHON_EXE) $<
 
 layout-png: $(GDS)
-	$(PYTHON_EXE) scripts/layout_png.py build/gds/dinlo_core.gds doc/dinlo_core_layout.png
+	@for cell in $(LEAVES); do \
+	    $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -23,7 +23,7 @@ iload  ARR   0     pwl(0 0 5u 0 5.1u 10u 60u 10u 70u 5m)
 
 .control
 save v(vout)
-tran 20n 120u 0 10n
+tran 20n 120u 0 50n
 meas tran vlight avg v(vout) from=50u to=60u
 meas tran vheavy avg v(vout) from=110u to=120u
 let vout_10u_v = vlight

@@ -34,6 +34,7 @@ START = 25e-6           # s, ramp plus settling
 SLOT = 10e-6            # s, per trim code
 HOLD = 15e-6            # s, per supply and load state
 WINDOW = 2e-6           # s, averaged at the end of each slot
+STEP = 100e-9           # s, largest time step
 
 
 def fixture(header, netlist, root):
@@ -71,14 +72,14 @@ def sweep_deck(header, netlist, root, codes):
     lines += [f"vsup SUP 0 pwl(0 0 {RISE:.6g} {TRIM_VIN})", f"iload ARR 0 {TRIM_LOAD}"]
     lines += pin_sources(codes, [0] + times[1:])
     end = times[-1] + SLOT
-    lines += [".control", "save v(vout)", f"option temp={TRIM_TEMP}", f"tran 20n {end:.6g} 0 20n"]
+    lines += [".control", "save v(vout)", f"option temp={TRIM_TEMP}", f"tran 20n {end:.6g} 0 {STEP:.6g}"]
     for index, time in enumerate(times):
         lines += [f"meas tran vout_{index} avg v(vout) from={time + SLOT - WINDOW:.6g} to={time + SLOT:.6g}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def hold_deck(header, netlist, root, code, step=20e-9):
+def hold_deck(header, netlist, root, code, step=STEP):
     """VOUT at the held code over supply, load and temperature; points in HOLD_POINTS order."""
     low, high = HOLD_VIN
     lines = fixture(header, netlist, root)

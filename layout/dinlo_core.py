@@ -7,11 +7,9 @@ import os
 import statistics
 import sys
 
-KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+import sg13
 
 OUTPUT = "build/gds/dinlo_core.gds"
 
@@ -218,79 +216,18 @@ MIM_BELOW = {"f_cbh": None, "s_cvg": 0, "f_cd": 0, "f_cgb": 1, "f_cf": 1}
 # Drawing rules (um)
 # -----------------------------------------------------------------------------
 
-GRID       = 0.005
 WIDE       = {"VIN": 2.0, "VOUT": 2.0, "VSS": 1.0}   # track widths
 TRACK      = 0.3                                     # other tracks
 LANE       = 0.24
-VIA        = 0.19
-VIA_PITCH  = 0.48
 TAP_TO_DEV = 2.0
 DEV_GAP    = 1.0
 WELL_GAP   = 2.2
 SLOT_MIN   = 1.7
 EDGE       = {"f.QH": -4, "f.PD": -3, "f.ND": -2, "f.QF": -1, "Y": 2}  # channel order
 
-L = {name: (number, 0) for name, number in [
-    ("Activ", 1), ("GatPoly", 5), ("Cont", 6), ("Metal1", 8), ("Metal2", 10),
-    ("pSD", 14), ("Via1", 19), ("Via2", 29), ("Metal3", 30), ("NWell", 31),
-    ("ThickGateOx", 44), ("Via3", 49), ("Metal4", 50), ("Via4", 66),
-    ("Metal5", 67), ("TopVia1", 125), ("TopMetal1", 126)]}
-METAL_BELOW = {"Via1": "Metal1", "Via2": "Metal2", "Via3": "Metal3",
-               "Via4": "Metal4"}
-METAL_ABOVE = {"Via1": "Metal2", "Via2": "Metal3", "Via3": "Metal4",
-               "Via4": "Metal5"}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-# -----------------------------------------------------------------------------
-# Layout and primitives
-# -----------------------------------------------------------------------------
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("dinlo_core")
-kit = db.Library.library_by_name("SG13_dev")
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
-                  snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(layout.layer(*L[layer])).insert(box)
-
-
-def place(pcell, params, x, y):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(),
-                                 db.DTrans(snap(x), snap(y))))
-    return cell
-
-
-def vias(via, x1, y1, x2, y2):
-    """Fill a rectangle with vias and cover it on both metals."""
-    span_x, span_y = x2 - x1 - 0.1, y2 - y1 - 0.1
-    count_x = max(1, int((span_x - VIA) / VIA_PITCH) + 1)
-    count_y = max(1, int((span_y - VIA) / VIA_PITCH) + 1)
-    x0 = (x1 + x2) / 2 - ((count_x - 1) * VIA_PITCH + VIA) / 2
-    y0 = (y1 + y2) / 2 - ((count_y - 1) * VIA_PITCH + VIA) / 2
-    for i in range(count_x):
-        for j in range(count_y):
-            left, bottom = x0 + i * VIA_PITCH, y0 + j * VIA_PITCH
-            rect(via, left, bottom, left + VIA, bottom + VIA)
-    for metal in (METAL_BELOW[via], METAL_ABOVE[via]):
-        rect(metal, min(x1, x0 - 0.05), min(y1, y0 - 0.05),
-             max(x2, x0 + (count_x - 1) * VIA_PITCH + VIA + 0.05),
-             max(y2, y0 + (count_y - 1) * VIA_PITCH + VIA + 0.05))
-
-
-def stack(vias_from, x, y, width):
-    """Vias from Metal1 or Metal2 up to Metal3 over a square at (x, y)."""
-    half = max(width, 0.3) / 2
-    for via in vias_from:
-        vias(via, x - half, y - half, x + half, y + half)
-    rect("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)  # M2.d area
+canvas = sg13.Canvas("dinlo_core")
+rect, place, vias, stack = canvas.rect, canvas.place, canvas.vias, canvas.stack
+snap = sg13.snap
 
 
 # -----------------------------------------------------------------------------
@@ -646,17 +583,9 @@ def build():
     for net in PORTS:
         c = min(c for c, n in tracks if n == net)
         yc, width, x1, x2 = tracks[(c, net)]
-        text = db.DText(net, db.DTrans(snap((x1 + x2) / 2), snap(yc)))
-        top.shapes(layout.layer(50, 25)).insert(text)
-        top.shapes(layout.layer(50, 2)).insert(
-            db.DBox(snap(x1), snap(yc - width / 2), snap(x2),
-                    snap(yc + width / 2)))
+        canvas.pin(net, "Metal4", x1, yc - width / 2, x2, yc + width / 2)
 
 
 if __name__ == "__main__":
     build()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-    box = top.dbbox()
-    print(f"dinlo_core: {box.width():.1f} x {box.height():.1f} um, "
-          f"{OUTPUT}")
+    canvas.write(OUTPUT)

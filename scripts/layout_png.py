@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# layout_png.py             PNG view of the drawn core
+# layout_png.py             PNG view of a drawn leaf
 # =============================================================================
 
 import sys

@@ -30,7 +30,8 @@ xmpb   PB    PG    VIN   VIN   sg13_hv_pmos w=1.5u  l=6u
 xmpbc  PG    PG    PB    VIN   sg13_hv_pmos w=4u    l=2u
 xmnbc  PG    NG    NB    VSS   sg13_hv_nmos w=16u   l=2u  ng=4  ; K = 4
 xmnb   NB    NG    RS    VSS   sg13_hv_nmos w=3u    l=6u  ng=4  ; K = 4
-xrs    RS    VSS   VSS         rppd         w=0.5u  l=70u b=4    ; 170 kOhm, 1 uA at tt
+* Drawn as straight segments, so b=0 at the length that l=70u b=4 simulated
+xrs    RS    VSS   VSS         rppd         w=0.5u  l=352.9u     ; 170 kOhm, 1 uA at tt
 
 * -----------------------------------------------------------------------------
 * Start-up

@@ -18,8 +18,30 @@ xmt    TAIL  IBP   VIN   VIN   sg13_hv_pmos w=6u   l=4u  ng=3   ; 3 uA tail, 3:1
 * Degenerated input pair
 * -----------------------------------------------------------------------------
 
-xrp    TAIL  SP    VIN         rppd         w=0.5u l=130u b=0   ; sets gm 20 uS
-xrn    TAIL  SN    VIN         rppd         w=0.5u l=130u b=0
+* Each resistor is drawn as ten straight pieces. Every piece brings its own
+* two heads, so the pieces are 12.755 um rather than 13 um to keep the
+* resistance of one 130 um body (gm 20 uS).
+xrp1   TAIL  RP1   VIN         rppd         w=0.5u l=12.755u b=0
+xrp2   RP1   RP2   VIN         rppd         w=0.5u l=12.755u b=0
+xrp3   RP2   RP3   VIN         rppd         w=0.5u l=12.755u b=0
+xrp4   RP3   RP4   VIN         rppd         w=0.5u l=12.755u b=0
+xrp5   RP4   RP5   VIN         rppd         w=0.5u l=12.755u b=0
+xrp6   RP5   RP6   VIN         rppd         w=0.5u l=12.755u b=0
+xrp7   RP6   RP7   VIN         rppd         w=0.5u l=12.755u b=0
+xrp8   RP7   RP8   VIN         rppd         w=0.5u l=12.755u b=0
+xrp9   RP8   RP9   VIN         rppd         w=0.5u l=12.755u b=0
+xrp10  RP9   SP    VIN         rppd         w=0.5u l=12.755u b=0
+xrn1   TAIL  RN1   VIN         rppd         w=0.5u l=12.755u b=0
+xrn2   RN1   RN2   VIN         rppd         w=0.5u l=12.755u b=0
+xrn3   RN2   RN3   VIN         rppd         w=0.5u l=12.755u b=0
+xrn4   RN3   RN4   VIN         rppd         w=0.5u l=12.755u b=0
+xrn5   RN4   RN5   VIN         rppd         w=0.5u l=12.755u b=0
+xrn6   RN5   RN6   VIN         rppd         w=0.5u l=12.755u b=0
+xrn7   RN6   RN7   VIN         rppd         w=0.5u l=12.755u b=0
+xrn8   RN7   RN8   VIN         rppd         w=0.5u l=12.755u b=0
+xrn9   RN8   RN9   VIN         rppd         w=0.5u l=12.755u b=0
+xrn10  RN9   SN    VIN         rppd         w=0.5u l=12.755u b=0
+
 xm1a   FA    INP   SP    SP    sg13_hv_pmos w=40u  l=3u  ng=4   ; gm/Id 20, 0.4 mV sigma each
 xm1b   DX    INP   SP    SP    sg13_hv_pmos w=40u  l=3u  ng=4
 xm2a   FB    INN   SN    SN    sg13_hv_pmos w=40u  l=3u  ng=4
