@@ -22,7 +22,7 @@ rload  ARR   0     120k
 
 .control
 save v(vout) v(xdut.xloops.vctrl)
-tran 10n 200u 0 50n
+tran 10n 200u 0 20n
 meas tran vramp  find v(vout) at=120u
 meas tran vfinal avg v(vout) from=190u to=200u
 meas tran vpeak  max v(vout) from=0 to=200u

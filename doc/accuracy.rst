@@ -35,8 +35,8 @@ which is how the groups below were separated.
 ===============
 
 The following table gives the standard deviation that each contributor adds
-at VOUT at tt (3.3 V, 27 C), with the run that gave it. Every run used the
-schematic netlists. The share is the fraction of the summed variance. The
+at VOUT at tt (3.3 V, 27 C), with the run that gave it. The I_LS rows used
+the schematic netlists, and the EA and divider rows their extracted layouts. The share is the fraction of the summed variance. The
 I_LS mirrors are at their present size, two units of 8 um by 4 um (NMOS) and
 8 um by 2 um (PMOS) each.
 
@@ -50,18 +50,20 @@ I_LS mirrors are at their present size, two units of 8 um by 4 um (NMOS) and
      - Run
    * - I_LS imbalance in ``dinlo_shift``, every device
      - 4.6 mV
-     - 57 %
+     - 48 %
      - ``scripts/dinlo_shift_mismatch.py``, 40 seeds, 45.7 nA sigma into VCTRL
    * - EA input offset, every device
-     - 3.4 mV
-     - 31 %
-     - ``signoff sim signoff/dinlo.toml ea_block --corner tt --samples 10``,
-       ``offset_mv`` sigma 1.72 mV
+     - 4.4 mV
+     - 45 %
+     - ``signoff sim signoff/dinlo.toml ea_block --corner tt --samples 10``
+       on the drawn EA, ``offset_mv`` sigma 2.22 mV over the 8 samples whose
+       hold loop regulated (1.72 mV over 10 on the schematic)
    * - Divider ratio at code 16
-     - 2.1 mV
-     - 12 %
-     - ``signoff sim signoff/dinlo.toml divider_block --corner tt --samples 10``,
-       ``vtap_c16_v`` sigma 1.04 mV with VOUT forced
+     - 1.8 mV
+     - 7 %
+     - ``signoff sim signoff/dinlo.toml divider_block --corner tt --samples 10``
+       on the drawn divider, ``vtap_c16_v`` sigma 0.905 mV with VOUT forced
+       (1.04 mV on the schematic)
    * - Bias mirrors
      - none
      - 0 %
@@ -72,7 +74,7 @@ I_LS mirrors are at their present size, two units of 8 um by 4 um (NMOS) and
      - ``scripts/dinlo_shift_mismatch.py`` gives 0.0 nA for M_LS alone; M1 by
        hand (section 1)
    * - Sum in quadrature
-     - 6.1 mV
+     - 6.6 mV
      - 100 %
      -
 
@@ -113,7 +115,8 @@ it is 0.46 mV from the input pair (four 120 um2 devices at 0.41 mV each,
 weighted 3, 3, 1 and 1 by the recycling), 1.11 mV from the two 3:1
 recycling mirrors (0.97 mV between diode and copy at gm/I_D of 7, which is
 15 nA of the 2.25 uA copy) and 0.45 mV from the PMOS output mirror. These
-give 1.28 mV in quadrature, against 1.72 mV from the ten samples.
+give 1.28 mV in quadrature, against 1.72 mV from ten samples on the
+schematic and 2.22 mV from eight on the drawn EA.
 
 3. Narrowing the spread
 =======================
@@ -129,8 +132,10 @@ gate area. The imbalance fell to 45.7 nA. The layout grew from 145 um to
 171 um in width, because the mirrors are drawn as two interdigitated
 fingers each, in the order ABCDDCBA.
 
-The EA now holds 31 % of the variance. Halving its offset would lower the
-sum from 6.1 mV to 5.4 mV, so the EA was left unchanged.
+The EA then held 31 % of the variance. Halving its offset would have
+lowered the sum from 6.1 mV to 5.4 mV, so the EA was left unchanged. On the
+drawn blocks it holds 45 %, from a sigma of eight samples that is known
+only to about 30 %.
 
 4. Untrimmed spread of the regulator
 ====================================

@@ -30,8 +30,8 @@ moves the divider tap in 3 mV steps.
 2. Block diagram
 ================
 
-The regulator is built from the following blocks. The core (level shifter
-and FVF) is drawn, and the other blocks are given as netlists.
+The regulator is built from the following blocks, each drawn as a leaf
+cell (the level shifter and the FVF together as ``dinlo_core``).
 
 ::
 
@@ -67,10 +67,62 @@ and FVF) is drawn, and the other blocks are given as netlists.
    * - ``dinlo_divider``
      - rhigh divider with a 32-tap switch tree, ratio 0.5 at code 16
 
-The core layout (``layout/dinlo_core.py``) is 180.9 um by 342.6 um.
+Each leaf is drawn by its own script in layout/ (``make layout``). The
+following table gives each drawn leaf's outline, its area as signoff reads
+it (``CELL.area_um2``) and the matching that its circuit needs. The leaves
+are joined by the estimated wire loads of spice/dinlo.spice until the top
+cell is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 12 54
+
+   * - Leaf
+     - Outline
+     - Area
+     - Matching as drawn
+   * - ``dinlo_bias``
+     - 159.6 um by 66.1 um
+     - 10,553 um2
+     - The unit NMOS of the beta multiplier at the centre of its K = 4
+       partner, the sunk-output copies beside them and the cascodes in the
+       same order, the PMOS mirror devices interdigitated, dummies at every
+       row end. The resistor in ten equal pieces with a dummy at each end.
+       The start-up devices, enable inverter and power-down switches apart.
+   * - ``dinlo_ea``
+     - 161.7 um by 225.7 um
+     - 36,500 um2
+     - The input pair in four wells tied to their sources, two SP and two
+       SN on the diagonals, each device split between its two wells, so all
+       four halves share one centroid, with dummies. The degeneration
+       resistors in alternating pieces with a dummy at each end, the
+       recycling mirrors interdigitated about their diodes, the output
+       mirror as dummy, 5, 6, 6, 5, dummy. C_CTRL as four separate plates.
+   * - ``dinlo_core``
+     - 180.9 um by 342.6 um
+     - 61,993 um2
+     - The level-shifter mirrors interdigitated as ABCDDCBA, M1 and its
+       droop copy in the VSENSE well with dummies, C_Z as a 2 by 2 block of
+       plates.
+   * - ``dinlo_divider``
+     - 174.2 um by 50.9 um
+     - 8,868 um2
+     - The 32 units of both legs in one array as ULLU repeated eight times,
+       so both legs share the array's centre, with a dummy at each end. The
+       tap strips in one row beside the taps, the switch tree under them and
+       the trim inverters at the row ends.
 
 .. image:: dinlo_core_layout.png
+   :width: 45 %
+
+.. image:: dinlo_ea_layout.png
+   :width: 40 %
+
+.. image:: dinlo_bias_layout.png
    :width: 60 %
+
+.. image:: dinlo_divider_layout.png
+   :width: 80 %
 
 3. Pins
 =======
@@ -177,9 +229,9 @@ The following table gives each figure over the corners tt (3.3 V, 27 C
 nominal), slow (ss, resistors and MIM wcs) and fast (ff, resistors and MIM
 bcs), each at VIN of 2.7 V and 3.6 V and at -40 C and 105 C. Min and Max
 come from ``signoff run --release signoff/dinlo.toml`` as CI runs it, and
-Typ from ``make datasheet`` at tt, 3.3 V, 27 C. Every run simulates ``dinlo_core`` from its
-extracted layout (capacitance only) and the other blocks from their netlists
-with estimated wire loads. The trim rows come from ten fixed-seed mismatch
+Typ from ``make datasheet`` at tt, 3.3 V, 27 C. Every run simulates the
+four leaves from their extracted layouts (capacitance only), joined by the
+estimated wire loads between blocks of spice/dinlo.spice. The trim rows come from ten fixed-seed mismatch
 samples at each corner, and the untrimmed output error is also held as a
 band of mean +- 3 sigma (section 7).
 

@@ -1727,6 +1727,75 @@ V_ov. The imbalance fell to 45.7 nA, and ``trim`` at tt on the extracted
 core gave a band of -14.0 mV to +18.5 mV against -22.0 mV to +25.5 mV
 before. The core grew from 145 um to 171 um in width.
 
+4.7 Bias, EA and divider drawn
+------------------------------
+
+Each of the three blocks is drawn by its own script in layout/ and held to
+DRC, LVS and one row of its own in its configuration (``signoff/dinlo_bias.toml``,
+``signoff/dinlo_ea.toml``, ``signoff/dinlo_divider.toml``). Three figures
+moved on the extracted blocks.
+
+* Every straight rppd piece has its own two heads of about 70 Ohm, so ten
+  13 um pieces of a degeneration resistor of the EA came out 1.9 % above one
+  130 um body, and gm fell from 19.44 uS to 19.20 uS at tt. The netlist now
+  holds ten pieces of 12.755 um each, which gives 19.43 uS on the extracted
+  block (``ea_block``, tt). The bias resistor kept its length of 352.9 um in
+  ten pieces, so its current reads 0.985 uA against 0.997 uA on the
+  schematic (``bias_block``, tt, 3.3 V, 27 C). The netlist gave that
+  resistor as l=70u with four bends, which the kit models as 352.9 um
+  straight, so it is now written so.
+* The first bias layout took 2.95 us to start at slow, 105 C, 2.7 V
+  (schematic 1.32 us), from the capacitance of the start-up node ST. Its
+  bars were shortened and xmsu drawn with source and drain exchanged, so ST
+  leaves it beside the other start-up devices, and the start now takes
+  1.86 us there (``bias_block``, extracted). No row judges the bias start
+  alone. The regulator's ``startup`` row includes it.
+* The tap capacitance of the divider rose from 157 fF to 269 fF, about
+  1.5 fF a tap from the bars and risers, which all meet at TAP through the
+  tree. The tap pole fell from 6.8 MHz to 4.0 MHz at tt and to 2.7 MHz at
+  slow (``divider_block``), still more than thirty times the outer loop's
+  crossover of about 72 kHz (``loop``, tt).
+
+The EA's phase lag at 150 kHz rose from 8.74 deg to 9.49 deg at tt, and its
+input pair carries about 52 fF of wiring on INP and on INN. The systematic
+offset is unchanged at -0.056 mV.
+
+4.8 Planted faults on the drawn blocks
+--------------------------------------
+
+A patch to the netlist of a drawn block changes only what LVS compares, so
+the three circuit faults are now drawn: the bias resistor at half length,
+the riser from the unit array to the tap strips on the wrong head of the
+last upper unit (the upper leg one unit short) and the gate wires of the
+tree's last level swapped. LVS refuses each layout, and signoff still
+extracts it, so the regulator's rows simulate the drawn slip. The following
+table gives the block figures of each fault in a copy of the project at tt
+(``bias_block`` and ``divider_block``, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Fault
+     - Figure with the fault
+     - Without
+   * - Bias resistor drawn at half length
+     - 3.27 uA (``ibn_fvf_ua``)
+     - 0.985 uA
+   * - Upper leg one unit short
+     - 0.61850 V (``vtap_c16_v``)
+     - 0.59998 V
+   * - Tree's last level swapped
+     - 0.62498 V (``vtap_c16_v``)
+     - 0.59998 V
+
+The model takes its divider law from the divider's own taps, so the drawn
+node slip moves its output with the transistors'. At tt, 3.3 V, 27 C the
+model's VOUT at code 16 (VREF times div_g0 + 16 div_g1 + 256 div_g2 from
+``model_fit``) moved from 1.2000 V to 1.1641 V, 35.9 mV, and ``dc`` moved
+from 1.2006 V to 1.1647 V, 35.9 mV, each on a copy with and without the
+patch on the drawn divider.
+
 5. Verilog-A model
 ==================
 

@@ -316,9 +316,10 @@ point.
        the rows "on the schematic", while three of the four leaves are
        simulated from their netlists and the run notes say so.
      - moderate
-     - The row was removed from ``signoff/pending``. The README says that
-       the rows run on the extracted core with the bias, EA and divider
-       from their netlists, until those are drawn.
+     - The row was removed from ``signoff/pending``. The README said that
+       the rows ran on the extracted core with the bias, EA and divider
+       from their netlists. Since those were drawn (section 8), every row
+       runs on the four extracted leaves.
      - README, section 2; ``signoff/pending``
    * - R15
      - CI took 30.4 min and 225 CPU-min with the two configurations each
@@ -503,3 +504,68 @@ on the landed core (design notes 2.20).
        ``cload_ring_decay_small`` stays open in signoff/pending after three
        recorded attempts and the datasheet gives 1 nF to 4 nF as the damped
        range; undershoot at 0.5 nF 113.9 mV (105 C) and 93.9 mV (-40 C), recorded
+
+8. Found while drawing the bias, EA and divider
+===============================================
+
+The following table gives what was found while the three other leaves were
+drawn, and R11 as it applied to their faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The faults patched into spice/dinlo_bias.spice and
+       spice/dinlo_divider.spice change only what LVS compares once those
+       blocks are drawn.
+     - serious
+     - Each slip is drawn in its block's layout script (the bias resistor
+       at half length, the riser to the tap strips on the wrong head of the
+       last upper unit, the last level's gate wires swapped), applied with
+       ``build = "make layout"``. signoff extracts a layout that LVS
+       refuses, so the rows simulate the drawn slip.
+     - ``faults`` of ``signoff/dinlo.toml`` (``iq``, ``vout_typ``) and of
+       the block configurations (LVS). Design notes 4.8: 3.27 uA, 0.61850 V
+       and 0.62498 V on the blocks; the model and the transistors both move
+       by 35.9 mV with the node slip
+   * - L1
+     - Ten straight rppd pieces of a degeneration resistor came out 1.9 %
+       above one body of the same length, from the heads of each piece, and
+       the EA's gm fell from 19.44 uS to 19.20 uS.
+     - minor
+     - The netlist holds ten pieces of 12.755 um each, which LVS merges and
+       which keep the resistance of the 130 um body.
+     - ``ea_gm`` of ``signoff/dinlo_ea.toml``: 19.11 uS to 19.43 uS at tt,
+       slow and fast against 18 uS to 22 uS
+   * - L2
+     - The first bias layout started in 2.95 us at slow, 105 C, 2.7 V
+       (1.32 us on the schematic), from the capacitance of the start-up
+       node ST.
+     - moderate
+     - Shorter source and drain bars, and xmsu drawn with source and drain
+       exchanged so that ST leaves it beside the other start-up devices.
+     - ``bias_block`` (extracted): 1.86 us at worst; the regulator's
+       ``startup`` row
+   * - L3
+     - The tap wiring of the divider raised the tap capacitance from 157 fF
+       to 269 fF, and the tap pole fell from 6.8 MHz to 4.0 MHz at tt.
+     - minor
+     - None needed: 2.7 MHz at slow is more than thirty times the outer
+       loop's crossover.
+     - ``divider_block`` (extracted); ``pm_outer`` of ``loop``
+   * - L4
+     - With the four leaves extracted, a ``step`` run at tt took 87.2 s of
+       CPU against 68.7 s with the core alone extracted (side by side on
+       the same machine), which would have carried CI past 50 min.
+     - serious
+     - The longest time step of ``dc`` and ``ramp`` went from 10 ns to
+       50 ns and that of the trim runs from 20 ns to 100 ns. These benches
+       read levels after settling, and their figures did not move (design
+       notes 3.20).
+     - Design notes 3.20: CPU table and the clean-clone CI time

@@ -30,8 +30,19 @@ xmpb   PB    PG    VIN   VIN   sg13_hv_pmos w=1.5u  l=6u
 xmpbc  PG    PG    PB    VIN   sg13_hv_pmos w=4u    l=2u
 xmnbc  PG    NG    NB    VSS   sg13_hv_nmos w=16u   l=2u  ng=4  ; K = 4
 xmnb   NB    NG    RS    VSS   sg13_hv_nmos w=3u    l=6u  ng=4  ; K = 4
-* Drawn as straight segments, so b=0 at the length that l=70u b=4 simulated
-xrs    RS    VSS   VSS         rppd         w=0.5u  l=352.9u     ; 170 kOhm, 1 uA at tt
+* 170 kOhm, 1 uA at tt. Drawn as ten straight pieces, each with its own two
+* heads, so a piece is 34.93 um rather than a tenth of the 352.9 um body that
+* one resistor would need.
+xrs1   RS    RS1   VSS         rppd         w=0.5u  l=34.93u
+xrs2   RS1   RS2   VSS         rppd         w=0.5u  l=34.93u
+xrs3   RS2   RS3   VSS         rppd         w=0.5u  l=34.93u
+xrs4   RS3   RS4   VSS         rppd         w=0.5u  l=34.93u
+xrs5   RS4   RS5   VSS         rppd         w=0.5u  l=34.93u
+xrs6   RS5   RS6   VSS         rppd         w=0.5u  l=34.93u
+xrs7   RS6   RS7   VSS         rppd         w=0.5u  l=34.93u
+xrs8   RS7   RS8   VSS         rppd         w=0.5u  l=34.93u
+xrs9   RS8   RS9   VSS         rppd         w=0.5u  l=34.93u
+xrs10  RS9   VSS   VSS         rppd         w=0.5u  l=34.93u
 
 * -----------------------------------------------------------------------------
 * Start-up

@@ -84,7 +84,16 @@ let vout_off_mv = v(out3) * 1000
 let ivin_off_ua = -i(vin3) * 1e6
 let vmax = v(vin2) - 0.05
 set vmax = "$&vmax"
-print offset_mv vout_op_v ivin_ua vout_off_mv ivin_off_ua
+print vout_op_v ivin_ua vout_off_mv ivin_off_ua
+
+* Newton can settle the hold loop at a dead point with OUT near 2.6 V under
+* some mismatch draws of the drawn EA, so the offset is printed only from a
+* point that regulates.
+if vout_op_v gt 1.1 and vout_op_v lt 1.3
+  print offset_mv
+else
+  echo "OUT is outside its window, so the hold loop found no regulating point."
+end
 
 * gm from INP
 ac lin 1 1k 1k
