@@ -302,7 +302,8 @@ than the 100 mV of the table above: the worst nominal figure plus the
 samples' range and 2 mV (design notes 2.22).
 
 The load step's edge time and size move the undershoot as follows
-(``make step-records``, ``step`` testbench, extracted core,
+(``make step-records``, ``step`` testbench, extracted core with the
+other blocks from their netlists,
 doc/step_records.rst). The undershoot depends little on the edge, because
 the droop path answers the droop's depth; a partial step does not ring.
 
@@ -360,7 +361,8 @@ holds less charge through the droop. The fast-loop margin holds 45 deg at
 10 uA and 5 mA from 0.5 nF to 4 nF, at least 48.8 deg (fast, 5 mA,
 0.5 nF) and 52.2 deg at 4 nF (tt, 10 uA). The undershoot stays within
 100 mV from 1 nF to 4 nF and exceeds it at 0.5 nF, 104.1 mV to 107.2 mV
-(``make cload``, extracted core, each corner at its own supply and
+(``make cload``, extracted core with the other blocks from their
+netlists, each corner at its own supply and
 temperature, ``doc/cload.rst``). The sweep does not cover the crossings of
 2.7 V and 3.6 V with -40 C and 105 C, so the range of section 4.2, 1 nF
 to 4 nF, rests on it and on the ring rows at 4 nF below.

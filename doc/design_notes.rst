@@ -1739,11 +1739,12 @@ moved on the extracted blocks.
   13 um pieces of a degeneration resistor of the EA came out 1.9 % above one
   130 um body, and gm fell from 19.44 uS to 19.20 uS at tt. The netlist now
   holds ten pieces of 12.755 um each, which gives 19.43 uS on the extracted
-  block (``ea_block``, tt). The bias resistor kept its length of 352.9 um in
-  ten pieces, so its current reads 0.985 uA against 0.997 uA on the
-  schematic (``bias_block``, tt, 3.3 V, 27 C). The netlist gave that
-  resistor as l=70u with four bends, which the kit models as 352.9 um
-  straight, so it is now written so.
+  block (``ea_block``, tt). The bias resistor, given as l=70u with four
+  bends, which the kit models as 352.9 um straight, was first drawn as ten
+  pieces of 35.29 um, and its current read 0.985 uA against 0.997 uA on the
+  schematic (``bias_block``, tt, 3.3 V, 27 C). The pieces are now 34.93 um,
+  written as ten resistors in the netlist too, which gives 1.0025 uA (note
+  4.9).
 * The first bias layout took 2.95 us to start at slow, 105 C, 2.7 V
   (schematic 1.32 us), from the capacitance of the start-up node ST. Its
   bars were shortened and xmsu drawn with source and drain exchanged, so ST
@@ -1795,6 +1796,49 @@ model's VOUT at code 16 (VREF times div_g0 + 16 div_g1 + 256 div_g2 from
 ``model_fit``) moved from 1.2000 V to 1.1641 V, 35.9 mV, and ``dc`` moved
 from 1.2006 V to 1.1647 V, 35.9 mV, each on a copy with and without the
 patch on the drawn divider.
+
+4.9 Mismatch undershoot on the drawn leaves
+------------------------------------------
+
+The drawn leaves change the list of devices, so every mismatch sample is
+drawn anew. The first clean-clone run on them (commit cac202c) read
+``mm_undershoot`` from 81.6 mV to 96.6 mV with a sigma of 3.11 mV, against
+84.6 mV to 91.1 mV and 1.90 mV on the earlier draw, and sample 1 missed the
+design's own 96 mV at slow, 105 C, 2.7 V. Its undershoot showed no relation
+to its output level before the step. Its deck, rerun with the bias
+resistor's pieces shortened in the extracted netlist, gave the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Piece of the bias resistor
+     - Unit current at tt
+     - Undershoot of sample 1
+   * - 35.29 um
+     - 0.985 uA
+     - 96.63 mV
+   * - 34.83 um
+     - 1.0073 uA
+     - 95.39 mV
+   * - 33.6 um
+     - about 1.05 uA
+     - 92.06 mV
+
+Sample 1 moves by 0.55 mV for each percent of bias current, about twice
+as much as the nominal undershoot (0.36 mV for the 1.2 % that the resistor
+heads took). At
+34.83 um the quiescent current at tt read 90.01 uA, over the 90 uA target,
+so the pieces are 34.93 um: 1.0025 uA, 89.58 uA of quiescent current at tt,
+and 95.66 mV in sample 1 (``step`` of ``signoff/dinlo_mismatch.toml``,
+samples 1 and 2), 0.34 mV inside the row. The row rests on a thin margin in
+one sample, and the spread of the new draw is wider than the earlier one.
+Which devices carry sample 1's excess was not found: switching the mismatch
+of one leaf off redraws the others.
+
+The same run stopped ``ramp`` with a time step too small at about 43 us at
+tt and fast, -40 C, 3.6 V, with the longest step at 50 ns. At 20 ns every
+one of the 12 points runs and reads the same error as at 10 ns.
 
 5. Verilog-A model
 ==================

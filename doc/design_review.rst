@@ -564,8 +564,28 @@ drawn, and R11 as it applied to their faults.
        CPU against 68.7 s with the core alone extracted (side by side on
        the same machine), which would have carried CI past 50 min.
      - serious
-     - The longest time step of ``dc`` and ``ramp`` went from 10 ns to
-       50 ns and that of the trim runs from 20 ns to 100 ns. These benches
-       read levels after settling, and their figures did not move (design
-       notes 3.20).
+     - The longest time step of ``dc`` went from 10 ns to 50 ns, that of
+       ``ramp`` from 10 ns to 20 ns (50 ns stopped two of its runs) and
+       that of the trim runs from 20 ns to 100 ns. These benches read
+       levels after settling, and their figures did not move (design notes
+       3.20 and 4.9).
      - Design notes 3.20: CPU table and the clean-clone CI time
+   * - L5
+     - The drawn leaves redrew every mismatch sample, and sample 1 read
+       96.63 mV against the design's own 96 mV undershoot row, with the
+       bias current 1.2 % low from the heads of the resistor's pieces.
+     - serious
+     - The bias resistor's pieces at 34.93 um in the layout and the
+       netlist, which gives 1.0025 uA at tt.
+     - ``mm_undershoot`` of ``signoff/dinlo_mismatch.toml``: sample 1
+       95.66 mV (design notes 4.9); quiescent current 89.58 uA at tt
+   * - L6
+     - The planted faults' copies draw their layouts side by side, and the
+       kit's PCell library writes and removes its preprocessed modules under
+       fixed names in /tmp, so one draw removed another's file and the
+       fault's build failed, which signoff counts as no catch.
+     - serious
+     - layout/sg13.py gives each draw its own temporary folder before the
+       kit's library loads.
+     - ``faults`` of every configuration on a clean clone (design notes
+       3.21); six parallel draws of ``dinlo_ea`` all end without error

@@ -2,11 +2,20 @@
 # sg13.py                   Drawing primitives on the SG13G2 kit
 # =============================================================================
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
+
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temporary folder and removes them again, so draws that run side by
+# side (the planted faults) break each other. Each draw gets its own folder.
+tempfile.tempdir = tempfile.mkdtemp(prefix="sg13-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev

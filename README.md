@@ -54,12 +54,11 @@ for the loop testbench.
 ## 2. Results
 
 The following figures come from `signoff run --release signoff/dinlo.toml`,
-as CI runs it on a clean clone. Every row runs on the extracted
-`dinlo_core` (capacitance only) with the bias, EA and divider simulated
-from their netlists with estimated wire loads, until those blocks are
-drawn. signoff labels such a partly extracted regulator "on the
-schematic", and its run notes name the three leaves that are simulated from
-their netlists. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C,
+as CI runs it on a clean clone. Every row runs on the extracted netlists
+(capacitance only) of all four leaves, `dinlo_bias`, `dinlo_ea`,
+`dinlo_core` and `dinlo_divider`. The leaves are joined by the estimated
+wire loads between blocks of spice/dinlo.spice, which stay until the top
+cell is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C,
 resistors and MIM wcs) and fast (ff, 3.6 V, 105 C, resistors and MIM bcs),
 each at VIN of 2.7 V and 3.6 V and at -40 C and 105 C unless the row names
 fewer. The worst value and where it occurs are given. The datasheet is
@@ -226,15 +225,15 @@ The project needs these tools, which the machine image provides:
 |-----------|----------------------------------------------------------------------|
 | `signoff` | the project's sign-off command; only its last line SIGNOFF PASS is signed off |
 | ngspice   | every testbench, with the PSP and R3 models of the PDK               |
-| KLayout   | the core layout, as the klayout module of `$PYTHON_EXE`, with the kit's PCells |
-| Magic, Netgen | extraction and LVS of the core, run by `signoff`                 |
+| KLayout   | the leaves' layouts, as the klayout module of `$PYTHON_EXE`, with the kit's PCells |
+| Magic, Netgen | extraction and LVS of the leaves, run by `signoff`               |
 | OpenVAF   | compiles the Verilog-A model model/dinlo.va for ngspice             |
 | IHP SG13G2 PDK 0.3.0 | device models, PCells and rule decks under `$PDK_ROOT/ihp-sg13g2` |
 | Python 3  | the trim procedure, the model fit and their tests, in a venv under build/ (numpy, scipy, pytest, matplotlib) |
 
 The following commands do the set-up and the runs, each making the venv first:
 
-    make layout         # build/gds/dinlo_core.gds from layout/dinlo_core.py
+    make layout         # build/gds/<leaf>.gds from layout/<leaf>.py, for the four leaves
     make regulator      # the regulator's testbenches at the typical corner, and a two-sample trim run
     make check          # pytest, then `signoff run` on every configuration in signoff/, then the open items
     make check RELEASE=--release   # the same with the release bars, as CI runs it
@@ -242,8 +241,8 @@ The following commands do the set-up and the runs, each making the venv first:
     make model-records  # the model's sweeps at tt, slow and fast, into doc/model.rst and build/model/*.csv
     make step-records   # undershoot, settle and ring against edge time and step size, into doc/step_records.rst
 
-Every target that simulates draws the layout first when
-build/gds/dinlo_core.gds is missing or older than its script, so `make
+Every target that simulates draws each leaf's layout first when its GDS
+is missing or older than its script, so `make
 regulator` and `make check` work on a fresh clone. `make sim
 BENCH=step CORNER=slow` runs one testbench at one corner while designing.
 `make blocks` runs the bias, EA and divider testbenches at every corner and
@@ -258,14 +257,14 @@ build/model/cload.csv, which `make model-records` writes. `PLOTS=step` limits
 it to one plot. `make datasheet` runs the testbenches at tt, 3.3 V, 27 C and
 writes the characteristics table of doc/datasheet.rst from them and from the
 last whole sign-off run. `make layout-png` redraws
-doc/dinlo_core_layout.png, and `make divider` regenerates
+doc/<leaf>_layout.png for the four leaves, and `make divider` regenerates
 spice/dinlo_divider.spice from scripts/dinlo_divider_gen.py. CI runs `.ci/run`,
 which installs what it uses, removes build/ and calls `make check
 RELEASE=--release`, so the venv and the layout are made as a fresh clone
-makes them. The three configurations run side by side, each
-with signoff's `-j` at its share of the cores (five, two and one eighths for
-the regulator, the mismatch rows and the core alone; `CORES` overrides the
-count), and each one's log is printed when it ends.
+makes them. The six configurations run side by side, each
+with signoff's `-j` at its share of the cores (five, three and one eighths
+for the regulator, the mismatch rows and each drawn leaf alone; `CORES`
+overrides the count), and each one's log is printed when it ends.
 
 Dinlo has no synthesised logic. The trim decode is a static binary tree of hv
 switches with hv inverters, so the logic checks of the sign-off (reset test,
@@ -307,27 +306,29 @@ and is not part of the circuit.
 | `rshunt=1e12` | all runs | a 1 TOhm shunt on every node (1.2 pA at 1.2 V) lets ngspice through start-up transients that otherwise stop with a time step too small |
 | `itl1=1000 itl2=1000` | all runs | more Newton iterations for the operating points |
 | `.nodeset` near the regulating solution, and `optran 0 1 1` (Newton with gmin and source stepping, then a power-up of 25 us with a 25 us supply ramp, 60 us with 20 us in core_loop) | loop, loop_fast, psrr, core_loop | the bias start-up and the integrating EA also admit dead DC solutions; where Newton fails, the operating point is the regulator's own power-up |
-| maximum time step 5 ns to 20 ns | transient testbenches | fast internal edges at start-up |
+| maximum time step 5 ns to 20 ns, 50 ns in dc and 100 ns in trim | transient testbenches | fast internal edges at start-up; dc and trim read settled levels (doc/design_notes.rst, 3.20) |
 | a trim hold run that stops with a time step too small is repeated once at 10 ns | trim | one slow sample stopped so in its cold power-up at 20 ns (doc/design_notes.rst, 3.9) |
 
 The core (`dinlo_shift` and `dinlo_fvf`) is drawn by layout/dinlo_core.py
-from the kit's PCells (doc/dinlo_core_layout.png, 180.9 um by 341.9 um,
-61867 um^2). M1, M_LS and the droop copy share one row of 8 um fingers with
+from the kit's PCells (doc/dinlo_core_layout.png, 180.9 um by 342.6 um,
+61993 um^2). M1, M_LS and the droop copy share one row of 8 um fingers with
 dummies at both ends, M_LS between the two halves of M1. The detector's
 split, MSH against its diode MCD, is drawn as MSH, MCD, MSH in one row
 with a dummy at each end, so the 4/5 share that sets the threshold has a
 common centroid. The detector's nodes QH, PD, ND and QF take the channel
 tracks farthest from Y, and its plates C_F and C_BH sit beside C_Z, not over
-the detector. Every device sits in the well that its bulk names. Every regulator row takes its extracted netlist. The bias, EA and
-divider are not drawn, so they are simulated from their netlists with the
-kit's `cparasitic` on the nets between blocks. What is not met or not built
+the detector. Every device sits in the well that its bulk names. The bias,
+EA and divider are drawn by their own scripts (doc/datasheet.rst, section
+2, gives each leaf's outline, area and matching). Every regulator row takes
+the four extracted netlists, joined by the kit's `cparasitic` on the nets
+between blocks until the top cell is drawn. What is not met or not built
 stands in signoff/pending, which CI prints.
 
 The Verilog-A model `dinlo_va` (model/dinlo.va, doc/model.rst) has the ports
 of `dinlo` and keeps the devices and nodes of both loops, the droop path and
 the release clamp, each device as a fitted law. The `model` testbench
-(dinlo/model_bench.py) fits it at its corner from block runs of the bias, EA,
-extracted core and divider, then runs benches/step.sp on the model and on the
+(dinlo/model_bench.py) fits it at its corner from block runs of the extracted
+bias, EA, core and divider, then runs benches/step.sp on the model and on the
 transistors and prints both undershoots and their difference in percent,
 and the `ring_decay` and `ring_late_mv` of both runs beside them. It
 writes its parameter card as dinlo_params.spice in its run folder. Its own
@@ -338,7 +339,8 @@ on the undershoot alone, so figures of the tail are read from the
 transistors. doc/model.rst and its records ran on the model of the damped
 core, and the transistors' capacitance sweep that they quote,
 doc/cload.rst, on the damped core; each names the commit that it ran
-from.
+from. They, doc/step_records.rst and the plots ran before the bias, EA and
+divider were drawn, with those three from their netlists.
 
 ## 5. References
 
