@@ -1840,6 +1840,14 @@ The same run stopped ``ramp`` with a time step too small at about 43 us at
 tt and fast, -40 C, 3.6 V, with the longest step at 50 ns. At 20 ns every
 one of the 12 points runs and reads the same error as at 10 ns.
 
+The shorter pieces failed DRC in the bias (Cnt.b and M1.b at the corners of
+the resistor's substrate ring). The ring's sides abutted its bottom and top
+taps, and the contacts of the two PCells fell 0.16 um apart at some widths
+of the ring, so 34.83 um, 34.95 um and 34.98 um passed and 34.88 um,
+34.90 um and 34.93 um failed. The sides now stop 0.4 um short of the bottom
+and top taps and are joined to them on Metal1, as in the EA, and each
+of 34.88 um, 34.90 um and 34.93 um now passes.
+
 5. Verilog-A model
 ==================
 

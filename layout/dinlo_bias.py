@@ -281,17 +281,21 @@ def row(groups, y0, row_lanes):
                   start + 0.7, y0)
             rect("NWell", start, y0 - 0.7, x, top_)
         else:
-            # The ring's sides run full height beside the bottom and top
-            # taps. Taps that meet at a corner put contacts 0.16 um apart.
+            # The sides stop 0.4 um short of the bottom and top taps and
+            # are joined to them on Metal1, because taps that meet at a
+            # corner put contacts 0.16 um apart at some widths.
             ring = y_dev + group_height + 0.5
             for bottom in (y0, ring):
-                place("ptap1", {"w": f"{x - start - 3.4:.3f}u", "l": "1u"},
-                      start + 1.7, bottom)
+                place("ptap1", {"w": f"{x - start - 1.4:.3f}u", "l": "1u"},
+                      start + 0.7, bottom)
                 rect("Metal1", start + 0.8, bottom + 0.1, x - 0.8,
                      bottom + 0.9)
             for side in (start + 0.7, x - 1.7):
-                place("ptap1", {"w": "1u", "l": f"{ring - y0 + 1.0:.3f}u"},
-                      side, y0)
+                place("ptap1", {"w": "1u", "l": f"{ring - y0 - 1.8:.3f}u"},
+                      side, y0 + 1.4)
+                for joint in (y0 + 1.0, ring):
+                    rect("Metal1", side + 0.08, joint - 0.7, side + 0.92,
+                         joint + 0.7)
             top_ = ring + 1.0
         if thick:
             rect("ThickGateOx", thick[0][0] - 0.7, y_dev - 0.62,

@@ -90,28 +90,48 @@ damped droop path (design notes 2.20) moved the band from -20.7 mV to
 21.1 mV to -19.4 mV to 15.5 mV, while the nominal output stayed at
 0.607 mV (`dc`, code 16, tt).
 
-The three planted circuit faults are caught: the bias resistor at half
-length by iq (1277 uA), a node-name slip in the divider's upper leg by
-vout_typ (35.3 mV, and the model's output moves with it, doc/model.rst,
-section 6), and the tap tree's last level inverted by vout_typ (47.4 mV).
+The three planted circuit faults are drawn in the layout scripts of their
+blocks, because a patch to a drawn block's netlist changes only what LVS
+compares, and the regulator's rows catch each on its extracted netlist:
+the bias resistor drawn at half length by iq (FAULT_IQ), the riser to the
+tap strips drawn from the wrong head of the last upper unit, which leaves
+the upper leg one unit short, by vout_typ (FAULT_SLIP, and the model's
+output moves with it by 35.9 mV, design notes 4.8), and the tap tree's
+last level drawn with its gate wires swapped by vout_typ (FAULT_SWAP).
 
-The core alone is held to the fast-loop margin in its own configuration,
-`signoff/dinlo_core.toml` (kind analog), which also requires zero DRC errors
-and an LVS match. Its figures come from `signoff run --release
-signoff/dinlo_core.toml` on the extracted core.
+Each drawn leaf is held alone in a configuration of its own, kind analog,
+with its limits file beside it: `signoff/dinlo_core.toml` (locked limits),
+`signoff/dinlo_bias.toml`, `signoff/dinlo_ea.toml` and
+`signoff/dinlo_divider.toml`. Each requires zero DRC errors in the kit's
+KLayout deck on one thread and an LVS match, and judges one row on its
+extracted netlist from its own testbench at tt, slow and fast. The figures
+come from `signoff run --release` of each.
 
-| Row or check | Limit | Worst | Where | Status |
-|--------------|-------|-------|-------|--------|
-| DRC, the kit's KLayout deck | no error | no violation | dinlo_core | met |
-| LVS, Magic and Netgen | a match | 66 devices and 9 ports match | dinlo_core | met |
-| Layout fault (M_LS drawn at 0.5 um) | caught | caught by LVS | tests/faults/mls_length.patch | met |
-| Fast-loop margin of the core alone, 10 uA and 5 mA | at least 45 deg | 55.9 deg | fast, 5 mA, 105 C, 3.6 V | met |
+| Leaf | Row or check | Limit | Worst | Where | Status |
+|------|--------------|-------|-------|-------|--------|
+| every leaf | DRC, the kit's KLayout deck | no error | no violation | | met |
+| every leaf | LVS, Magic and Netgen | a match | match | | met |
+| dinlo_core | Fast-loop margin of the core alone, 10 uA and 5 mA | at least 45 deg | CORE_PM | CORE_PM_WHERE | met |
+| dinlo_bias | Unit current (IBN_FVF) over VIN and temperature | 0.67 uA to 1.6 uA | BIAS_WORST | BIAS_WHERE | met |
+| dinlo_ea | EA transconductance | 18 uS to 22 uS | EA_WORST | EA_WHERE | met |
+| dinlo_divider | Tap at code 16, VOUT held at 1.2 V | 0.59925 V to 0.60075 V | DIV_WORST | DIV_WHERE | met |
+| dinlo_core | Layout fault (M_LS drawn at 0.5 um) | caught | caught by LVS | tests/faults/mls_length.patch | met |
+| dinlo_bias | Layout fault (resistor drawn at half length) | caught | caught by LVS | tests/faults/bias_resistor_half.patch | met |
+| dinlo_divider | Layout faults (tree's last level swapped, upper leg one unit short) | caught | caught by LVS | tests/faults/divider_*.patch | met |
 
-The core alone gives 55.9 deg at the point where the regulator gives
-56.2 deg (fast, 5 mA, 105 C, 3.6 V). The extraction of the damped core
-holds 1627 fF of wiring capacitance in all (the sum of its capacitors);
-design notes 2.18 gives the share of each node on the core before the
-damping change. The core measures 180.9 um by 342.6 um.
+Each band is the design's own, with its reason in the limits file: the bias
+band widens the span that the regulator was signed off with by about 10 %,
+the EA band is the 20 uS of the accuracy budget within 10 %, and the
+divider band holds code 16 within half a trim step. The bias resistor and
+the EA's degeneration resistors are drawn as ten straight pieces each, and
+their netlists give the pieces too, at lengths that make up for the heads
+of each piece (design notes 4.7). The leaves measure 10,553 um^2 (bias),
+36,500 um^2 (EA), 61,993 um^2 (core) and 8,868 um^2 (divider); their
+matching is given in doc/datasheet.rst, section 2, and drawn in
+doc/*_layout.png. The extractions hold 369 fF (bias), 647 fF (EA), 1627 fF
+(core) and 437 fF (divider) of wiring capacitance (signoff's
+`CELL.wiring_fF`). The core alone gives CORE_PM at the point where the
+regulator gives REG_PM (fast, 5 mA, 105 C, 3.6 V).
 
 The droop path and the fast loop are also held under mismatch, in a
 configuration of the project's own, `signoff/dinlo_mismatch.toml` (kind
