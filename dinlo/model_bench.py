@@ -77,11 +77,21 @@ RAMP_TIME = 20e-9                      # s, so VSENSE falls 5 mV/ns as in the lo
 FAILURE = re.compile(r"(?im)timestep too small|no convergence|transient op|simulation\(s\) aborted|"
                      r"unrecognized parameter|model issue|"
                      r"^\s*error\b|^\s*fatal|singular matrix|\bfailed\b")
+
+# ngspice goes on from a failed gmin stepping to source stepping, so that
+# warning alone is no failure; a point that no aid finds ends in one of the
+# lines above.
+GMIN_STEPPING = re.compile(r"(?im)^warning: (dynamic |true )?gmin stepping failed\s*$")
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def failure(log):
+    """The first mark of a failed run in an ngspice log, or None."""
+    return FAILURE.search(GMIN_STEPPING.sub("", log))
 
 
 # -----------------------------------------------------------------------------
@@ -105,7 +115,7 @@ class Runner:
         (self.folder / f"{name}.log").write_text(log)
         if done.returncode != 0:
             raise BenchError(f"ngspice exited with {done.returncode} in {name}; see {name}.log")
-        found = FAILURE.search(log)
+        found = failure(log)
         if found:
             raise BenchError(f"{name} failed ({found[0].strip()}); see {name}.log")
         return log

@@ -1665,6 +1665,173 @@ fallback point against 68.6 dB at 105 C, the highest of the 12 points; the
 row's worst, 46.5 dB at fast, 105 C, 3.6 V, ran on Newton's point. Which
 new node stalls Newton was not run down.
 
+3.20 Sign-off time with the drawn leaves
+---------------------------------------
+
+With the four leaves extracted, a ``step`` run at tt, 3.3 V, 27 C took
+87.2 s of CPU against 68.7 s with the core alone extracted, the two run
+side by side from the same decks. The extractions hold 2,482 capacitors,
+1,237 of them in the divider, against 654 in the core alone, and the number
+of time points did not change. Every regulator run grows by about a
+quarter, which would have carried CI well past 50 min, so the benches that
+read settled levels now take longer time steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 56
+
+   * - Testbench
+     - Step before
+     - Step now
+     - Figures, before against now
+   * - ``dc``
+     - 10 ns
+     - 50 ns
+     - The same to 1 uV at the four slow points, in about a third of the
+       time
+   * - ``ramp``
+     - 10 ns
+     - 20 ns
+     - The same at all 12 points (0 mV to 0.001 mV); 50 ns stopped two
+       runs with a time step too small (note 4.9)
+   * - ``trim``
+     - 20 ns
+     - 100 ns
+     - Two samples at tt: the same codes and the same error after trim,
+       the untrimmed error within 0.005 mV, in 0.4 of the time; ten
+       samples at slow ran through
+
+The following table gives the CPU minutes of each testbench from the
+clean-clone run of this design, as ``scripts/bench_cpu.py`` reads them
+(each run from its first deck to its last log, so a run's wait for a core
+counts), beside the run at the end of note 3.16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 12 22 22
+
+   * - Configuration
+     - Testbench
+     - Runs
+     - Note 3.16 (CPU-min)
+     - Now (CPU-min)
+   * - dinlo
+     - dc
+     - 13
+     - 17.6
+     - 12.7
+   * - dinlo
+     - iq
+     - 1
+     - 0.4
+     - 0.7
+   * - dinlo
+     - loop
+     - 24
+     - 34.3
+     - 45.7
+   * - dinlo
+     - model
+     - 3
+     - 16.8
+     - 16.9
+   * - dinlo
+     - pattern
+     - 2
+     - 3.4
+     - 3.5
+   * - dinlo
+     - psrr
+     - 12
+     - 9.1
+     - 7.5
+   * - dinlo
+     - ramp
+     - 12
+     - 24.7
+     - 14.7
+   * - dinlo
+     - startup
+     - 24
+     - 15.6
+     - 21.3
+   * - dinlo
+     - step
+     - 20
+     - 25.9
+     - 34.9
+   * - dinlo
+     - trim
+     - 30
+     - 95.5
+     - 56.9
+   * - dinlo_bias
+     - bias_block
+     - 12
+     - new
+     - 1.9
+   * - dinlo_core
+     - core_loop
+     - 24
+     - 15.1
+     - 20.6
+   * - dinlo_divider
+     - divider_block
+     - 3
+     - new
+     - 1.9
+   * - dinlo_ea
+     - ea_block
+     - 3
+     - new
+     - 17.2
+   * - dinlo_mismatch
+     - loop_fast
+     - 48
+     - 67.4
+     - 57.4
+   * - dinlo_mismatch
+     - step
+     - 48
+     - 59.6
+     - 75.9
+   * - all
+     - 
+     - 279
+     - 385.4
+     - 389.6
+
+The three configurations of the drawn leaves run on one eighth of the
+cores each (Makefile, ``SHARES``), as the core's does, and end within the
+first third of the run. The ``ea_block`` testbench, the row of
+``signoff/dinlo_ea.toml``, takes about six minutes a run on the extracted
+EA, which holds three instances of the amplifier. Which of its analyses
+takes the time was not measured.
+
+The clean-clone ``.ci/run`` of commit 2722808, alone on the eight cores
+with an empty HOME, took 45.8 min of wall time and 351 CPU-min of user and
+system time, against 51.7 min and 374 CPU-min for the run at the end of
+note 3.16. Its ``model`` run at fast stopped on a warning of a failed gmin
+stepping that source stepping had followed with a valid point, which
+dinlo/model_bench.py counted as a failure. Such a warning is no longer a
+failure, and the run at fast then gives model_match 1.27 %. The bench
+table counts the wait for a core, so the regulator's runs show more time
+than their CPU alone, most in the first third of the run, when twelve
+jobs of the six configurations share the eight cores.
+
+3.21 Planted faults drawn side by side
+--------------------------------------
+
+The first clean-clone run with the drawn faults reported
+``divider_half_swap`` as not caught, because its build failed. Each fault
+is planted in a copy of the project and drawn there with ``make layout``,
+and signoff builds the copies side by side. The kit's PCell library writes
+each preprocessed module to a fixed file name in the temporary folder,
+loads it and removes it, so one draw removed the file that another was
+loading (``FileNotFoundError: /tmp/bondpad_code_pre.py``). layout/sg13.py
+now gives each draw its own temporary folder before the library loads, and
+six draws of ``dinlo_ea`` side by side all ended without error.
+
 4. Blocks from their own testbenches
 ====================================
 

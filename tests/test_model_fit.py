@@ -468,3 +468,23 @@ def test_trim_pins_step_the_output_by_the_divider_ratio(tmp_path):
     assert np.max(np.abs(vout - expected)) < 2e-3
     steps = np.diff(vout)
     assert np.all(steps > 2e-3) and np.all(steps < 4e-3)
+
+
+# -----------------------------------------------------------------------------
+# Run logs
+# -----------------------------------------------------------------------------
+
+def test_gmin_stepping_that_source_stepping_rescues_is_no_failure():
+    log = ("Warning: Dynamic gmin stepping failed\n"
+           "Warning: True gmin stepping failed\n"
+           "Note: Starting source stepping\n"
+           "Note: Source stepping completed\n"
+           "undershoot_mv = 7.8807000000e+01\n")
+    assert bench.failure(log) is None
+
+
+def test_failed_source_stepping_and_aborted_runs_are_failures():
+    assert bench.failure("Warning: source stepping failed\n")
+    assert bench.failure("doAnalyses: TRAN:  Timestep too small; time = 4.3e-05\n"
+                         "tran simulation(s) aborted\n")
+    assert bench.failure("Warning: Dynamic gmin stepping failed\nError: no convergence\n")

@@ -93,11 +93,11 @@ damped droop path (design notes 2.20) moved the band from -20.7 mV to
 The three planted circuit faults are drawn in the layout scripts of their
 blocks, because a patch to a drawn block's netlist changes only what LVS
 compares, and the regulator's rows catch each on its extracted netlist:
-the bias resistor drawn at half length by iq (FAULT_IQ), the riser to the
+the bias resistor drawn at half length by iq (1318 uA), the riser to the
 tap strips drawn from the wrong head of the last upper unit, which leaves
-the upper leg one unit short, by vout_typ (FAULT_SLIP, and the model's
+the upper leg one unit short, by vout_typ (35.3 mV, and the model's
 output moves with it by 35.9 mV, design notes 4.8), and the tap tree's
-last level drawn with its gate wires swapped by vout_typ (FAULT_SWAP).
+last level drawn with its gate wires swapped by vout_typ (47.4 mV).
 
 Each drawn leaf is held alone in a configuration of its own, kind analog,
 with its limits file beside it: `signoff/dinlo_core.toml` (locked limits),
@@ -109,12 +109,12 @@ come from `signoff run --release` of each.
 
 | Leaf | Row or check | Limit | Worst | Where | Status |
 |------|--------------|-------|-------|-------|--------|
-| every leaf | DRC, the kit's KLayout deck | no error | no violation | | met |
-| every leaf | LVS, Magic and Netgen | a match | match | | met |
-| dinlo_core | Fast-loop margin of the core alone, 10 uA and 5 mA | at least 45 deg | CORE_PM | CORE_PM_WHERE | met |
-| dinlo_bias | Unit current (IBN_FVF) over VIN and temperature | 0.67 uA to 1.6 uA | BIAS_WORST | BIAS_WHERE | met |
-| dinlo_ea | EA transconductance | 18 uS to 22 uS | EA_WORST | EA_WHERE | met |
-| dinlo_divider | Tap at code 16, VOUT held at 1.2 V | 0.59925 V to 0.60075 V | DIV_WORST | DIV_WHERE | met |
+| every leaf | DRC, the kit's KLayout deck | no error | no violation | each leaf | met |
+| every leaf | LVS, Magic and Netgen | a match | 36 devices and 9 ports (bias), 46 and 8 (EA), 66 and 9 (core), 168 and 9 (divider) | each leaf | met |
+| dinlo_core | Fast-loop margin of the core alone, 10 uA and 5 mA | at least 45 deg | 55.9 deg | fast, 5 mA, 105 C, 3.6 V | met |
+| dinlo_bias | Unit current (IBN_FVF) over VIN and temperature | 0.67 uA to 1.6 uA | 0.743 uA (1.455 uA at most) | slow, -40 C, 2.7 V | met |
+| dinlo_ea | EA transconductance | 18 uS to 22 uS | 19.11 uS (19.43 uS at most) | fast | met |
+| dinlo_divider | Tap at code 16, VOUT held at 1.2 V | 0.59925 V to 0.60075 V | 0.59997 V (0.59998 V at most) | slow | met |
 | dinlo_core | Layout fault (M_LS drawn at 0.5 um) | caught | caught by LVS | tests/faults/mls_length.patch | met |
 | dinlo_bias | Layout fault (resistor drawn at half length) | caught | caught by LVS | tests/faults/bias_resistor_half.patch | met |
 | dinlo_divider | Layout faults (tree's last level swapped, upper leg one unit short) | caught | caught by LVS | tests/faults/divider_*.patch | met |
@@ -130,8 +130,8 @@ of each piece (design notes 4.7). The leaves measure 10,553 um^2 (bias),
 matching is given in doc/datasheet.rst, section 2, and drawn in
 doc/*_layout.png. The extractions hold 369 fF (bias), 647 fF (EA), 1627 fF
 (core) and 437 fF (divider) of wiring capacitance (signoff's
-`CELL.wiring_fF`). The core alone gives CORE_PM at the point where the
-regulator gives REG_PM (fast, 5 mA, 105 C, 3.6 V).
+`CELL.wiring_fF`). The core alone gives 55.9 deg at the point where the
+regulator gives 56.2 deg (fast, 5 mA, 105 C, 3.6 V).
 
 The droop path and the fast loop are also held under mismatch, in a
 configuration of the project's own, `signoff/dinlo_mismatch.toml` (kind
