@@ -235,6 +235,13 @@ estimated wire loads between blocks of spice/dinlo.spice. The trim rows come fro
 samples at each corner, and the untrimmed output error is also held as a
 band of mean +- 3 sigma (section 7).
 
+The table was generated before the bias, EA and divider were drawn, with
+those three from their netlists, and ``make datasheet`` has not been run
+since. The README, section 2, gives the worst figures of the sign-off run
+on the four drawn leaves, which differ from the table's. The quiescent
+current at tt, for example, reads 89.6 uA, and the least supply rejection
+at 1 MHz 27.9 dB.
+
 .. include:: datasheet_table.rst
 
 The droop path and the fast loop are also held in every mismatch sample.
