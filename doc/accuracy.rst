@@ -146,3 +146,11 @@ sigma from -14.0 mV to +18.5 mV, inside the trim reach of -45 mV to +48 mV.
 The codes chosen were 12 to 18, and the error after trim was 0.8 mV to
 2.8 mV. The contributors above sum to 6.1 mV. A sigma taken from ten samples
 is only known to about 25 %, so the two agree within that.
+
+On the four drawn leaves the trim row of the clean-clone sign-off run
+(``trim`` at tt, ten samples, commit 2722808) gave an untrimmed sigma of
+4.69 mV and a band of -15.3 mV to +12.9 mV, codes 14 to 19, and an error
+after trim of 0.8 mV to 2.5 mV. The samples are a new draw, because the
+drawn leaves change the list of devices. The contributors now sum to
+6.6 mV, so the regulator's sigma lies below the sum by about the
+uncertainty of ten samples.
