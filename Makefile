@@ -13,6 +13,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 LEAVES  := dinlo_bias dinlo_ea dinlo_core dinlo_divider
 GDS     := $(LEAVES:%=build/gds/%.gds)
+MACRO   := build/gds/dinlo.gds
 OSDI    := build/model/dinlo.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc step loop psrr startup ramp iq
@@ -20,7 +21,7 @@ BENCHES := dc step loop psrr startup ramp iq
 # these hold it at the nominal step that the deck's parameters give.
 AT_step = $(or $(shell python3 -m dinlo.step_deck),$(error the step deck gives no nominal step))
 
-.PHONY: all venv sim regulator blocks droop-loop cload step-records datasheet plots signoff test check divider layout layout-png model model-records
+.PHONY: all venv sim regulator blocks droop-loop cload step-records datasheet plots signoff test check divider layout layout-png wire-loads model model-records
 
 all: check
 
@@ -42,7 +43,7 @@ venv: $(PYTHON)
 # the layout, and the model's records need the compiled model as well.
 
 # one bench at one corner, while designing
-sim: venv $(GDS)
+sim: venv $(GDS) $(MACRO)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the regulator's benches at the typical corner
@@ -103,19 +104,29 @@ model-records: venv $(GDS) $(OSDI)
 	$(PYTHON) scripts/model_records.py
 
 # -----------------------------------------------------------------------------
-# Layout of the four leaves
+# Layout of the four leaves and of the macro
 # -----------------------------------------------------------------------------
 
 # A planted layout fault patches a script and runs make layout, so the
-# phony target always draws every leaf afresh.
+# phony target always draws every leaf and then the top cell afresh. The
+# top cell's script also writes the macro's LEF abstract, build/lef/dinlo.lef.
 layout:
-	@for cell in $(LEAVES); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
+	@for cell in $(LEAVES) dinlo; do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 
 build/gds/%.gds: layout/%.py layout/sg13.py
 	$(PYTHON_EXE) $<
 
-layout-png: $(GDS)
-	@for cell in $(LEAVES); do \
+$(MACRO): $(GDS)
+
+# capacitance that the top cell's wiring adds to each net between blocks,
+# for the wrapper in spice/dinlo.spice
+wire-loads: $(GDS) $(MACRO)
+	signoff extract signoff/dinlo_top.toml dinlo
+	signoff extract $(CONFIG) $(LEAVES)
+	python3 scripts/top_wire_loads.py
+
+layout-png: $(GDS) $(MACRO)
+	@for cell in $(LEAVES) dinlo; do \
 	    $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
 
@@ -128,13 +139,14 @@ test: venv
 
 # The configurations run side by side, each on its share of the cores in
 # eighths, roughly as their CPU time divides (doc/design_notes.rst, 3.16).
-# The shares add up to nine, because the core configuration ends in the
-# first third of the run and its core then goes back to the others.
+# A configuration not named has one eighth. The shares add up to thirteen
+# eighths, because the five drawn-block configurations end in the first
+# third of the run and their cores then go back to the regulator's two.
 # Each log is printed when its run ends.
 CORES  ?= $(shell nproc)
-SHARES := dinlo:5 dinlo_mismatch:3 dinlo_core:1
+SHARES := dinlo:5 dinlo_mismatch:3 dinlo_core:1 dinlo_top:1
 
-signoff: venv $(GDS)
+signoff: venv $(GDS) $(MACRO)
 	@mkdir -p build/logs; pids=""; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); share=1; \

@@ -69,9 +69,9 @@ cell (the level shifter and the FVF together as ``dinlo_core``).
 
 Each leaf is drawn by its own script in layout/ (``make layout``). The
 following table gives each drawn leaf's outline, its area as signoff reads
-it (``CELL.area_um2``) and the matching that its circuit needs. The leaves
-are joined by the estimated wire loads of spice/dinlo.spice until the top
-cell is drawn.
+it (``CELL.area_um2``) and the matching that its circuit needs. The top
+cell ``dinlo`` (layout/dinlo.py) joins them; section 3 gives its outline
+and pins.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +166,107 @@ CMOS inputs referred to VIN.
      - input
      - 0 or VIN
      - offset-binary trim code, 16 is nominal
+
+3.1 Outline and pin positions
+-----------------------------
+
+The macro is 388.63 um wide and 385.685 um high in its LEF abstract
+(build/lef/dinlo.lef, CLASS BLOCK, origin at the lower left), 148,850 um2
+as signoff reads the drawn top cell (``dinlo.area_um2``, ``signoff run
+signoff/dinlo_top.toml``). Every pin is a 4 um by 4 um TopMetal2 pad on the
+bottom edge, from y = 0 to 4 um, labelled on TopMetal2 in the top cell.
+
+::
+
+      y
+      ^  +--------------+  +---------------------+
+      |  | EA           |  | ring                |
+      |  +--------------+  |  +---------------+  |
+      |  | bias         |  |  | core          |  |
+      |  +--------------+  |  |               |  |
+      |  | divider      |  |  +---------------+  |
+      |  +--------------+  +---------------------+
+      |  bottom channel
+      +--T4-T3-T2-T1-T0-REF-EN----VSS-------VOUT-VIN----VSENSE---> x
+           pins on TopMetal2 along the bottom edge
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Pin
+     - Side
+     - Centre x (um)
+     - Note
+   * - TRIM4
+     - bottom
+     - 22.0
+     - from the VIN domain, 0 or VIN
+   * - TRIM3
+     - bottom
+     - 32.0
+     - from the VIN domain, 0 or VIN
+   * - TRIM2
+     - bottom
+     - 42.0
+     - from the VIN domain, 0 or VIN
+   * - TRIM1
+     - bottom
+     - 52.0
+     - from the VIN domain, 0 or VIN
+   * - TRIM0
+     - bottom
+     - 62.0
+     - from the VIN domain, 0 or VIN
+   * - VREF
+     - bottom
+     - 72.0
+     - 0.600 V, a MOS gate
+   * - EN
+     - bottom
+     - 82.0
+     - from the VIN domain, 0 or VIN
+   * - VSS
+     - bottom
+     - 120.0
+     - ground, the substrate ring and the leaves' ties
+   * - VOUT
+     - bottom
+     - 235.25
+     - 5 mA; six TopVia1 and one TopVia2 under the pad
+   * - VIN
+     - bottom
+     - 245.1
+     - 5 mA; six TopVia1 and one TopVia2 under the pad
+   * - VSENSE
+     - bottom
+     - 300.6
+     - Kelvin sense, taken at the array
+
+The macro uses Metal1 to Metal5 and TopMetal1 over its whole outline, and
+the LEF obstructs each of them there. TopMetal2 holds only the eleven pin
+pads, so an integrator may route TopMetal2 over the macro, 2 um (TM2.b)
+from the pads; no run was made with a wire over the macro, and a switching
+wire over the EA's C_CTRL plates or the core would couple into VCTRL or Y.
+
+Integration notes:
+
+* VSENSE is the source of M1, the fast loop's sense point. Take it from
+  the array's rail at the point whose voltage matters, on its own wire, and
+  never join it to VOUT at the macro: the macro's test
+  tests/faults/top_vsense_short.patch shows that no electrical row would
+  see such a join.
+* VIN and VOUT each carry up to 5 mA. The kit rates TopMetal2 at 16 mA/um
+  and Metal2 to Metal5 at 2 mA/um at 105 C (SG13G2 Process Specification,
+  section 2.15), so a 2 um TopMetal2 strap (TM2.a) carries them.
+* EN and TRIM4..TRIM0 are static inputs from the VIN domain, 0 V or VIN;
+  every testbench drives them through 1 kOhm or 10 kOhm.
+* VREF comes from a 0.600 V reference of about 10 kOhm source resistance, as
+  every testbench feeds it.
+* The substrate ring around the core is tied to VSS inside the macro.
+
+.. image:: dinlo_layout.png
+   :width: 70 %
 
 4. Operating conditions
 =======================

@@ -2015,6 +2015,136 @@ of the ring, so 34.83 um, 34.95 um and 34.98 um passed and 34.88 um,
 and top taps and are joined to them on Metal1, as in the EA, and each
 of 34.88 um, 34.90 um and 34.93 um now passes.
 
+4.10 Top cell drawn
+-------------------
+
+layout/dinlo.py places the four drawn leaves as instances and draws every
+wire between them, the power, a substrate ring around the core and the
+pins; it also writes the LEF abstract build/lef/dinlo.lef. The EA, the bias
+and the divider stand in one column, with a channel between the EA and the
+bias and one between the bias and the divider; the core stands to their
+right inside its ring, and a channel under all of them carries the pins'
+nets. Each leaf's port is a Metal4 track inside it. A Metal5 exit leaves
+the track by Via4 and runs straight to the leaf's edge, at an x where the
+leaf has no Metal5 of its own, and ends on its net's Metal4 track in a
+channel; nine Metal5 columns between the column of leaves and the core
+join the channels. Metal4 runs along x and Metal5 along y, so nets cross
+without vias, and no general router is used: each exit's place is written
+in the script beside its reason.
+
+The pass current sets the power wiring. The SG13G2 Process Specification
+(section 2.15, Maximum Current Densities, 11 years at 105 C) rates Metal2
+to Metal5 at 2 mA/um (IMAXM2 to IMAXM5), TopMetal2 at 16 mA/um (IMAXM7),
+Via4 at 0.4 mA, TopVia1 at 1.4 mA and TopVia2 at 10 mA a via. The core
+joins the pass device's VIN and VOUT tracks above its top row to its port
+tracks by Metal5 columns 2 um wide, 4 mA by that rating. The top cell draws
+2 um more Metal5 beside each column, with 16 more Via4 onto the upper
+track, so each carries 8 mA, and the VIN and VOUT exits, 3 um of Metal5
+(6 mA) with 24 Via4 on the port track, leave right beside the columns, so
+that the pass current does not run along the 2 um port tracks. Each goes
+straight down to its pin: six TopVia1 (8.4 mA), one TopVia2 (10 mA) and a
+4 um TopMetal2 pad (64 mA). What stays under the rating is inside the core:
+its upper VIN track, 2 um of Metal4, carries the source current of the
+pass device's risers left of the column, about 4.2 mA at full load where it
+meets the column, 2.1 mA/um against 2 mA/um. It is listed as open in
+signoff/pending; the core's track widths (``WIDE`` in layout/dinlo_core.py)
+are the fix, with the core signed off again.
+
+The pins, on TopMetal2 along the bottom edge, are the only TopMetal2 of the
+macro; the LEF obstructs Metal1 to TopMetal1 over the whole outline. The
+substrate ring, 1 um of p-tap 1.0 um to 1.65 um from the core's outline,
+is tied to the VSS track of the bottom channel.
+
+``signoff run signoff/dinlo_top.toml`` (the top cell alone listed, flat):
+DRC no violation, LVS 316 devices and 11 ports match, LEF size 388.63 um by
+385.685 um with 11 pins, 3495 fF of wiring, area 148,850 um^2 (the leaves
+together 117,914 um^2). The first draw passed DRC and LVS as drawn; the
+bottom channel was then lowered by 9 um, which took 3,480 um^2 off. On the
+flat extraction of the whole macro the ``step`` testbench reads 87.29 mV
+of undershoot at slow, 105 C, 2.7 V and 75.97 mV at tt, and ``dinlo.ring``
+on the same runs 0.368 and 0.376 of ring decay and no late ring after the
+step. ``signoff/dinlo.toml`` with the loads below reads 87.18 mV and 0.369
+at the slow point.
+
+The wire loads between blocks in spice/dinlo.spice are now the capacitances
+of the top cell's wiring: each net's capacitance in the flat extraction less
+what the leaves' own extractions hold on its ports (scripts/top_wire_loads.py,
+``make wire-loads``), in fF:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 18 24
+
+   * - Net
+     - Flat
+     - Leaves
+     - Wiring
+     - Estimate before
+   * - VCTRL
+     - 186.3
+     - 135.2
+     - 51.1
+     - 40
+   * - FB (two halves)
+     - 124.5
+     - 60.3
+     - 64.2
+     - 30
+   * - VREF
+     - 112.9
+     - 51.7
+     - 61.1
+     - 20
+   * - ENB
+     - 115.8
+     - 104.6
+     - 11.3
+     - 20
+   * - IBN_EA
+     - 44.0
+     - 34.5
+     - 9.5
+     - 15
+   * - IBP_EA
+     - 49.4
+     - 36.2
+     - 13.2
+     - 15
+   * - IBN_SH
+     - 139.8
+     - 91.8
+     - 47.9
+     - 15
+   * - IBN_FVF
+     - 135.1
+     - 94.9
+     - 40.2
+     - 15
+   * - IBP_FVF
+     - 97.3
+     - 43.6
+     - 53.7
+     - 15
+   * - VOUT
+     - 148.3
+     - 106.1
+     - 42.3
+     - 200
+
+Coupling from a net between blocks to any other net counts in full as load
+to VSS in the wrapper. With these loads, 3 mismatch samples of ``step`` at
+slow, 105 C, 2.7 V (``signoff/dinlo_mismatch.toml``) read sample 1 at
+95.62 mV against 95.77 mV with the estimates.
+
+No MIM plate moves in this issue (review R20). The saving that plates over
+other devices could give was estimated from the outlines, not drawn: the
+EA's four C_CTRL plates take 127.6 um of its 225.7 um height over no device,
+and the core's plates 211 um of its 342.6 um. With C_CTRL over the EA's own
+devices alone the column of leaves would be lower than the core, so the
+macro would lose about 16 um of height (some 4 %); with the core's plates
+also over its devices (which review R20 keeps off the detector, X and VG)
+the macro could fall to about 240 um of height, some 37 % of its area.
+
 5. Verilog-A model
 ==================
 

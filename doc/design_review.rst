@@ -589,3 +589,75 @@ drawn, and R11 as it applied to their faults.
        kit's library loads.
      - ``faults`` of every configuration on a clean clone (design notes
        3.21); six parallel draws of ``dinlo_ea`` all end without error
+
+9. Found while drawing the top cell
+===================================
+
+The following table gives the findings of the plan's review that apply to
+the top cell (R16, R18, R20) and what was found while it was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - LVS of the drawn top cell against spice/dinlo.spice, whose ``dinlo``
+       wraps ``dinlo_loops`` with eleven ``cparasitic`` wire loads, which
+       signoff counts as ideal elements.
+     - serious
+     - The top cell's LVS schematic, spice/dinlo_top.spice, wires the four
+       leaves directly and includes their netlists, with no capacitor; the
+       loads live only in the wrapper of spice/dinlo.spice that the
+       regulator's benches use, which signoff drops where the top cell is
+       listed.
+     - ``lvs`` of ``signoff/dinlo_top.toml``: 316 devices and 11 ports
+       match
+   * - R18
+     - The flat macro's row adds extraction and step runs to CI.
+     - serious
+     - The flat row runs at its two points only (slow, 105 C, 2.7 V and
+       tt), in a configuration on one eighth of the cores.
+     - ``top_undershoot`` and ``top_undershoot_tt``; the CPU table of
+       design notes 3.20
+   * - R20
+     - Moving MIM plates over devices in the top-cell issue would reopen
+       signed-off blocks and could couple the droop into the detector.
+     - moderate
+     - No plate moves; the saving is estimated only.
+     - Design notes 4.10: about 4 % with C_CTRL over the EA, about 37 %
+       with the core's plates over its devices as well
+   * - T1
+     - The core's VIN and VOUT Metal5 columns (2 um) carry the 5 mA of the
+       pass device, 4 mA by IMAXM5 at 105 C (SG13G2 Process Specification,
+       section 2.15); its upper VIN track (2 um of Metal4) about 4.2 mA
+       where it meets its column.
+     - moderate
+     - The top cell draws 2 um more Metal5 and 16 Via4 beside each column
+       and takes VIN and VOUT out beside them on 3 um of Metal5. The upper
+       VIN track stays 5 % over its rating: open in signoff/pending until
+       the core is redrawn with wider tracks.
+     - ``drc`` and ``lvs`` of ``signoff/dinlo_top.toml``; the current
+       figures of design notes 4.10 are hand counts, as no check of
+       signoff judges current density
+   * - T2
+     - VSENSE joined to the VOUT strap inside the macro moves no row,
+       because every bench ties VSENSE to VOUT at the array.
+     - moderate
+     - A planted layout fault of the top cell, caught by LVS.
+     - ``faults`` of ``signoff/dinlo_top.toml``
+       (tests/faults/top_vsense_short.patch)
+   * - T3
+     - The estimated wire loads between blocks put 200 fF on VOUT and
+       15 fF on each bias line; the drawn wiring gives 42.3 fF and 9.5 fF
+       to 53.7 fF.
+     - minor
+     - The loads of spice/dinlo.spice are now the top cell's extraction
+       (``make wire-loads``).
+     - ``step`` of ``signoff/dinlo.toml`` at slow, 105 C, 2.7 V: 87.18 mV
+       against 87.29 mV on the flat macro; 3 mismatch samples of
+       ``step``, sample 1 95.62 mV against the 96 mV of the row

@@ -32,15 +32,18 @@ L = {name: (number, 0) for name, number in [
     ("Activ", 1), ("GatPoly", 5), ("Cont", 6), ("Metal1", 8), ("Metal2", 10),
     ("pSD", 14), ("Via1", 19), ("Via2", 29), ("Metal3", 30), ("NWell", 31),
     ("ThickGateOx", 44), ("Via3", 49), ("Metal4", 50), ("Via4", 66),
-    ("Metal5", 67), ("TopVia1", 125), ("TopMetal1", 126)]}
+    ("Metal5", 67), ("TopVia1", 125), ("TopMetal1", 126), ("TopVia2", 133),
+    ("TopMetal2", 134)]}
 METAL_BELOW = {"Via1": "Metal1", "Via2": "Metal2", "Via3": "Metal3",
                "Via4": "Metal4"}
 METAL_ABOVE = {"Via1": "Metal2", "Via2": "Metal3", "Via3": "Metal4",
                "Via4": "Metal5"}
 PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2),
-       "Metal4": (50, 2), "Metal5": (67, 2), "TopMetal1": (126, 2)}
+       "Metal4": (50, 2), "Metal5": (67, 2), "TopMetal1": (126, 2),
+       "TopMetal2": (134, 2)}
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25),
-        "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25)}
+        "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25),
+        "TopMetal2": (134, 25)}
 
 
 def snap(value):

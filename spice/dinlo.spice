@@ -17,18 +17,22 @@ xea    VIN VSS ENB VREF FB_EA VCTRL IBN_EA IBP_EA                 dinlo_ea
 xcore  VIN VSS VOUT VSENSE VCTRL EN IBN_SH IBN_FVF IBP_FVF         dinlo_core
 xdiv   VIN VSS VOUT FB_DIV TRIM4 TRIM3 TRIM2 TRIM1 TRIM0          dinlo_divider
 
-* estimated wire loads between blocks
-xwctrl VCTRL  VSS  cparasitic c=40f
-xwfbd  FB_DIV VSS  cparasitic c=15f
-xwfbe  FB_EA  VSS  cparasitic c=15f
-xwref  VREF   VSS  cparasitic c=20f
-xwenb  ENB    VSS  cparasitic c=20f
-xwbea  IBN_EA VSS  cparasitic c=15f
-xwbpa  IBP_EA VSS  cparasitic c=15f
-xwbsh  IBN_SH VSS  cparasitic c=15f
-xwbnf  IBN_FVF VSS cparasitic c=15f
-xwbpf  IBP_FVF VSS cparasitic c=15f
-xwout  VOUT   VSS  cparasitic c=200f
+* Wire loads between blocks, from the flat extraction of the drawn top cell
+* (layout/dinlo.py): each net's capacitance in the flat netlist less what the
+* leaves' own extractions hold on its ports, as scripts/top_wire_loads.py
+* gives them (make wire-loads, capacitance only). FB is one
+* wire of 64.2 fF, split between its two halves here.
+xwctrl VCTRL  VSS  cparasitic c=51.1f
+xwfbd  FB_DIV VSS  cparasitic c=32.1f
+xwfbe  FB_EA  VSS  cparasitic c=32.1f
+xwref  VREF   VSS  cparasitic c=61.1f
+xwenb  ENB    VSS  cparasitic c=11.3f
+xwbea  IBN_EA VSS  cparasitic c=9.5f
+xwbpa  IBP_EA VSS  cparasitic c=13.2f
+xwbsh  IBN_SH VSS  cparasitic c=47.9f
+xwbnf  IBN_FVF VSS cparasitic c=40.2f
+xwbpf  IBP_FVF VSS cparasitic c=53.7f
+xwout  VOUT   VSS  cparasitic c=42.3f
 .ends dinlo_loops
 
 * -----------------------------------------------------------------------------

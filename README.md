@@ -33,8 +33,9 @@ integrates on C_CTRL. A 5-bit trim moves the divider tap in 3 mV steps.
 
 ## 1. Ports
 
-The top cell `dinlo` (spice/dinlo.spice) has the following ports. The digital
-pins are static CMOS inputs referred to VIN.
+The top cell `dinlo` has the following ports, drawn as 4 um TopMetal2 pads
+along its bottom edge (doc/datasheet.rst, section 3, gives their places).
+The digital pins are static CMOS inputs referred to VIN.
 
 | Port         | Direction | Range                         | Function                                   |
 |--------------|-----------|-------------------------------|--------------------------------------------|
@@ -49,16 +50,21 @@ pins are static CMOS inputs referred to VIN.
 The blocks are one file each in spice/. The leaf cells that sign-off lists are
 `dinlo_bias`, `dinlo_ea`, `dinlo_core` (which holds `dinlo_shift` and
 `dinlo_fvf`) and `dinlo_divider`. `dinlo_loops` brings both feedback points out
-for the loop testbench.
+for the loop testbench. spice/dinlo_top.spice is the drawn top cell's LVS
+schematic, the four leaves wired directly; spice/dinlo.spice wraps
+`dinlo_loops` with the wire loads between blocks for the regulator's
+benches.
 
 ## 2. Results
 
 The following figures come from `signoff run --release signoff/dinlo.toml`,
 as CI runs it on a clean clone. Every row runs on the extracted netlists
 (capacitance only) of all four leaves, `dinlo_bias`, `dinlo_ea`,
-`dinlo_core` and `dinlo_divider`. The leaves are joined by the estimated
-wire loads between blocks of spice/dinlo.spice, which stay until the top
-cell is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C,
+`dinlo_core` and `dinlo_divider`. The leaves are joined by the wire loads
+between blocks of spice/dinlo.spice, which are the capacitances of the
+drawn top cell's wiring from its flat extraction (design notes 4.10); the
+undershoot on the flat extraction of the whole macro is given below. The
+corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C,
 resistors and MIM wcs) and fast (ff, 3.6 V, 105 C, resistors and MIM bcs),
 each at VIN of 2.7 V and 3.6 V and at -40 C and 105 C unless the row names
 fewer. The worst value and where it occurs are given. The datasheet is
@@ -132,6 +138,31 @@ doc/*_layout.png. The extractions hold 369 fF (bias), 647 fF (EA), 1627 fF
 (core) and 437 fF (divider) of wiring capacitance (signoff's
 `CELL.wiring_fF`). The core alone gives 55.9 deg at the point where the
 regulator gives 56.2 deg (fast, 5 mA, 105 C, 3.6 V).
+
+The whole macro is drawn by layout/dinlo.py as the top cell `dinlo`: the
+four leaves as instances, every wire between them, the power, a substrate
+ring around the core and the pins, with its LEF abstract
+(build/lef/dinlo.lef, from the same script). `signoff/dinlo_top.toml`
+lists the top cell alone, so DRC, LVS and extraction run on the flattened
+macro, and its row runs the regulator's own step testbench on the flat
+extraction at the two points of review R18 (limits in
+`signoff/dinlo_top.limits.toml`). The figures come from `signoff run
+--release signoff/dinlo_top.toml`; they are the only figures of this README
+from the flat extraction of the whole macro.
+
+| Check or row | Limit | Worst | Where | Status |
+|--------------|-------|-------|-------|--------|
+| DRC, the kit's KLayout deck, flat | no error | no violation | dinlo | met |
+| LVS against spice/dinlo_top.spice | a match | 316 devices and 11 ports | dinlo | met |
+| LEF: size, each pin on its own net's metal, all metal under a PIN or OBS | pass | 388.63 um by 385.685 um, 11 pins | build/lef/dinlo.lef | met |
+| Area (signoff's `dinlo.area_um2`) | none | 148,850 um^2 (leaves 117,914 um^2) | dinlo | recorded |
+| Undershoot, 10 uA to 5 mA in 10 ns, flat extraction | at most 100 mV | 87.3 mV | slow, 105 C, 2.7 V | met |
+| Undershoot, 10 uA to 5 mA in 10 ns, flat extraction | at most 100 mV | 76.0 mV | tt | met |
+| Layout fault (VSENSE joined to the VOUT strap) | caught | caught by LVS | tests/faults/top_vsense_short.patch | met |
+
+The VIN and VOUT wiring of the top cell is sized by the kit's current
+density rules at 105 C (design notes 4.10); one track inside the core
+stays 5 % over its rating and is open in signoff/pending.
 
 The droop path and the fast loop are also held under mismatch, in a
 configuration of the project's own, `signoff/dinlo_mismatch.toml` (kind
@@ -236,7 +267,8 @@ a budget and three recorded attempts show out of reach on this droop path
 delivers, 24.9 mV of it by the end of the 10 ns edge, and 37.3 mV more
 while Y slews, and every attempt that cut these by more than 3.3 mV rang at
 0.54 to 0.83 per half cycle); and the
-top cell not yet drawn. No other specification row is open. The mismatch
+core's upper VIN track, about 5 % over the kit's current density rating at
+5 mA and 105 C (design notes 4.10). No other specification row is open. The mismatch
 undershoot row was tightened from 100 mV to 96 mV, the worst nominal figure
 plus its samples' range and 2 mV.
 
@@ -248,15 +280,16 @@ The project needs these tools, which the machine image provides:
 |-----------|----------------------------------------------------------------------|
 | `signoff` | the project's sign-off command; only its last line SIGNOFF PASS is signed off |
 | ngspice   | every testbench, with the PSP and R3 models of the PDK               |
-| KLayout   | the leaves' layouts, as the klayout module of `$PYTHON_EXE`, with the kit's PCells |
-| Magic, Netgen | extraction and LVS of the leaves, run by `signoff`               |
+| KLayout   | the leaves' and the macro's layouts and the macro's LEF, as the klayout module of `$PYTHON_EXE`, with the kit's PCells |
+| Magic, Netgen | extraction and LVS of the leaves and of the flat macro, run by `signoff` |
 | OpenVAF   | compiles the Verilog-A model model/dinlo.va for ngspice             |
 | IHP SG13G2 PDK 0.3.0 | device models, PCells and rule decks under `$PDK_ROOT/ihp-sg13g2` |
 | Python 3  | the trim procedure, the model fit and their tests, in a venv under build/ (numpy, scipy, pytest, matplotlib) |
 
 The following commands do the set-up and the runs, each making the venv first:
 
-    make layout         # build/gds/<leaf>.gds from layout/<leaf>.py, for the four leaves
+    make layout         # build/gds/<leaf>.gds from layout/<leaf>.py for the four leaves, then build/gds/dinlo.gds and build/lef/dinlo.lef
+    make wire-loads     # the capacitance of the top cell's wiring on each net between blocks, for spice/dinlo.spice
     make regulator      # the regulator's testbenches at the typical corner, and a two-sample trim run
     make check          # pytest, then `signoff run` on every configuration in signoff/, then the open items
     make check RELEASE=--release   # the same with the release bars, as CI runs it
@@ -280,14 +313,16 @@ build/model/cload.csv, which `make model-records` writes. `PLOTS=step` limits
 it to one plot. `make datasheet` runs the testbenches at tt, 3.3 V, 27 C and
 writes the characteristics table of doc/datasheet.rst from them and from the
 last whole sign-off run. `make layout-png` redraws
-doc/<leaf>_layout.png for the four leaves, and `make divider` regenerates
+doc/<leaf>_layout.png for the four leaves and doc/dinlo_layout.png for the
+macro, and `make divider` regenerates
 spice/dinlo_divider.spice from scripts/dinlo_divider_gen.py. CI runs `.ci/run`,
 which installs what it uses, removes build/ and calls `make check
 RELEASE=--release`, so the venv and the layout are made as a fresh clone
-makes them. The six configurations run side by side, each
+makes them. The seven configurations run side by side, each
 with signoff's `-j` at its share of the cores (five, three and one eighths
-for the regulator, the mismatch rows and each drawn leaf alone; `CORES`
-overrides the count), and each one's log is printed when it ends.
+for the regulator, the mismatch rows and each drawn leaf or the macro
+alone; `CORES` overrides the count), and each one's log is printed when it
+ends.
 
 Dinlo has no synthesised logic. The trim decode is a static binary tree of hv
 switches with hv inverters, so the logic checks of the sign-off (reset test,
@@ -344,7 +379,8 @@ the detector. Every device sits in the well that its bulk names. The bias,
 EA and divider are drawn by their own scripts (doc/datasheet.rst, section
 2, gives each leaf's outline, area and matching). Every regulator row takes
 the four extracted netlists, joined by the kit's `cparasitic` on the nets
-between blocks until the top cell is drawn. What is not met or not built
+between blocks at the capacitances that the top cell's flat extraction
+gives for its wiring (`make wire-loads`, design notes 4.10). What is not met or not built
 stands in signoff/pending, which CI prints.
 
 The Verilog-A model `dinlo_va` (model/dinlo.va, doc/model.rst) has the ports
