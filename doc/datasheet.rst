@@ -99,8 +99,8 @@ and pins.
        recycling mirrors interdigitated about their diodes, the output
        mirror as dummy, 5, 6, 6, 5, dummy. C_CTRL as four separate plates.
    * - ``dinlo_core``
-     - 180.9 um by 342.6 um
-     - 61,993 um2
+     - 180.9 um by 344.6 um
+     - 62,355 um2
      - The level-shifter mirrors interdigitated as ABCDDCBA, M1 and its
        droop copy in the VSENSE well with dummies, C_Z as a 2 by 2 block of
        plates.
@@ -171,7 +171,7 @@ CMOS inputs referred to VIN.
 -----------------------------
 
 The macro is 388.63 um wide and 385.685 um high in its LEF abstract
-(build/lef/dinlo.lef, CLASS BLOCK, origin at the lower left), 148,850 um2
+(build/lef/dinlo.lef, CLASS BLOCK, origin at the lower left), 148,846 um2
 as signoff reads the drawn top cell (``dinlo.area_um2``, ``signoff run
 signoff/dinlo_top.toml``). Every pin is a 4 um by 4 um TopMetal2 pad on the
 bottom edge, from y = 0 to 4 um, labelled on TopMetal2 in the top cell.
@@ -236,7 +236,7 @@ bottom edge, from y = 0 to 4 um, labelled on TopMetal2 in the top cell.
      - 5 mA; six TopVia1 and one TopVia2 under the pad
    * - VIN
      - bottom
-     - 245.1
+     - 246.1
      - 5 mA; six TopVia1 and one TopVia2 under the pad
    * - VSENSE
      - bottom

@@ -2035,20 +2035,24 @@ in the script beside its reason.
 The pass current sets the power wiring. The SG13G2 Process Specification
 (section 2.15, Maximum Current Densities, 11 years at 105 C) rates Metal2
 to Metal5 at 2 mA/um (IMAXM2 to IMAXM5), TopMetal2 at 16 mA/um (IMAXM7),
-Via4 at 0.4 mA, TopVia1 at 1.4 mA and TopVia2 at 10 mA a via. The core
-joins the pass device's VIN and VOUT tracks above its top row to its port
-tracks by Metal5 columns 2 um wide, 4 mA by that rating. The top cell draws
-2 um more Metal5 beside each column, with 16 more Via4 onto the upper
-track, so each carries 8 mA, and the VIN and VOUT exits, 3 um of Metal5
-(6 mA) with 24 Via4 on the port track, leave right beside the columns, so
-that the pass current does not run along the 2 um port tracks. Each goes
-straight down to its pin: six TopVia1 (8.4 mA), one TopVia2 (10 mA) and a
-4 um TopMetal2 pad (64 mA). What stays under the rating is inside the core:
-its upper VIN track, 2 um of Metal4, carries the source current of the
-pass device's risers left of the column, about 4.2 mA at full load where it
-meets the column, 2.1 mA/um against 2 mA/um. It is listed as open in
-signoff/pending; the core's track widths (``WIDE`` in layout/dinlo_core.py)
-are the fix, with the core signed off again.
+Via3 and Via4 at 0.4 mA, TopVia1 at 1.4 mA and TopVia2 at 10 mA a via. The
+core joined the pass device's VIN and VOUT tracks above its top row to its
+port tracks by Metal5 columns 2 um wide, 4 mA by that rating, and its upper
+VIN track, 2 um of Metal4, carried the source current of the risers left
+of its column, about 4.2 mA at full load where it met the column (a count
+of the six source risers, 2.1 mA/um). No check of signoff judges current
+density, so these are hand counts from the drawn core. The core's VIN
+tracks and column are now 3 um (6 mA; ``WIDE`` in layout/dinlo_core.py),
+which made the core 2 um taller (344.6 um, 62,355 um^2); each of the pass
+device's six drain and six source risers is 1 um of Metal3 with eight Via3
+(3.2 mA) for about 0.8 mA. The VOUT track above the pass device is fed from
+the middle of its risers, 2.5 mA on each side of its 2 um; the top cell
+draws 2 um more Metal5 beside the VOUT column, with 16 more Via4 onto the
+upper track, so the column carries 8 mA. The VIN and VOUT exits, 3 um of
+Metal5 (6 mA) with 24 or 36 Via4 on the port track, leave right beside the
+columns, so that the pass current does not run along the port tracks, and
+each goes straight down to its pin: six TopVia1 (8.4 mA), one TopVia2
+(10 mA) and a 4 um TopMetal2 pad (64 mA).
 
 The pins, on TopMetal2 along the bottom edge, are the only TopMetal2 of the
 macro; the LEF obstructs Metal1 to TopMetal1 over the whole outline. The
@@ -2057,9 +2061,12 @@ is tied to the VSS track of the bottom channel.
 
 ``signoff run signoff/dinlo_top.toml`` (the top cell alone listed, flat):
 DRC no violation, LVS 316 devices and 11 ports match, LEF size 388.63 um by
-385.685 um with 11 pins, 3495 fF of wiring, area 148,850 um^2 (the leaves
-together 117,914 um^2). The first draw passed DRC and LVS as drawn; the
-bottom channel was then lowered by 9 um, which took 3,480 um^2 off. On the
+385.685 um with 11 pins, 3508 fF of wiring, area 148,846 um^2 (the leaves
+together 118,276 um^2). The first draw passed DRC and LVS as drawn; the
+bottom channel was then lowered by 9 um, which took 3,480 um^2 off. With
+the core's wider VIN track, the first VIN exit's Via4 fell 0.2 um into the
+core's own Via4 of its column (V4.a and V4.b); the exit now starts at the
+column's edge. On the
 flat extraction of the whole macro the ``step`` testbench reads 87.29 mV
 of undershoot at slow, 105 C, 2.7 V and 75.97 mV at tt, and ``dinlo.ring``
 on the same runs 0.368 and 0.376 of ring decay and no late ring after the
@@ -2081,9 +2088,9 @@ what the leaves' own extractions hold on its ports (scripts/top_wire_loads.py,
      - Wiring
      - Estimate before
    * - VCTRL
-     - 186.3
-     - 135.2
-     - 51.1
+     - 186.8
+     - 135.5
+     - 51.3
      - 40
    * - FB (two halves)
      - 124.5
@@ -2111,24 +2118,24 @@ what the leaves' own extractions hold on its ports (scripts/top_wire_loads.py,
      - 13.2
      - 15
    * - IBN_SH
-     - 139.8
-     - 91.8
-     - 47.9
+     - 139.5
+     - 91.9
+     - 47.7
      - 15
    * - IBN_FVF
-     - 135.1
-     - 94.9
-     - 40.2
+     - 135.4
+     - 95.3
+     - 40.1
      - 15
    * - IBP_FVF
-     - 97.3
-     - 43.6
-     - 53.7
+     - 98.3
+     - 44.4
+     - 53.9
      - 15
    * - VOUT
-     - 148.3
-     - 106.1
-     - 42.3
+     - 149.3
+     - 108.1
+     - 41.2
      - 200
 
 Coupling from a net between blocks to any other net counts in full as load
@@ -2139,7 +2146,7 @@ slow, 105 C, 2.7 V (``signoff/dinlo_mismatch.toml``) read sample 1 at
 No MIM plate moves in this issue (review R20). The saving that plates over
 other devices could give was estimated from the outlines, not drawn: the
 EA's four C_CTRL plates take 127.6 um of its 225.7 um height over no device,
-and the core's plates 211 um of its 342.6 um. With C_CTRL over the EA's own
+and the core's plates 211 um of its 344.6 um. With C_CTRL over the EA's own
 devices alone the column of leaves would be lower than the core, so the
 macro would lose about 16 um of height (some 4 %); with the core's plates
 also over its devices (which review R20 keeps off the detector, X and VG)

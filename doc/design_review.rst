@@ -637,13 +637,12 @@ the top cell (R16, R18, R20) and what was found while it was drawn.
        section 2.15); its upper VIN track (2 um of Metal4) about 4.2 mA
        where it meets its column.
      - moderate
-     - The top cell draws 2 um more Metal5 and 16 Via4 beside each column
-       and takes VIN and VOUT out beside them on 3 um of Metal5. The upper
-       VIN track stays 5 % over its rating: open in signoff/pending until
-       the core is redrawn with wider tracks.
-     - ``drc`` and ``lvs`` of ``signoff/dinlo_top.toml``; the current
-       figures of design notes 4.10 are hand counts, as no check of
-       signoff judges current density
+     - The core's VIN tracks and column are 3 um (6 mA); the top cell draws
+       2 um more Metal5 and 16 Via4 beside the VOUT column and takes VIN and
+       VOUT out beside the columns on 3 um of Metal5.
+     - ``drc`` and ``lvs`` of ``signoff/dinlo_core.toml`` and
+       ``signoff/dinlo_top.toml``; the current figures of design notes 4.10
+       are hand counts, as no check of signoff judges current density
    * - T2
      - VSENSE joined to the VOUT strap inside the macro moves no row,
        because every bench ties VSENSE to VOUT at the array.
@@ -653,8 +652,8 @@ the top cell (R16, R18, R20) and what was found while it was drawn.
        (tests/faults/top_vsense_short.patch)
    * - T3
      - The estimated wire loads between blocks put 200 fF on VOUT and
-       15 fF on each bias line; the drawn wiring gives 42.3 fF and 9.5 fF
-       to 53.7 fF.
+       15 fF on each bias line; the drawn wiring gives 41.2 fF and 9.5 fF
+       to 53.9 fF.
      - minor
      - The loads of spice/dinlo.spice are now the top cell's extraction
        (``make wire-loads``).

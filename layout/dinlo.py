@@ -68,15 +68,15 @@ EXITS = {
         # 3 um of Metal5 carries 6 mA, and the 5 mA of the load passes here.
         # Each leaves beside the core's own Metal5 column of its net, so
         # the pass current does not run along the 2 um port track.
-        ("VOUT",    29.15,  32.15,  77.00, "down", 2.0),
-        ("VIN",     39.00,  42.00,  46.50, "down", 2.0),
+        ("VOUT",    29.15,  32.15,  78.00, "down", 2.0),
+        ("VIN",     40.00,  43.00,  47.00, "down", 3.0),
         ("VSS",     19.75,  20.75,  36.90, "down", 1.0),
-        ("IBN_FVF",  8.00,   8.50,  74.05, "down", 0.3),
+        ("IBN_FVF",  8.00,   8.50,  75.05, "down", 0.3),
         ("IBN_SH",  52.00,  52.50,  38.65, "down", 0.3),
         ("EN",      63.90,  64.40,  44.95, "down", 0.3),
-        ("IBP_FVF", 66.60,  67.10, 130.05, "down", 0.3),
-        ("VSENSE",  95.75,  96.25,  79.95, "down", 0.3),
-        ("VCTRL",  100.00, 100.50,  52.95, "down", 0.3),
+        ("IBP_FVF", 66.60,  67.10, 132.05, "down", 0.3),
+        ("VSENSE",  95.75,  96.25,  80.95, "down", 0.3),
+        ("VCTRL",  100.00, 100.50,  53.95, "down", 0.3),
     ],
     "dinlo_ea": [
         ("INP",     12.00,  12.50,  62.505, "down", 0.3),
@@ -100,14 +100,14 @@ EXITS = {
         ("VSS",     50.00,  51.00,  23.40, "down", 1.0),
     ],
 }
-# The core joins the pass device's VIN and VOUT tracks above its top row to
-# its port tracks by Metal5 columns 2 um wide, which IMAXM5 rates at 4 mA.
-# Metal5 drawn beside each column doubles it to 4 um (8 mA), with Via4 onto
-# the upper track (IMAXVIA4 0.4 mA a via). (x1, x2, y1, y2 of the column's
-# new half, y1 and y2 of the upper track, in the core)
+# The core joins the pass device's VOUT track above its top row to its port
+# track by a Metal5 column 2 um wide, which IMAXM5 rates at 4 mA. Metal5
+# drawn beside it doubles it to 4 um (8 mA), with Via4 onto the upper track
+# (IMAXVIA4 0.4 mA a via). Its VIN column is 3 um (6 mA) of its own.
+# (x1, x2, y1, y2 of the column's new half, y1 and y2 of the upper track,
+# in the core)
 COLUMN_WIDENING = {
-    "VOUT": (25.15, 27.15,  76.00, 128.10, 126.10, 128.10),
-    "VIN":  (35.00, 37.00,  45.50, 125.70, 123.70, 125.70),
+    "VOUT": (25.15, 27.15,  77.00, 130.10, 128.10, 130.10),
 }
 
 # the leaf's port name against the macro's net
@@ -146,7 +146,7 @@ VCH = {"EN": 186.0, "IBP_FVF": 187.5, "VSS": 189.0, "VIN": 190.5,
 
 PIN_X = {"TRIM4": 22.0, "TRIM3": 32.0, "TRIM2": 42.0, "TRIM1": 52.0,
          "TRIM0": 62.0, "VREF": 72.0, "EN": 82.0, "VSS": 120.0,
-         "VOUT": 204.6 + 30.65, "VSENSE": 204.6 + 96.0, "VIN": 204.6 + 40.5}
+         "VOUT": 204.6 + 30.65, "VSENSE": 204.6 + 96.0, "VIN": 204.6 + 41.5}
 PIN_SIZE = 4.0                 # TopMetal2, TM2.a 2.0 um at least
 PORTS = ["VIN", "VSS", "VOUT", "VSENSE", "VREF", "EN",
          "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]

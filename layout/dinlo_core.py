@@ -216,7 +216,11 @@ MIM_BELOW = {"f_cbh": None, "s_cvg": 0, "f_cd": 0, "f_cgb": 1, "f_cf": 1}
 # Drawing rules (um)
 # -----------------------------------------------------------------------------
 
-WIDE       = {"VIN": 2.0, "VOUT": 2.0, "VSS": 1.0}   # track widths
+# Track widths. The pass device's 5 mA runs along VIN and VOUT: 3 um of
+# Metal4 carries 6 mA at 105 C (IMAXM4 2 mA/um, SG13G2 Process
+# Specification, 2.15); VOUT's track runs from the middle of the pass
+# device's risers, so each side carries half.
+WIDE       = {"VIN": 3.0, "VOUT": 2.0, "VSS": 1.0}
 TRACK      = 0.3                                     # other tracks
 LANE       = 0.24
 TAP_TO_DEV = 2.0

@@ -20,19 +20,20 @@ xdiv   VIN VSS VOUT FB_DIV TRIM4 TRIM3 TRIM2 TRIM1 TRIM0          dinlo_divider
 * Wire loads between blocks, from the flat extraction of the drawn top cell
 * (layout/dinlo.py): each net's capacitance in the flat netlist less what the
 * leaves' own extractions hold on its ports, as scripts/top_wire_loads.py
-* gives them (make wire-loads, capacitance only). FB is one
-* wire of 64.2 fF, split between its two halves here.
-xwctrl VCTRL  VSS  cparasitic c=51.1f
+* gives them (make wire-loads, run on the layout of the commit that brought
+* these values, capacitance only). FB is one wire of 64.2 fF, split between
+* its two halves here.
+xwctrl VCTRL  VSS  cparasitic c=51.3f
 xwfbd  FB_DIV VSS  cparasitic c=32.1f
 xwfbe  FB_EA  VSS  cparasitic c=32.1f
 xwref  VREF   VSS  cparasitic c=61.1f
 xwenb  ENB    VSS  cparasitic c=11.3f
 xwbea  IBN_EA VSS  cparasitic c=9.5f
 xwbpa  IBP_EA VSS  cparasitic c=13.2f
-xwbsh  IBN_SH VSS  cparasitic c=47.9f
-xwbnf  IBN_FVF VSS cparasitic c=40.2f
-xwbpf  IBP_FVF VSS cparasitic c=53.7f
-xwout  VOUT   VSS  cparasitic c=42.3f
+xwbsh  IBN_SH VSS  cparasitic c=47.7f
+xwbnf  IBN_FVF VSS cparasitic c=40.1f
+xwbpf  IBP_FVF VSS cparasitic c=53.9f
+xwout  VOUT   VSS  cparasitic c=41.2f
 .ends dinlo_loops
 
 * -----------------------------------------------------------------------------

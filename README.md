@@ -132,9 +132,9 @@ divider band holds code 16 within half a trim step. The bias resistor and
 the EA's degeneration resistors are drawn as ten straight pieces each, and
 their netlists give the pieces too, at lengths that make up for the heads
 of each piece (design notes 4.7). The leaves measure 10,553 um^2 (bias),
-36,500 um^2 (EA), 61,993 um^2 (core) and 8,868 um^2 (divider); their
+36,500 um^2 (EA), 62,355 um^2 (core) and 8,868 um^2 (divider); their
 matching is given in doc/datasheet.rst, section 2, and drawn in
-doc/*_layout.png. The extractions hold 369 fF (bias), 647 fF (EA), 1627 fF
+doc/*_layout.png. The extractions hold 369 fF (bias), 647 fF (EA), 1642 fF
 (core) and 437 fF (divider) of wiring capacitance (signoff's
 `CELL.wiring_fF`). The core alone gives 55.9 deg at the point where the
 regulator gives 56.2 deg (fast, 5 mA, 105 C, 3.6 V).
@@ -155,14 +155,13 @@ from the flat extraction of the whole macro.
 | DRC, the kit's KLayout deck, flat | no error | no violation | dinlo | met |
 | LVS against spice/dinlo_top.spice | a match | 316 devices and 11 ports | dinlo | met |
 | LEF: size, each pin on its own net's metal, all metal under a PIN or OBS | pass | 388.63 um by 385.685 um, 11 pins | build/lef/dinlo.lef | met |
-| Area (signoff's `dinlo.area_um2`) | none | 148,850 um^2 (leaves 117,914 um^2) | dinlo | recorded |
+| Area (signoff's `dinlo.area_um2`) | none | 148,846 um^2 (leaves 118,276 um^2) | dinlo | recorded |
 | Undershoot, 10 uA to 5 mA in 10 ns, flat extraction | at most 100 mV | 87.3 mV | slow, 105 C, 2.7 V | met |
 | Undershoot, 10 uA to 5 mA in 10 ns, flat extraction | at most 100 mV | 76.0 mV | tt | met |
 | Layout fault (VSENSE joined to the VOUT strap) | caught | caught by LVS | tests/faults/top_vsense_short.patch | met |
 
-The VIN and VOUT wiring of the top cell is sized by the kit's current
-density rules at 105 C (design notes 4.10); one track inside the core
-stays 5 % over its rating and is open in signoff/pending.
+The VIN and VOUT wiring of the top cell and of the core is sized by the
+kit's current density rules at 105 C (design notes 4.10).
 
 The droop path and the fast loop are also held under mismatch, in a
 configuration of the project's own, `signoff/dinlo_mismatch.toml` (kind
@@ -266,9 +265,7 @@ a budget and three recorded attempts show out of reach on this droop path
 (design notes 2.22: VOUT droops about 50 mV before the pull-down of Y
 delivers, 24.9 mV of it by the end of the 10 ns edge, and 37.3 mV more
 while Y slews, and every attempt that cut these by more than 3.3 mV rang at
-0.54 to 0.83 per half cycle); and the
-core's upper VIN track, about 5 % over the kit's current density rating at
-5 mA and 105 C (design notes 4.10). No other specification row is open. The mismatch
+0.54 to 0.83 per half cycle). No other specification row is open. The mismatch
 undershoot row was tightened from 100 mV to 96 mV, the worst nominal figure
 plus its samples' range and 2 mV.
 
@@ -368,8 +365,8 @@ and is not part of the circuit.
 | a trim hold run that stops with a time step too small is repeated once at 10 ns | trim | one slow sample stopped so in its cold power-up at 20 ns (doc/design_notes.rst, 3.9) |
 
 The core (`dinlo_shift` and `dinlo_fvf`) is drawn by layout/dinlo_core.py
-from the kit's PCells (doc/dinlo_core_layout.png, 180.9 um by 342.6 um,
-61993 um^2). M1, M_LS and the droop copy share one row of 8 um fingers with
+from the kit's PCells (doc/dinlo_core_layout.png, 180.9 um by 344.6 um,
+62355 um^2). M1, M_LS and the droop copy share one row of 8 um fingers with
 dummies at both ends, M_LS between the two halves of M1. The detector's
 split, MSH against its diode MCD, is drawn as MSH, MCD, MSH in one row
 with a dummy at each end, so the 4/5 share that sets the threshold has a
