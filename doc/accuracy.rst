@@ -154,3 +154,11 @@ after trim of 0.8 mV to 2.5 mV. The samples are a new draw, because the
 drawn leaves change the list of devices. The contributors now sum to
 6.6 mV, so the regulator's sigma lies below the sum by about the
 uncertainty of ten samples.
+
+The core redrawn with 3 um VIN tracks for the pass current (design notes
+4.10) changes the list of devices again, so the samples are another new
+draw. The clean-clone run of commit c07b7ba (``trim`` at tt, ten samples)
+gave an untrimmed sigma of 6.88 mV and a band of -21.3 mV to +19.9 mV,
+codes 14 to 21, and an error after trim of 0.9 mV to 2.5 mV. The sigma of
+ten samples is known to about 25 %, and the two draws on the drawn leaves,
+4.69 mV and 6.88 mV, bracket the 6.6 mV that the contributors sum to.

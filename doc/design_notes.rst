@@ -1370,7 +1370,7 @@ time when the cores are full.
      - dc
      - 13
      - 15.8
-     - 13.2
+     - 11.3
      - none
    * - dinlo
      - iq
@@ -1382,67 +1382,72 @@ time when the cores are full.
      - loop
      - 24
      - 60.7
-     - 23.9
+     - 27.5
      - Newton first, 25 us power-up (note 3.11)
    * - dinlo
      - model
      - 3
      - 7.7
-     - 11.5
+     - 12.6
      - seven droop nodes fitted (note 5.9)
    * - dinlo
      - psrr
      - 12
      - 11.8
-     - 4.5
+     - 5.5
      - as loop
    * - dinlo
      - ramp
      - 12
      - 15.7
-     - 17.6
+     - 12.7
      - none
    * - dinlo
      - startup
      - 24
      - 11.4
-     - 12.7
+     - 18.6
      - none
    * - dinlo
      - step
      - 12
      - 12.9
-     - 11.5
+     - 26.7
      - none
    * - dinlo
      - trim
      - 30
      - 89.2
-     - 70.0
+     - 41.1
      - none
    * - dinlo_core
      - core_loop
      - 24
      - 18.0
-     - 14.5
+     - 14.3
      - Newton first (note 3.11)
    * - dinlo_mismatch
      - loop_fast
      - 48
      - 27.0
-     - 26.3
+     - 39.7
      - new row
    * - dinlo_mismatch
      - step
      - 24
      - 19.5
-     - 23.4
+     - 59.1
      - new row
+   * - dinlo_top
+     - step
+     - 2
+     - new
+     - 8.0
    * - all
      - 
-     - 227
+     - 281
      - 290.2
-     - 229.4
+     - 296.1
      - 
 
 Without the mismatch rows the landed testbenches took 243.7 CPU-min by this
@@ -1538,19 +1543,19 @@ step run and 75 s a pattern run, against the CPU table of note 3.12.
      - step
      - 12
      - 20
-     - 11.5
+     - 26.7
      - 24.5
    * - dinlo
      - pattern
      - 0
      - 2
-     - 0
+     - 3.0
      - 2.5
    * - dinlo_mismatch
      - step
      - 24
      - 48
-     - 23.4
+     - 59.1
      - 56
    * - all three configurations
      -
@@ -1719,87 +1724,92 @@ counts), beside the run at the end of note 3.16.
      - dc
      - 13
      - 17.6
-     - 12.7
+     - 11.3
    * - dinlo
      - iq
      - 1
      - 0.4
-     - 0.7
+     - 0.5
    * - dinlo
      - loop
      - 24
      - 34.3
-     - 45.7
+     - 27.5
    * - dinlo
      - model
      - 3
      - 16.8
-     - 16.9
+     - 12.6
    * - dinlo
      - pattern
      - 2
      - 3.4
-     - 3.5
+     - 3.0
    * - dinlo
      - psrr
      - 12
      - 9.1
-     - 7.5
+     - 5.5
    * - dinlo
      - ramp
      - 12
      - 24.7
-     - 14.7
+     - 12.7
    * - dinlo
      - startup
      - 24
      - 15.6
-     - 21.3
+     - 18.6
    * - dinlo
      - step
      - 20
      - 25.9
-     - 34.9
+     - 26.7
    * - dinlo
      - trim
      - 30
      - 95.5
-     - 56.9
+     - 41.1
    * - dinlo_bias
      - bias_block
      - 12
      - new
-     - 1.9
+     - 1.5
    * - dinlo_core
      - core_loop
      - 24
      - 15.1
-     - 20.6
+     - 14.3
    * - dinlo_divider
      - divider_block
      - 3
      - new
-     - 1.9
+     - 1.2
    * - dinlo_ea
      - ea_block
      - 3
      - new
-     - 17.2
+     - 12.8
    * - dinlo_mismatch
      - loop_fast
      - 48
      - 67.4
-     - 57.4
+     - 39.7
    * - dinlo_mismatch
      - step
      - 48
      - 59.6
-     - 75.9
+     - 59.1
+   * - dinlo_top
+     - step
+     - 2
+     - new
+     - 8.0
    * - all
      - 
-     - 279
+     - 281
      - 385.4
-     - 389.6
+     - 296.1
 
 The three configurations of the drawn leaves run on one eighth of the
 cores each (Makefile, ``SHARES``), as the core's does, and end within the
@@ -1818,6 +1828,17 @@ failure, and the run at fast then gives model_match 1.27 %. The bench
 table counts the wait for a core, so the regulator's runs show more time
 than their CPU alone, most in the first third of the run, when twelve
 jobs of the six configurations share the eight cores.
+
+The table's last column is read from the clean-clone run of commit c07b7ba,
+which adds the top cell's configuration, ``signoff/dinlo_top.toml`` (its
+DRC, LVS, LEF and extraction of the flat macro, two ``step`` runs on that
+extraction and one planted fault), on one eighth of the cores. That run,
+alone on the eight cores with an empty HOME, took 34.1 min of wall time and
+260.0 CPU-min of user and system time; the run of commit 205ac6a before
+it, with another job on the machine for part of its time, took 41.4 min
+and 276.4 CPU-min. A ``step`` run on the flat macro takes about four
+minutes, against about 80 s on the leaves joined by the wrapper,
+which is why the top cell's row runs at its two points only (review R18).
 
 3.21 Planted faults drawn side by side
 --------------------------------------
@@ -2067,11 +2088,11 @@ bottom channel was then lowered by 9 um, which took 3,480 um^2 off. With
 the core's wider VIN track, the first VIN exit's Via4 fell 0.2 um into the
 core's own Via4 of its column (V4.a and V4.b); the exit now starts at the
 column's edge. On the
-flat extraction of the whole macro the ``step`` testbench reads 87.29 mV
-of undershoot at slow, 105 C, 2.7 V and 75.97 mV at tt, and ``dinlo.ring``
+flat extraction of the whole macro the ``step`` testbench reads 87.33 mV
+of undershoot at slow, 105 C, 2.7 V and 76.02 mV at tt, and ``dinlo.ring``
 on the same runs 0.368 and 0.376 of ring decay and no late ring after the
-step. ``signoff/dinlo.toml`` with the loads below reads 87.18 mV and 0.369
-at the slow point.
+step. ``signoff/dinlo.toml`` with the loads below reads 87.22 mV and 0.369
+at the slow point (both from the clean-clone run of commit c07b7ba).
 
 The wire loads between blocks in spice/dinlo.spice are now the capacitances
 of the top cell's wiring: each net's capacitance in the flat extraction less
@@ -2139,9 +2160,13 @@ what the leaves' own extractions hold on its ports (scripts/top_wire_loads.py,
      - 200
 
 Coupling from a net between blocks to any other net counts in full as load
-to VSS in the wrapper. With these loads, 3 mismatch samples of ``step`` at
-slow, 105 C, 2.7 V (``signoff/dinlo_mismatch.toml``) read sample 1 at
-95.62 mV against 95.77 mV with the estimates.
+to VSS in the wrapper. With these loads on the core as first drawn, 3
+mismatch samples of ``step`` at slow, 105 C, 2.7 V
+(``signoff/dinlo_mismatch.toml``) read sample 1 at 95.62 mV against 95.77 mV
+with the estimates. The core redrawn with 3 um VIN tracks changes the
+extracted device list, so every sample is drawn anew: the 24 samples of
+``mm_undershoot`` then read 82.55 mV to 94.21 mV (sample 22) in the
+clean-clone run of commit c07b7ba, against 81.06 mV to 95.77 mV before.
 
 No MIM plate moves in this issue (review R20). The saving that plates over
 other devices could give was estimated from the outlines, not drawn: the

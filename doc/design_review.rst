@@ -657,6 +657,6 @@ the top cell (R16, R18, R20) and what was found while it was drawn.
      - minor
      - The loads of spice/dinlo.spice are now the top cell's extraction
        (``make wire-loads``).
-     - ``step`` of ``signoff/dinlo.toml`` at slow, 105 C, 2.7 V: 87.18 mV
-       against 87.29 mV on the flat macro; 3 mismatch samples of
-       ``step``, sample 1 95.62 mV against the 96 mV of the row
+     - ``step`` of ``signoff/dinlo.toml`` at slow, 105 C, 2.7 V: 87.22 mV
+       against 87.33 mV on the flat macro (clean-clone run of commit
+       c07b7ba); ``mm_undershoot`` 94.21 mV at worst against its 96 mV

@@ -74,27 +74,28 @@ doc/datasheet.rst.
 |-----|-------|-------|-------|-----------|--------|
 | VOUT error at tt, code 16 | at most 10 mV | 0.6 mV | tt | dc | met |
 | VOUT error untrimmed, code 16 | at most 45 mV | 2.2 mV | fast, 105 C, 3.6 V | dc | met |
-| VOUT error after trim, under mismatch | at most 10 mV | 2.9 mV | fast, sample 6 of 10 | trim | met |
-| Untrimmed spread, mean +- 3 sigma | -45 mV to 48 mV | -15.4 mV to 13.1 mV | slow, 10 samples | trim | met (stretch) |
+| VOUT error after trim, under mismatch | at most 10 mV | 2.6 mV | fast, sample 1 of 10 | trim | met |
+| Untrimmed spread, mean +- 3 sigma | -45 mV to 48 mV | -21.4 mV to 20.1 mV | slow, 10 samples | trim | met (stretch) |
 | Load regulation, 10 uA to 5 mA | at most 6 mV | 0.005 mV | fast, 105 C, 3.6 V | dc | met |
 | Quiescent current, no load | at most 120 uA | 89.6 uA | tt | iq | met |
-| Undershoot, 10 uA to 5 mA in 10 ns | at most 100 mV | 87.3 mV | slow, 105 C, 2.7 V | step | met |
-| Undershoot, stretch goal | at most 60 mV | 87.3 mV | slow, 105 C, 2.7 V | step | missed (stretch), out of reach after three attempts (design notes 2.22) |
+| Undershoot, 10 uA to 5 mA in 10 ns | at most 100 mV | 87.2 mV | slow, 105 C, 2.7 V | step | met |
+| Undershoot, stretch goal | at most 60 mV | 87.2 mV | slow, 105 C, 2.7 V | step | missed (stretch), out of reach after three attempts (design notes 2.22) |
 | Settle, error from 1 us after the step | at most 10 mV | 7.7 mV | fast, 105 C, 2.7 V | step | met |
-| Fast-loop phase margin, 10 uA and 5 mA | at least 45 deg | 56.2 deg | fast, 5 mA, 105 C, 3.6 V | loop | met |
-| Outer-loop phase margin, 10 uA and 5 mA | at least 45 deg | 83.3 deg | fast, 10 uA, -40 C, 2.7 V | loop | met |
+| Fast-loop phase margin, 10 uA and 5 mA | at least 45 deg | 56.5 deg | fast, 5 mA, 105 C, 3.6 V | loop | met |
+| Outer-loop phase margin, 10 uA and 5 mA | at least 45 deg | 83.1 deg | fast, 10 uA, -40 C, 2.7 V | loop | met |
 | Supply rejection at 10 kHz, 5 mA | at least 40 dB | 46.5 dB | fast, 105 C, 3.6 V | psrr | met |
-| Supply rejection at 1 MHz, 5 mA | at least 20 dB | 27.9 dB | slow, -40 C, 2.7 V | psrr | met (stretch) |
+| Supply rejection at 1 MHz, 5 mA | at least 20 dB | 28.0 dB | slow, -40 C, 2.7 V | psrr | met (stretch) |
 | Start-up to 2 %, no load and 240 Ohm | at most 20 us | 11.9 us | slow, no load, 105 C, 2.7 V | startup | met |
 | VOUT error 20 us after a 100 us VIN ramp | at most 24 mV | 0.001 mV | fast, -40 C, 2.7 V | ramp | met |
-| Model against transistors on undershoot | at most 20 % | 1.3 % | fast (model 77.8 mV, transistors 78.8 mV) | model | met |
+| Model against transistors on undershoot | at most 20 % | 1.2 % | fast (model 77.9 mV, transistors 78.8 mV) | model | met |
 
 The ten trim samples a corner are a draw of the kit's mismatch. A sample
 is an ngspice seed, and the mismatch is drawn device by device through the
 netlist, so a change of the devices draws every sample anew. The damped
 droop path (design notes 2.20) moved the band from -20.7 mV to 21.1 mV to
--19.4 mV to 15.5 mV, and the drawn leaves to -15.4 mV to 13.1 mV, while
-the nominal output stayed at 0.607 mV (`dc`, code 16, tt).
+-19.4 mV to 15.5 mV, the drawn leaves to -15.4 mV to 13.1 mV, and the
+core redrawn with wider VIN tracks to -21.4 mV to 20.1 mV, while the
+nominal output stayed at 0.607 mV (`dc`, code 16, tt).
 
 The three planted circuit faults are drawn in the layout scripts of their
 blocks, because a patch to a drawn block's netlist changes only what LVS
@@ -137,7 +138,7 @@ matching is given in doc/datasheet.rst, section 2, and drawn in
 doc/*_layout.png. The extractions hold 369 fF (bias), 647 fF (EA), 1642 fF
 (core) and 437 fF (divider) of wiring capacitance (signoff's
 `CELL.wiring_fF`). The core alone gives 55.9 deg at the point where the
-regulator gives 56.2 deg (fast, 5 mA, 105 C, 3.6 V).
+regulator gives 56.5 deg (fast, 5 mA, 105 C, 3.6 V).
 
 The whole macro is drawn by layout/dinlo.py as the top cell `dinlo`: the
 four leaves as instances, every wire between them, the power, a substrate
@@ -156,7 +157,7 @@ from the flat extraction of the whole macro.
 | LVS against spice/dinlo_top.spice | a match | 316 devices and 11 ports | dinlo | met |
 | LEF: size, each pin on its own net's metal, all metal under a PIN or OBS | pass | 388.63 um by 385.685 um, 11 pins | build/lef/dinlo.lef | met |
 | Area (signoff's `dinlo.area_um2`) | none | 148,846 um^2 (leaves 118,276 um^2) | dinlo | recorded |
-| Undershoot, 10 uA to 5 mA in 10 ns, flat extraction | at most 100 mV | 87.3 mV | slow, 105 C, 2.7 V | met |
+| Undershoot, 10 uA to 5 mA in 10 ns, flat extraction | at most 100 mV | 87.3 mV (87.2 mV on the leaves and wrapper) | slow, 105 C, 2.7 V | met |
 | Undershoot, 10 uA to 5 mA in 10 ns, flat extraction | at most 100 mV | 76.0 mV | tt | met |
 | Layout fault (VSENSE joined to the VOUT strap) | caught | caught by LVS | tests/faults/top_vsense_short.patch | met |
 
@@ -172,23 +173,25 @@ signoff/dinlo_mismatch.toml`.
 
 | Row | Limit | Where | Least | Greatest | Sigma | Testbench | Status |
 |-----|-------|-------|-------|----------|-------|-----------|--------|
-| Fast-loop margin, 10 uA, every sample | at least 45 deg | fast, -40 C, 2.7 V | 62.58 deg | 64.84 deg | 0.57 deg | loop_fast | met |
-| Fast-loop margin, 5 mA, every sample | at least 45 deg | fast, -40 C, 2.7 V | 58.01 deg | 59.29 deg | 0.36 deg | loop_fast | met |
-| Undershoot, every sample (own row, tightened) | at most 96 mV | slow, 105 C, 2.7 V | 81.06 mV | 95.77 mV | 3.03 mV | step | met |
-| Settle, every sample | at most 10 mV | slow, 105 C, 2.7 V | 6.39 mV | 7.98 mV | 0.44 mV | step | met |
-| Ring decay, every sample (own row) | at most 0.5 | slow, 105 C, 3.6 V | 0.364 | 0.476 | 0.027 | step | met |
-| Ring decay, every sample (own row) | at most 0.5 | slow, 105 C, 2.7 V | 0 | 0.427 | 0.144 | step | met |
+| Fast-loop margin, 10 uA, every sample | at least 45 deg | fast, -40 C, 2.7 V | 62.03 deg | 64.81 deg | 0.65 deg | loop_fast | met |
+| Fast-loop margin, 5 mA, every sample | at least 45 deg | fast, -40 C, 2.7 V | 58.04 deg | 59.89 deg | 0.44 deg | loop_fast | met |
+| Undershoot, every sample (own row, tightened) | at most 96 mV | slow, 105 C, 2.7 V | 82.55 mV | 94.21 mV | 2.99 mV | step | met |
+| Settle, every sample | at most 10 mV | slow, 105 C, 2.7 V | 6.28 mV | 8.14 mV | 0.49 mV | step | met |
+| Ring decay, every sample (own row) | at most 0.5 | slow, 105 C, 3.6 V | 0.375 | 0.462 | 0.023 | step | met |
+| Ring decay, every sample (own row) | at most 0.5 | slow, 105 C, 2.7 V | 0 | 0.413 | 0.128 | step | met |
 
 Run once on the earlier detector, the margin row failed in sample 17
 (15.0 deg at 10 uA, -9.2 deg at 5 mA) and the undershoot row in six samples
 (up to 104.2 mV), design notes 2.14; run on the undamped droop path, the
 ring row failed in all 24 samples (0.819 to 0.887 at 3.6 V), design notes
-2.20. The drawn leaves redrew every sample, and the undershoot row holds
+2.20. The drawn leaves redrew every sample, and the undershoot row held
 its 96 mV with 0.23 mV to spare in sample 1 once the bias resistor's
-pieces restored 1 uA (design notes 4.9). The mismatch configuration and the
+pieces restored 1 uA (design notes 4.9); the core redrawn with wider VIN
+tracks redrew them again, and the row now holds with 1.79 mV to spare in
+sample 22 (design notes 4.10). The mismatch configuration and the
 four leaves' configurations end in SIGNOFF PASS with the release bars; the
 regulator's ends in SIGNOFF OPEN, because four damping rows of its own are
-open (below).
+open (below). The top cell's configuration ends in SIGNOFF PASS too.
 
 The engaged droop path closes a loop of its own, which the small-signal
 loop rows see only idle. Rows of the project's own in
@@ -204,20 +207,20 @@ core, 5 ns time step (a 1 ns step moves them by at most 0.013 of decay and
 
 | Row | Limit | Worst | Where | Testbench | Status |
 |-----|-------|-------|-------|-----------|--------|
-| Ring decay, 10 uA to 5 mA | at most 0.5 | 0.424 | slow, 105 C, 3.6 V | step | met |
-| Late ring, 10 uA to 5 mA | at most 2 mV | 0.24 mV | fast, -40 C, 2.7 V | step | met |
+| Ring decay, 10 uA to 5 mA | at most 0.5 | 0.426 | slow, 105 C, 3.6 V | step | met |
+| Late ring, 10 uA to 5 mA | at most 2 mV | 0.22 mV | fast, -40 C, 2.7 V | step | met |
 | Ring decay after the release | at most 0.5 | 0 | every point | step | met |
-| Late rise after the release | at most 2 mV | 2.90 mV | fast, -40 C, 3.6 V | step | open, out of reach after three attempts |
+| Late rise after the release | at most 2 mV | 2.83 mV | fast, -40 C, 3.6 V | step | open, out of reach after three attempts |
 | Ring decay and late ring, 1 mA and 2.5 mA steps | 0.5 and 2 mV | 0 and 0.002 mV | slow, 105 C and fast, -40 C, 2.7 V | step | met |
-| Undershoot and settle, 1 mA and 2.5 mA steps | 100 mV and 10 mV | 56.6 mV and 5.4 mV | slow, 105 C and fast, -40 C, 2.7 V | step | met |
+| Undershoot and settle, 1 mA and 2.5 mA steps | 100 mV and 10 mV | 56.3 mV and 5.5 mV | slow, 105 C and fast, -40 C, 2.7 V | step | met |
 | Ring decay, 4 nF array | at most 0.5 | 0 | slow, 3.6 V, -40 C and 105 C | step | met |
-| Ring decay, 0.5 nF array | at most 0.5 | 0.688 | slow, 105 C, 3.6 V | step | open, out of reach after three attempts |
+| Ring decay, 0.5 nF array | at most 0.5 | 0.692 | slow, 105 C, 3.6 V | step | open, out of reach after three attempts |
 | Late ring, 0.5 nF and 4 nF | at most 2 mV | 0 mV | slow, 3.6 V, -40 C and 105 C | step | met |
 | Later undershoot of the step pattern | at most 100 mV | 87.7 mV | slow, 105 C, 2.7 V | pattern | met |
-| Later undershoot beyond the first | at most 5 mV | 0.19 mV | slow, -40 C, 2.7 V | pattern | met |
-| Ring decay over the pattern | at most 0.5 | 0.381 | slow, 105 C, 2.7 V | pattern | met |
-| Second overshoot after a release of the pattern | at most 2 mV | 2.13 mV | slow, -40 C, 2.7 V | pattern | open, out of reach after three attempts |
-| PD left raised once VOUT is back | at most 20 mV | 80.4 mV | slow, -40 C, 2.7 V | pattern | open, out of reach after three attempts |
+| Later undershoot beyond the first | at most 5 mV | 0.53 mV | slow, 105 C, 2.7 V | pattern | met |
+| Ring decay over the pattern | at most 0.5 | 0.384 | slow, 105 C, 2.7 V | pattern | met |
+| Second overshoot after a release of the pattern | at most 2 mV | 2.10 mV | slow, -40 C, 2.7 V | pattern | open, out of reach after three attempts |
+| PD left raised once VOUT is back | at most 20 mV | 80.3 mV | slow, -40 C, 2.7 V | pattern | open, out of reach after three attempts |
 
 The undershoot at 0.5 nF is recorded, not limited: 113.9 mV at 105 C and
 93.9 mV at -40 C. The four open rows are in signoff/pending with their
@@ -233,9 +236,9 @@ same runs, on the extracted core, except the capacitance range.
 
 | Figure | Target | Worst | Where | Testbench | Status |
 |--------|--------|-------|-------|-----------|--------|
-| Undershoot at every corner | at most 88 mV | 87.3 mV (best 67.1 mV) | slow, 105 C, 2.7 V | step, `undershoot_mv` | met |
-| Release overshoot, 5 mA to 10 uA | at most 60 mV | 81.7 mV (best 62.4 mV) | slow, -40 C, 2.7 V | step, `overshoot_mv` | missed, out of reach after three attempts and one on the damped path (design notes 2.11, 2.23); 0.05 mV above the undamped path |
-| Release settle, error 1 us to 10 us after the release | at most 10 mV | 9.95 mV | tt, -40 C, 3.6 V | step, `release_settle_mv` | met on the four drawn leaves (10.08 mV with the core alone drawn, design notes 2.20, 2.23) |
+| Undershoot at every corner | at most 88 mV | 87.2 mV (best 67.1 mV) | slow, 105 C, 2.7 V | step, `undershoot_mv` | met |
+| Release overshoot, 5 mA to 10 uA | at most 60 mV | 80.8 mV (best 62.1 mV) | slow, -40 C, 2.7 V | step, `overshoot_mv` | missed, out of reach after three attempts and one on the damped path (design notes 2.11, 2.23); 0.05 mV above the undamped path |
+| Release settle, error 1 us to 10 us after the release | at most 10 mV | 9.99 mV | tt, -40 C, 3.6 V | step, `release_settle_mv` | met on the four drawn leaves (10.08 mV with the core alone drawn, design notes 2.20, 2.23) |
 | Quiescent current at tt | at most 90 uA | 89.6 uA | tt | iq, `iq_ua` | met |
 | Shutdown current, EN low for 22 us | none | 3.0 nA | tt | iq, `ioff_na` | printed |
 | Peak VOUT at start-up | none | 1.202 V | fast, no load, 105 C, 3.6 V | startup, `peak_v` | printed |
@@ -260,7 +263,7 @@ reach (design notes 2.11), now 0.05 mV above the undamped path's, with one
 more attempt on the damped path that met 60 mV only at 106 uA of quiescent
 current (design notes 2.23);
 the four damping rows above that three recorded attempts each leave open;
-the stretch undershoot of the specification, 87.3 mV against 60 mV, which
+the stretch undershoot of the specification, 87.2 mV against 60 mV, which
 a budget and three recorded attempts show out of reach on this droop path
 (design notes 2.22: VOUT droops about 50 mV before the pull-down of Y
 delivers, 24.9 mV of it by the end of the 10 ns edge, and 37.3 mV more
