@@ -2066,7 +2066,7 @@ density, so these are hand counts from the drawn core. The core's VIN
 tracks and column are now 3 um (6 mA; ``WIDE`` in layout/dinlo_core.py),
 which made the core 2 um taller (344.6 um, 62,355 um^2); each of the pass
 device's six drain and six source risers is 1 um of Metal3 with eight Via3
-(3.2 mA) for about 0.8 mA. The VOUT track above the pass device is fed from
+or more (3.2 mA) for about 0.8 mA. The VOUT track above the pass device is fed from
 the middle of its risers, 2.5 mA on each side of its 2 um; the top cell
 draws 2 um more Metal5 beside the VOUT column, with 16 more Via4 onto the
 upper track, so the column carries 8 mA. The VIN and VOUT exits, 3 um of
