@@ -170,6 +170,14 @@ def land(channel, table, net, x1, x2):
     track(channel, net, x2)
 
 
+def riser(channel, table, net, x1, x2, y):
+    """Metal5 from y across its net's track in a channel, landed on it."""
+    yt, w = table[net], width(table, net)
+    end = yt - w / 2 if y > yt else yt + w / 2
+    rect("Metal5", x1, min(y, end), x2, max(y, end))
+    land(channel, table, net, x1, x2)
+
+
 # -----------------------------------------------------------------------------
 # Leaves
 # -----------------------------------------------------------------------------
@@ -197,25 +205,18 @@ def exits():
             net = NET.get((name, port), port)
             x1, x2, yt = x0 + x1, x0 + x2, y0 + yt
             vias("Via4", x1, yt - height / 2, x2, yt + height / 2)
-            if way == "up":                    # bias into channel 2
-                rect("Metal5", x1, yt, x2, CH2[net] + 0.25)
-                land("ch2", CH2, net, x1, x2)
-            elif name == "dinlo_ea":           # EA into channel 2
-                rect("Metal5", x1, CH2[net] - 0.25, x2, yt)
-                land("ch2", CH2, net, x1, x2)
-            elif name == "dinlo_bias":         # bias into channel 1
-                rect("Metal5", x1, CH1[net] - 0.25, x2, yt)
-                land("ch1", CH1, net, x1, x2)
+            if way == "up" or name == "dinlo_ea":  # into channel 2
+                riser("ch2", CH2, net, x1, x2, yt)
+            elif name == "dinlo_bias":             # bias into channel 1
+                riser("ch1", CH1, net, x1, x2, yt)
             elif net in ("VOUT", "VIN", "VSENSE"):
                 # straight down to the pin; VOUT and VIN also feed the
                 # bottom tracks of the divider and the other leaves
                 rect("Metal5", x1, 0.5, x2, yt)
                 if net in BOTTOM:
                     land("bottom", BOTTOM, net, x1, x2)
-            else:                              # core into the bottom channel
-                rect("Metal5", x1, BOTTOM[net] - width(BOTTOM, net) / 2,
-                     x2, yt)
-                land("bottom", BOTTOM, net, x1, x2)
+            else:                                  # core into the bottom
+                riser("bottom", BOTTOM, net, x1, x2, yt)
 
 
 def widen_columns():
@@ -237,22 +238,19 @@ def divider():
     yv = y0 + 30.42
     vias("Via3", x1 - 0.2, yv - 0.15, x2 + 0.2, yv + 0.15)
     vias("Via4", x1 - 0.2, yv - 0.15, x2 + 0.2, yv + 0.15)
-    rect("Metal5", x1, BOTTOM["VOUT"] - 0.25, x2, yv + 0.15)
-    land("bottom", BOTTOM, "VOUT", x1, x2)
+    riser("bottom", BOTTOM, "VOUT", x1, x2, yv + 0.15)
 
     # VIN: the n-well tie's Metal1 up a free spot to Metal5, then down
     xc, yc = x0 + 6.75, y0 + 6.3
     for via in ("Via1", "Via2", "Via3", "Via4"):
         vias(via, xc - 0.3, yc - 0.3, xc + 0.3, yc + 0.3)
-    rect("Metal5", xc - 0.3, BOTTOM["VIN"] - 0.5, xc + 0.3, yc + 0.3)
-    land("bottom", BOTTOM, "VIN", xc - 0.3, xc + 0.3)
+    riser("bottom", BOTTOM, "VIN", xc - 0.3, xc + 0.3, yc + 0.3)
 
     # VSS: the substrate rail along the bottom edge
     xc, yc = x0 + 150.0, y0 + 0.5
     for via in ("Via1", "Via2", "Via3", "Via4"):
         vias(via, xc - 0.5, yc - 0.4, xc + 0.5, yc + 0.4)
-    rect("Metal5", xc - 0.5, BOTTOM["VSS"] - 0.5, xc + 0.5, yc + 0.4)
-    land("bottom", BOTTOM, "VSS", xc - 0.5, xc + 0.5)
+    riser("bottom", BOTTOM, "VSS", xc - 0.5, xc + 0.5, yc + 0.4)
 
     # TAP (FB): its Metal2 pin on the bottom edge, down to the FB track
     xc = x0 + 87.5
@@ -270,8 +268,7 @@ def divider():
         rect("Metal3", xc - 0.3, yc - 0.15, x0, yc + 0.15)
         for via in ("Via3", "Via4"):
             vias(via, xc - 0.3, yc - 0.15, xc + 0.3, yc + 0.15)
-        rect("Metal5", xc - 0.25, BOTTOM[net] - 0.25, xc + 0.25, yc + 0.15)
-        land("bottom", BOTTOM, net, xc - 0.25, xc + 0.25)
+        riser("bottom", BOTTOM, net, xc - 0.25, xc + 0.25, yc + 0.15)
 
 
 # -----------------------------------------------------------------------------
@@ -322,9 +319,7 @@ def pins():
         rect("TopMetal2", xc - half, 0.0, xc + half, PIN_SIZE)
         canvas.pin(net, "TopMetal2", xc - half, 0.0, xc + half, PIN_SIZE)
         if net not in ("VIN", "VOUT", "VSENSE"):
-            w = width(BOTTOM, net)
-            rect("Metal5", xc - 0.3, 3.0, xc + 0.3, BOTTOM[net] + w / 2)
-            land("bottom", BOTTOM, net, xc - 0.3, xc + 0.3)
+            riser("bottom", BOTTOM, net, xc - 0.3, xc + 0.3, 3.0)
 
 
 # -----------------------------------------------------------------------------
