@@ -281,7 +281,9 @@ conditions below, so nothing is stated here beyond them.
 4.2 Recommended conditions
 --------------------------
 
-Every figure of section 5 holds under the following conditions.
+Every figure of section 5 holds under the following conditions, except the
+release settle error, which holds for a 1 nF array only and fails its 10 mV
+on larger arrays.
 
 .. list-table::
    :header-rows: 1
@@ -471,9 +473,10 @@ holds less charge through the droop. The fast-loop margin holds 45 deg at
 100 mV from 1 nF to 4 nF and exceeds it at 0.5 nF, 104.1 mV to 107.2 mV
 (``make cload``, extracted core with the other blocks from their
 netlists, each corner at its own supply and
-temperature, ``doc/cload.rst``). The sweep does not cover the crossings of
-2.7 V and 3.6 V with -40 C and 105 C, so the range of section 4.2, 1 nF
-to 4 nF, rests on it and on the ring rows at 4 nF below.
+temperature, ``doc/cload.rst``). The release settle error exceeds 10 mV on
+arrays above 1 nF, and fails it at 4 nF. The sweep does not cover the
+crossings of 2.7 V and 3.6 V with -40 C and 105 C, so the range of section
+4.2, 1 nF to 4 nF, rests on it and on the ring rows at 4 nF below.
 
 The droop response after the first dip is damped from 1 nF to 4 nF: the
 per-half-cycle decay of the ring reads at most 0.423 at 1 nF over every

@@ -660,3 +660,22 @@ the top cell (R16, R18, R20) and what was found while it was drawn.
      - ``step`` of ``signoff/dinlo.toml`` at slow, 105 C, 2.7 V: 87.22 mV
        against 87.33 mV on the flat macro (clean-clone run of commit
        c07b7ba); ``mm_undershoot`` 94.21 mV at worst against its 96 mV
+
+10. Found in the datasheet
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Release settle error over 10 mV above 1 nF: 22.4 mV at 4 nF (step,
+       flat extraction, tt).
+     - minor
+     - Datasheet 4.2 and 6 and README section 2 give it for 1 nF only.
+     - ``step``, 1 nF only

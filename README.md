@@ -238,7 +238,7 @@ same runs, on the extracted core, except the capacitance range.
 |--------|--------|-------|-------|-----------|--------|
 | Undershoot at every corner | at most 88 mV | 87.2 mV (best 67.1 mV) | slow, 105 C, 2.7 V | step, `undershoot_mv` | met |
 | Release overshoot, 5 mA to 10 uA | at most 60 mV | 80.8 mV (best 62.1 mV) | slow, -40 C, 2.7 V | step, `overshoot_mv` | missed, out of reach after three attempts and one on the damped path (design notes 2.11, 2.23); 0.05 mV above the undamped path |
-| Release settle, error 1 us to 10 us after the release | at most 10 mV | 9.99 mV | tt, -40 C, 3.6 V | step, `release_settle_mv` | met on the four drawn leaves (10.08 mV with the core alone drawn, design notes 2.20, 2.23) |
+| Release settle, error 1 us to 10 us after the release | at most 10 mV | 9.99 mV | tt, -40 C, 3.6 V, 1 nF array | step, `release_settle_mv` | met at 1 nF, fails on larger arrays up to 4 nF |
 | Quiescent current at tt | at most 90 uA | 89.6 uA | tt | iq, `iq_ua` | met |
 | Shutdown current, EN low for 22 us | none | 3.0 nA | tt | iq, `ioff_na` | printed |
 | Peak VOUT at start-up | none | 1.202 V | fast, no load, 105 C, 3.6 V | startup, `peak_v` | printed |
